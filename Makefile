@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile : venv, CSA views and sign-off
+# Makefile : venv, tables, CSA views and sign-off
 # ----------------------------------------------------------------------------
 
 SHELL := /bin/bash
@@ -10,6 +10,7 @@ UMBIS   := $(VENV)/bin/umbis
 SIZING  := blocks/csa/sizing.json
 CSA_DIR := build/csa
 SOURCES := pyproject.toml $(shell find umbis -name '*.py' 2>/dev/null)
+WORKERS ?= $(shell nproc)
 
 # The pyenv shims need HOME, so an absolute interpreter is taken from the
 # pyenv versions folder, or from PATH with the shims left out.
@@ -22,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv schematic layout csa check clean
+.PHONY: venv lut schematic layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -40,6 +41,15 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PY) -m pip install --quiet -r requirements.txt
 	$(PY) -m pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+# The full tables take a few core-minutes and stay out of CI, which sweeps
+# its own slice inside the tests.
+lut: venv
+	$(UMBIS) lut --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
 # CSA views

@@ -50,6 +50,66 @@ def crossings(arguments):
     print(text, end="")
 
 
+def lut(arguments):
+    import time
+
+    from umbis import kit as kit_module
+    from umbis import lut as tables
+    from umbis.spice import cores
+
+    corners = kit_module.corners()
+    if arguments.corner:
+        known = {corner.name: corner for corner in corners}
+        unknown = [name for name in arguments.corner if name not in known]
+        if unknown:
+            raise UmbisError(f"unknown corner {', '.join(unknown)}; signoff/csa.limits.toml has {', '.join(known)}")
+        corners = [known[name] for name in arguments.corner]
+    models = arguments.device or list(tables.DEVICES)
+    for model in models:
+        tables.device(model)
+    if arguments.workers is not None and arguments.workers < 1:
+        raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+    workers = arguments.workers or cores()
+    out_dir = arguments.out_dir or (tables.BUILD / "slice" if arguments.slice else tables.BUILD)
+    grids = {model: tables.slice_grid(model) for model in models} if arguments.slice else {}
+
+    started = time.time()
+    paths = tables.build(models, corners, out_dir, workers, grids)
+    print(f"umbis lut: swept {len(paths)} tables into {out_dir} in {time.time() - started:.1f} s "
+          f"on {workers} workers")
+
+    missed = 0
+    if arguments.check:
+        for model in models:
+            for corner in corners:
+                table = tables.load(tables.table_path(out_dir, model, corner.name), model, corner,
+                                    grid=grids.get(model))
+                points = tables.draw_points(table, arguments.points, arguments.seed)
+                predicted = tables.predict_points(table, points)
+                simulated = tables.simulate_points(model, table.finger_width, points, predicted, corner)
+                accuracy = tables.compare(predicted, simulated)
+                print(f"\n{model} at {corner.name}, {len(points)} points, seed {arguments.seed}")
+                print("\n".join(accuracy.lines()))
+                for index, quantity, error in accuracy.misses():
+                    point = points[index]
+                    print(f"  miss: point {index} {quantity} off by {error:.2%} (L {point.length:g} um, "
+                          f"{point.fingers} fingers, gm/ID {point.gm_id:.2f}, VDS {point.vds:.3f} V, "
+                          f"VSB {point.vsb:.3f} V)")
+                    missed += 1
+
+    if arguments.plot:
+        typical = [corner for corner in corners if corner.name == "tt"]
+        if not typical:
+            raise UmbisError("--plot draws the tt tables, so tt must be among the corners")
+        for model in models:
+            table = tables.load(tables.table_path(out_dir, model, "tt"), model, typical[0], grid=grids.get(model))
+            path = tables.plot(table, Path(out_dir) / "plots" / f"{model}_tt.png")
+            print(f"umbis lut: wrote {path}")
+
+    if missed:
+        raise UmbisError(f"{missed} table figures are past their limits against direct simulation")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -69,6 +129,18 @@ def parser():
     command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
     command.add_argument("--out", type=Path, default=None, help="also write the table here")
     command.set_defaults(run=crossings)
+
+    command = commands.add_parser("lut", help="sweep the gm/ID tables and check them against ngspice")
+    command.add_argument("--device", action="append", help="transistor model (default: all three); repeatable")
+    command.add_argument("--corner", action="append", help="corner of signoff/csa.limits.toml (default: all); repeatable")
+    command.add_argument("--out-dir", type=Path, default=None, help="table folder (default build/lut, or build/lut/slice)")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    command.add_argument("--slice", action="store_true", help="sweep the CI slice instead of the full tables")
+    command.add_argument("--check", action="store_true", help="compare random lookups with ngspice operating points")
+    command.add_argument("--points", type=int, default=50, help="random points of each table for --check")
+    command.add_argument("--seed", type=int, default=3, help="seed of the random points")
+    command.add_argument("--plot", action="store_true", help="write gm/ID plots of the tt tables")
+    command.set_defaults(run=lut)
 
     return root
 

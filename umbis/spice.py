@@ -52,14 +52,38 @@ def corner_header(corner, mismatch=False, kit_name="sky130A"):
     return f"* corner {corner.name}\n{body}\n.temp {corner.temp:g}\n"
 
 
+# The FET models load in a tenth of a second on their own, against about four
+# seconds for the whole section, so the table sweeps take only these files.
+FET_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+
+
+def fet_header(process, temp, kit_name="sky130A"):
+    """The FET part of a process section of the kit's combined library."""
+    library = find_kit(kit_name).spice_lib
+    found = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        raise SpiceError(f"{library} has no section {process}")
+
+    lines = []
+    for line in found[1].splitlines():
+        if line.startswith(".param"):
+            lines.append(line)
+            continue
+        include = re.match(r"^\.include\s+(\S+)", line)
+        if include and FET_INCLUDES.search(include[1]):
+            lines.append(f".include {library.parent / include[1]}")
+    models = [line for line in lines if line.endswith("models_fet.spice")]
+    if len(models) != 1:
+        raise SpiceError(f"{library} section {process} does not include models_fet.spice once")
+    return f"* {process} FET models at {temp:g} C\n" + "\n".join(lines) + f"\n.temp {temp:g}\n"
+
+
 # ----------------------------------------------------------------------------
 # One run
 # ----------------------------------------------------------------------------
 
 def run_deck(deck, corner, netlist, folder=None, seconds_limit=600):
     """Runs a bench deck at one corner and returns its printed figures."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     deck = Path(deck)
     netlist = Path(netlist)
     for path in (deck, netlist):
@@ -69,29 +93,37 @@ def run_deck(deck, corner, netlist, folder=None, seconds_limit=600):
     title, _, rest = deck.read_text().partition("\n")
     text = "\n".join([title, corner_header(corner), f".include {netlist.resolve()}", rest])
     text = text.replace("{vdd}", f"{corner.vdd:g}")
+    output = run_text(text, f"{deck.name} at {corner.name}", folder,
+                      prefix=f"umbis_{deck.stem}_{corner.name}_", seconds_limit=seconds_limit)
+    return parse_figures(output, f"{deck.name} at {corner.name}")
+
+
+def run_text(text, where, folder=None, prefix="umbis_", seconds_limit=600):
+    """Runs one deck in its own folder on one thread and returns ngspice's output."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
 
     # A run folder made here is removed after a clean run and kept after a
     # failed one, so its log can be read.
     own_folder = folder is None
-    folder = Path(folder or tempfile.mkdtemp(prefix=f"umbis_{deck.stem}_{corner.name}_"))
+    folder = Path(folder or tempfile.mkdtemp(prefix=prefix))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "deck.sp").write_text(text)
 
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                               text=True, timeout=seconds_limit)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck.name} at {corner.name} ran past {seconds_limit} s") from None
+        raise SpiceError(f"{where} ran past {seconds_limit} s") from None
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
 
     if done.returncode != 0 or FAILURE.search(output):
-        raise SpiceError(f"{deck.name} at {corner.name} failed; see {folder / 'run.log'}")
-    figures = parse_figures(output, f"{deck.name} at {corner.name}")
+        raise SpiceError(f"{where} failed; see {folder / 'run.log'}")
     if own_folder:
         shutil.rmtree(folder, ignore_errors=True)
-    return figures
+    return output
 
 
 def parse_figures(output, where="output"):
@@ -114,8 +146,13 @@ def parse_figures(output, where="output"):
 # Worker pool
 # ----------------------------------------------------------------------------
 
+def cores():
+    """Cores that this process may run on, which taskset or a cpuset can narrow."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_many(jobs, workers=None):
     """Runs (deck, corner, netlist) jobs, one folder and one thread each."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1, 8))
+    workers = workers or max(1, min(len(jobs), cores(), 8))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda job: run_deck(*job), jobs))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.kit import Corner
-from umbis.spice import SpiceError, corner_header, parse_figures, run_deck
+from umbis.spice import SpiceError, corner_header, cores, parse_figures, run_deck
 
 BENCHES = PROJECT_ROOT / "benches" / "csa"
 DECKS = ("supply", "openloop", "noise", "charge", "psrr")
@@ -99,7 +99,7 @@ def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None):
     if not netlist.is_file():
         raise UmbisError(f"netlist {netlist} does not exist")
     folder = Path(folder or tempfile.mkdtemp(prefix="umbis_crossings_"))
-    workers = workers or max(1, min(len(corners), os.cpu_count() or 1, 8))
+    workers = workers or max(1, min(len(corners), cores(), 8))
     try:
         with ThreadPoolExecutor(workers) as pool:
             results = list(pool.map(lambda corner: run_corner(netlist, corner, folder / corner.name), corners))
