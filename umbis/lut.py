@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import shutil
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,7 +17,7 @@ import numpy as np
 
 from umbis import PROJECT_ROOT, UmbisError
 from umbis import kit
-from umbis.spice import SpiceError, fet_header, run_text
+from umbis.spice import corner_header, fet_header, parse_figures, run_text
 
 
 class LutError(UmbisError):
@@ -180,10 +181,11 @@ def kit_identity(process, kit_name="sky130A"):
 # Sweep decks
 # ----------------------------------------------------------------------------
 
-DC_QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 # ngspice prints id, vth and vdsat of a p-channel device in the n-channel
 # sense already, so every quantity is stored as printed. cgs and cgd are
 # -dQg/dVs and -dQg/dVd, and so negative.
+DC_QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
+
 # Flicker noise is read far below every corner frequency of the grid, where
 # it rises above the white level by many decades, and the white level far
 # above them.
@@ -265,10 +267,9 @@ def shift_deck(model, finger_width, grid, process, temp, kit_name="sky130A"):
 
 
 def _shifts_one(model, finger_width, grid, corner, folder, kit_name):
-    from umbis.spice import parse_figures
-
     where = f"{model} threshold shifts at {corner.name}"
     text = shift_deck(model, finger_width, grid, corner.process, corner.temp, kit_name)
+    shutil.rmtree(folder, ignore_errors=True)
     figures = parse_figures(run_text(text, where, folder), where)
     count = len(grid.length) * len(grid.fingers)
     try:
@@ -379,6 +380,9 @@ def table_path(out_dir, model, corner_name):
 def _sweep_one(model, finger_width, grid, corner, vsb, folder, kit_name):
     where = f"{model} at {corner.name}, VSB {vsb:g} V"
     text = deck_text(model, finger_width, grid, vsb, corner.process, corner.temp, kit_name)
+    # A folder left by a failed run holds an old dc.txt, which must never be
+    # read as this run's.
+    shutil.rmtree(folder, ignore_errors=True)
     output = run_text(text, where, folder)
     dc = parse_dc(folder / "dc.txt", model, grid)
     noise = None
@@ -941,8 +945,6 @@ def simulate_points(model, finger_width, points, predicted, corner, folder=None,
     The deck takes the whole corner section of the kit's library, not the
     FET-only header of the sweeps, so that the two paths stay apart.
     """
-    from umbis.spice import corner_header, parse_figures
-
     sign = 1 if kit.transistor(model).polarity == "n" else -1
     lines = [f"* umbis table accuracy of {model} at {corner.name}", corner_header(corner, kit_name=kit_name)]
     for index, (point, figures) in enumerate(zip(points, predicted), start=1):
