@@ -51,3 +51,17 @@ def test_supply_current_matches_branch_budget(typical, tmp_path):
     figures = run_deck(bench("supply"), typical, NETLIST, tmp_path)
     print(f"supply {figures['idd_ua']:.3f} uA, hand {hand:.3f} uA")
     assert figures["idd_ua"] == pytest.approx(hand, rel=0.10)
+
+
+def test_noise_bench_reads_a_known_noise_source(typical, tmp_path, summary):
+    # An ideal integrator whose only noise is a 60 kohm resistor in series
+    # with its input: the bench's ENC must match the closed form for white
+    # series noise on Cdet + Cf.
+    from umbis.enc import enc_closed_form
+
+    netlist = PROJECT_ROOT / "tests" / "cases" / "ideal_csa.spice"
+    figures = run_deck(bench("noise"), typical, netlist, tmp_path)
+    density = 4 * 1.380649e-23 * (typical.temp + 273.15) * 60e3
+    hand = enc_closed_form(density, 0.0, 1.0, 1e-12 + 100e-15, 1e-6, 2).total
+    summary.append(f"noise bench on the ideal integrator: ENC {figures['enc_e']:.2f} e-, closed form {hand:.2f} e-")
+    assert figures["enc_e"] == pytest.approx(hand, rel=0.02)

@@ -110,6 +110,23 @@ def lut(arguments):
         raise UmbisError(f"{missed} table figures are past their limits against direct simulation")
 
 
+def hand_analysis(arguments):
+    from umbis import kit as kit_module
+    from umbis.blocks.csa.hand_analysis import generate
+
+    corners = {corner.name: corner for corner in kit_module.corners()}
+    if arguments.corner not in corners:
+        raise UmbisError(f"unknown corner {arguments.corner}; signoff/csa.limits.toml has {', '.join(corners)}")
+    command = (f"umbis hand --netlist {arguments.netlist} --sizing {arguments.sizing} "
+               f"--corner {arguments.corner} --out {arguments.out}")
+    rows = generate(arguments.netlist, arguments.sizing, corners[arguments.corner], arguments.out, command,
+                    Path("build") / "hand" / arguments.corner)
+    for row in rows:
+        flag = "miss" if row.missed else "    "
+        print(f"{flag} {row.equation:<22} {row.figure:<58} hand {row.hand:>10.4g}  ngspice {row.ngspice:>10.4g}")
+    print(f"umbis hand: wrote {arguments.out}, {sum(row.missed for row in rows)} of {len(rows)} rows miss")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -141,6 +158,13 @@ def parser():
     command.add_argument("--seed", type=int, default=3, help="seed of the random points")
     command.add_argument("--plot", action="store_true", help="write gm/ID plots of the tt tables")
     command.set_defaults(run=lut)
+
+    command = commands.add_parser("hand", help="write the CSA's figures in the thesis's hand form")
+    command.add_argument("--netlist", type=Path, default=BUILD / "csa.spice", help="csa netlist")
+    command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
+    command.add_argument("--corner", default="tt", help="corner of signoff/csa.limits.toml (default tt)")
+    command.add_argument("--out", type=Path, default=Path("doc/hand_analysis.rst"), help="document to write")
+    command.set_defaults(run=hand_analysis)
 
     return root
 
