@@ -16,6 +16,7 @@ venv (`.venv`, Python 3.11, from requirements.txt).
 | `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, and runs `signoff run signoff/csa.toml`. |
 | `make check` | Builds the same, runs the tests (`pytest tests/`), then runs `signoff run signoff/csa.toml`. This is what CI runs, through .ci/run. |
 | `make lut` | Sweeps the full gm/ID tables into build/lut/ (outside CI). `umbis lut --check` also compares random lookups with ngspice, and `umbis lut --plot` draws the tt tables under build/lut/plots/. |
+| `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice (outside CI). |
 
 The tools come with the machine: ngspice 45, Magic 8.3, Netgen, KLayout and
 the sky130A PDK under `$PDK_ROOT`. All Python packages named by the project
@@ -129,13 +130,13 @@ The table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| umbis/ | The tool: kit data, ngspice runner, gm/ID tables, own checks, Magic writer, command line |
+| umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, command line |
 | umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan and crossing runs |
 | blocks/csa/ | sizing.json and the note on how each size was chosen |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
-| doc/ | design_review.rst and the crossing runs |
+| doc/ | design_review.rst, the crossing runs and the hand analysis |
 
 ## 6. Run times
 
