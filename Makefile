@@ -72,8 +72,10 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# The shielding check reads the sign-off's extracted netlist, so it runs after it.
 csa: venv schematic layout
 	signoff run signoff/csa.toml
+	$(UMBIS) shielding
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
 check: venv schematic layout
@@ -81,6 +83,7 @@ check: venv schematic layout
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
 	signoff run signoff/csa.toml
+	$(UMBIS) shielding
 
 clean:
 	rm -rf build

@@ -3,8 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
-from umbis import UmbisError
+from umbis import PROJECT_ROOT, UmbisError
+from umbis import kit as kit_module
 
 
 class CheckError(UmbisError):
@@ -41,3 +47,210 @@ def worst_input_offset(results):
     offsets = {where: input_offset(figures, where) for where, figures in results.items()}
     where = max(offsets, key=lambda key: abs(offsets[key]))
     return where, offsets[where]
+
+
+# ----------------------------------------------------------------------------
+# Charge gain without the shielded MIM overlap
+# ----------------------------------------------------------------------------
+#
+# Magic's sky130 extraction puts the MIM layers last in its plane order, so
+# metal4 over a MIM's top plate couples to the bottom plate's metal3 through
+# the top plate, which shields it in the device. The check removes that
+# coupling from a copy of the extracted netlist and runs the charge bench on
+# both.
+
+CAPM   = (89, 44)
+METAL3 = (70, 20)
+METAL4 = (71, 20)
+
+MIM_DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.I)
+CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+@dataclass(frozen=True)
+class Outline:
+    """One MIM's top-plate outline and the metal4 over its bottom plate inside it."""
+    width:     float
+    length:    float
+    area_um2:  float
+    edges_um:  float
+
+    def shielded(self, terms):
+        area, side = terms
+        return (area * self.area_um2 + side * self.edges_um) * 1e-18
+
+
+def overlap_terms(tech=None):
+    """Magic's metal4-over-metal3 area (aF/um2) and side (aF/um) terms from the kit's technology file."""
+    tech = Path(tech) if tech else kit_module.kit().root / "libs.tech" / "magic" / "sky130A.tech"
+    try:
+        text = tech.read_text()
+    except OSError as error:
+        raise CheckError(f"technology file {tech} cannot be read ({error})") from None
+    terms = []
+    for keyword in ("defaultoverlap", "defaultsideoverlap"):
+        found = re.search(rf"^\s*{keyword}\s+allm4\s+metal4\s+allm3\s+metal3\s+(\S+)\s*$", text, re.M)
+        if not found:
+            raise CheckError(f"{tech} has no {keyword} of metal4 over metal3")
+        try:
+            terms.append(float(found[1]))
+        except ValueError:
+            raise CheckError(f"{tech}: {keyword} of metal4 over metal3 is not a number: {found[1]!r}") from None
+    return tuple(terms)
+
+
+def mim_outlines(gds):
+    """Every MIM outline of the GDS's one top cell, with its metal4 inside."""
+    import klayout.db as db
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"layout {gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"layout {gds} has {len(tops)} top cells, not one")
+
+    def region(layer):
+        return db.Region(tops[0].begin_shapes_rec(layout.layer(*layer))).merged()
+
+    unit = layout.dbu
+    capm, metal3, metal4 = region(CAPM), region(METAL3), region(METAL4)
+    outlines = []
+    for polygon in capm.each():
+        outline = db.Region(polygon)
+        box = polygon.bbox()
+        inside = metal4 & outline & metal3
+        edges = metal4.edges().inside_part(outline & metal3)
+        outlines.append(Outline(round(box.width() * unit, 3), round(box.height() * unit, 3),
+                                inside.area() * unit * unit, edges.length() * unit))
+    return outlines
+
+
+def _capacitance(text, where):
+    number = text.lower()
+    factor = 1.0
+    if number and number[-1] in SCALE:
+        number, factor = number[:-1], SCALE[number[-1]]
+    try:
+        value = float(number) * factor
+    except ValueError:
+        raise CheckError(f"{where}: capacitance {text!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise CheckError(f"{where}: capacitance {text!r} is not a positive number")
+    return value
+
+
+def shielded_copy(netlist, outlines, terms):
+    """The netlist with the shielded overlap removed, and what was removed from each MIM.
+
+    A MIM is matched to its outlines by width and length. Outlines of one size
+    must shield within 5 % of each other, because the netlist does not say
+    which is which. From the capacitance between a MIM's plates, the geometry's
+    shielded overlap is removed, or all of it where Magic put less there.
+    """
+    lines = netlist.splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise CheckError("the netlist holds no .subckt")
+    devices = []
+    for line in lines:
+        found = MIM_DEVICE.match(line)
+        if found:
+            sizes = dict(re.findall(r"(\w+)=(\S+)", found[4]))
+            try:
+                devices.append((found[1], found[2], found[3], round(float(sizes["w"]), 3), round(float(sizes["l"]), 3)))
+            except (KeyError, ValueError):
+                raise CheckError(f"MIM {found[1]} has no numeric w and l") from None
+    if not devices:
+        raise CheckError("the netlist holds no sky130_fd_pr__cap_mim_m3_1")
+
+    classes = {}
+    for outline in outlines:
+        classes.setdefault((outline.width, outline.length), []).append(outline.shielded(terms))
+    removal = {}
+    for name, top, bottom, width, length in devices:
+        values = classes.get((width, length), [])
+        count = sum(1 for device in devices if device[3:] == (width, length))
+        if len(values) != count:
+            raise CheckError(f"{count} MIMs of {width} x {length} um in the netlist, {len(values)} in the layout")
+        if max(values) > 1.05 * min(values):
+            raise CheckError(f"the {width} x {length} um MIMs shield {min(values):.3g} to {max(values):.3g} F, "
+                             f"so they cannot be told apart")
+        removal[frozenset((top, bottom))] = removal.get(frozenset((top, bottom)), 0.0) + values[0]
+
+    between = {pair: [] for pair in removal}
+    for index, line in enumerate(lines):
+        found = CAPACITOR.match(line)
+        if found and frozenset((found[2], found[3])) in between:
+            between[frozenset((found[2], found[3]))].append((index, _capacitance(found[4], found[1])))
+
+    removed = {}
+    for pair, shielded in removal.items():
+        total = sum(value for _, value in between[pair])
+        cut = min(total, shielded)
+        scale = (total - cut) / total if total else 1.0
+        for index, value in between[pair]:
+            found = CAPACITOR.match(lines[index])
+            lines[index] = f"{found[1]} {found[2]} {found[3]} {value * scale:.6g}{found[5]}"
+        removed[tuple(sorted(pair))] = (total, cut)
+    return "\n".join(lines) + "\n", removed
+
+
+def charge_limits(path=None):
+    """Least and greatest charge gain of the specification's charge_gain row, in mV/fC."""
+    path = Path(path) if path else kit_module.limits_path()
+    try:
+        with open(path, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"limits file {path} cannot be read ({error})") from None
+    for row in rows:
+        if isinstance(row, dict) and row.get("name") == "charge_gain":
+            try:
+                return float(row["min"]), float(row["max"])
+            except (KeyError, TypeError, ValueError):
+                raise CheckError(f"{path}: the charge_gain row has no numeric min and max") from None
+    raise CheckError(f"{path} has no charge_gain row")
+
+
+def gain_runs(netlists, runs, folder, workers=1):
+    """Charge gain of each netlist in each run (label, corner, seed), in mV/fC."""
+    from umbis.spice import run_deck
+
+    deck = PROJECT_ROOT / "benches" / "csa" / "charge.sp"
+    jobs = [(name, path, label, corner, seed) for name, path in netlists.items() for label, corner, seed in runs]
+
+    def one(job):
+        name, path, label, corner, seed = job
+        figures = run_deck(deck, corner, path, Path(folder) / name / label, seed=seed)
+        if "gain_mv_fc" not in figures:
+            raise CheckError(f"the charge bench printed no gain_mv_fc for {name} at {label}")
+        return figures["gain_mv_fc"]
+
+    with ThreadPoolExecutor(workers) as pool:
+        values = list(pool.map(one, jobs))
+    table = {}
+    for (name, _, label, _, _), value in zip(jobs, values):
+        table.setdefault(label, {})[name] = value
+    return table
+
+
+def gain_misses(table, limits):
+    """(run, netlist, gain) of every gain outside the limits."""
+    least, greatest = limits
+    return [(label, name, value) for label, row in table.items() for name, value in row.items()
+            if not least <= value <= greatest]
+
+
+def widest_difference(table, first, second):
+    """(run, relative difference) where the second netlist's gain departs most from the first's."""
+    if not table:
+        raise CheckError("no gain runs to compare")
+    differences = {label: row[second] / row[first] - 1 for label, row in table.items()}
+    label = max(differences, key=lambda key: abs(differences[key]))
+    return label, differences[label]

@@ -307,19 +307,47 @@ class MimCap:
     """cap_mim_m3_1 as the generator draws it, with the bottom-plate contact strip on the right.
 
     The generator centres the whole drawing, so the capm square sits 0.73 um left of the cell origin.
+    With strip set, the top plate's contact and its metal4 cover only a strip of that width along
+    the east or west edge, because Magic counts metal4 over metal3 through the top plate, which
+    shields it in the device.
     """
 
     w: float
     l: float
     generator: str = "sky130_fd_pr__cap_mim_m3_1"
     offset: float = -0.73
+    strip: float = 0.0
+    side: str = "east"
+
+    # The generator's margin from the capm edge to its contact
+    SURROUND = 0.2
 
     def params(self) -> dict:
-        return {"w": f"{self.w:g}", "l": f"{self.l:g}", "nx": 1, "ny": 1}
+        values = {"w": f"{self.w:g}", "l": f"{self.l:g}", "nx": 1, "ny": 1}
+        if self.strip:
+            if self.side not in ("east", "west"):
+                raise ValueError(f"a contact strip sits east or west, not {self.side}")
+            widest = self.w - 2 * self.SURROUND
+            if not 0.32 <= self.strip <= widest:
+                raise ValueError(f"a contact strip of {self.strip} um does not fit 0.32 um to {widest:g} um")
+            # The generator keeps a coverage of + on the west and - on the east.
+            sign = "-" if self.side == "east" else "+"
+            values["ccov"] = f"{sign}{100 * self.strip / widest:.6f}"
+        return values
 
     @property
     def capm(self) -> Box:
         return centred(self.offset, 0.0, self.w, self.l)
+
+    @property
+    def contact(self) -> Box:
+        """The top plate's contact, which its metal4 covers with 5 nm to spare."""
+        inner = self.capm.grow(-self.SURROUND)
+        if not self.strip:
+            return inner
+        if self.side == "east":
+            return Box(inner.x1 - self.strip, inner.y0, inner.x1, inner.y1)
+        return Box(inner.x0, inner.y0, inner.x0 + self.strip, inner.y1)
 
     @property
     def extent(self) -> Box:

@@ -82,8 +82,12 @@ def fet_header(process, temp, kit_name="sky130A"):
 # One run
 # ----------------------------------------------------------------------------
 
-def run_deck(deck, corner, netlist, folder=None, seconds_limit=600):
-    """Runs a bench deck at one corner and returns its printed figures."""
+def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None):
+    """Runs a bench deck at one corner and returns its printed figures.
+
+    With a seed, the corner's mismatch section is taken and ngspice draws its
+    mismatch from that seed.
+    """
     deck = Path(deck)
     netlist = Path(netlist)
     for path in (deck, netlist):
@@ -91,7 +95,10 @@ def run_deck(deck, corner, netlist, folder=None, seconds_limit=600):
             raise SpiceError(f"{path} does not exist")
 
     title, _, rest = deck.read_text().partition("\n")
-    text = "\n".join([title, corner_header(corner), f".include {netlist.resolve()}", rest])
+    header = corner_header(corner, mismatch=seed is not None)
+    if seed is not None:
+        header += f".option seed={int(seed)}\n"
+    text = "\n".join([title, header, f".include {netlist.resolve()}", rest])
     text = text.replace("{vdd}", f"{corner.vdd:g}")
     output = run_text(text, f"{deck.name} at {corner.name}", folder,
                       prefix=f"umbis_{deck.stem}_{corner.name}_", seconds_limit=seconds_limit)

@@ -118,8 +118,10 @@ def simulate(netlist, corner, folder=None):
         found = figures.get(f"noise_frequency_{index}")
         if found is None or not math.isclose(found, frequency, rel_tol=1e-6):
             raise HandAnalysisError(f"{where}: noise point {index} is at {found} Hz, not {frequency:g} Hz")
-    figures.update({f"openloop.{name}": value for name, value in run_deck(BENCHES / "openloop.sp", corner, netlist).items()})
-    figures.update({f"noise.{name}": value for name, value in run_deck(BENCHES / "noise.sp", corner, netlist).items()})
+    for bench in ("openloop", "noise"):
+        run = None if folder is None else Path(folder) / bench
+        figures.update({f"{bench}.{name}": value
+                        for name, value in run_deck(BENCHES / f"{bench}.sp", corner, netlist, run).items()})
     return figures
 
 

@@ -52,6 +52,8 @@ GATE_ASIDE = 0.8
 SHIELD = "VSS"
 STUB_CLEARANCE = 0.62
 CAP_GAP = 3.4
+CAP_STRIP = 0.4
+LEG_WIDTH = 0.3
 EMPTY_CHANNEL = 1.4
 OUTER_RING = 0.5
 OUTER_INSET = 0.15
@@ -235,8 +237,11 @@ class CapRow:
     """Cc, Cf1 and Cf2 in a row, every terminal taken down to the channel below on m2."""
 
     def __init__(self, cf: MimCap, cc: MimCap, nets: dict[str, str]):
-        self.cf, self.cc, self.nets = cf, cc, nets
-        self.order = [("xcf2", cf), ("xcc", cc), ("xcf1", cf)]
+        self.nets = nets
+        # Each top plate's metal4 is a strip on the edge where its wire lands.
+        self.order = [("xcf2", replace(cf, strip=CAP_STRIP, side="east")),
+                      ("xcc", replace(cc, strip=CAP_STRIP, side="east")),
+                      ("xcf1", replace(cf, strip=CAP_STRIP, side="west"))]
         self.origins = []
         cursor = 0.0
         for _, cap in self.order:
@@ -251,10 +256,12 @@ class CapRow:
 
     def draw(self, canvas: Canvas, x: float, y: float, ring: Box | None) -> list[Pin]:
         pins = []
-        capms = []
+        capms, strips = [], []
         for (name, cap), origin in zip(self.order, self.origins):
             canvas.device(name, cap.generator, cap.params(), x + origin, y, extent=cap.extent)
             capms.append(cap.capm.shift(x + origin, y))
+            contact = cap.contact.shift(x + origin, y)
+            strips.append((contact.x0 + contact.x1) / 2)
 
         def bottom_tab(capm: Box, net: str, tab_x: float):
             base = capm.y0
@@ -264,24 +271,26 @@ class CapRow:
 
         def top_tab(capm: Box, net: str, tab_x: float):
             base = capm.y0
-            canvas.paint("m4", Box(tab_x - 0.3, base - 1.9, tab_x + 0.3, capm.y0 + 0.6))
+            canvas.paint("m4", Box(tab_x - 0.2, base - 1.9, tab_x + 0.2, capm.y0 + 0.6))
             canvas.paint("m3", Box(tab_x - 0.25, base - 2.6, tab_x + 0.25, base - 1.45))
             canvas.via("via3", tab_x, base - 1.7)
             canvas.via("via2", tab_x, base - 2.3)
             pins.append(Pin(net, tab_x, base - 2.3, False))
 
         cf2, cc, cf1 = capms
+        strip_cf2, strip_cc, strip_cf1 = strips
         bottom_tab(cf2, self.nets["cf2_bottom"], cf2.x0 + 1.0)
         bottom_tab(cc, self.nets["cc_bottom"], cc.x0 + 1.0)
-        top_tab(cc, self.nets["cc_top"], cc.x1 - 1.0)
+        top_tab(cc, self.nets["cc_top"], strip_cc)
         bottom_tab(cf1, self.nets["cf1_bottom"], cf1.x1 - 2.0)
 
         # Cc sits between the two halves of Cf as a shield between IN and OUT, so the
         # top plates of Cf2 and Cf1 are joined on m4 above the whole row
         bridge_y = max(cap.y1 for cap in capms) + 0.6
-        canvas.paint("m4", Box(cf2.x1 - 1.2, cf2.y1 - 1.0, cf2.x1 - 0.6, bridge_y + 0.6))
-        canvas.paint("m4", Box(cf2.x1 - 1.2, bridge_y, cf1.x0 + 1.2, bridge_y + 0.6))
-        canvas.paint("m4", Box(cf1.x0 + 0.6, cf1.y1 - 1.0, cf1.x0 + 1.2, bridge_y + 0.6))
+        half = LEG_WIDTH / 2
+        canvas.paint("m4", Box(strip_cf2 - half, cf2.y1 - 1.0, strip_cf2 + half, bridge_y + 0.6))
+        canvas.paint("m4", Box(strip_cf2 - half, bridge_y, strip_cf1 + half, bridge_y + 0.6))
+        canvas.paint("m4", Box(strip_cf1 - half, cf1.y1 - 1.0, strip_cf1 + half, bridge_y + 0.6))
         return pins
 
 
@@ -772,6 +781,24 @@ def smallest(sizing: CsaSizing) -> tuple[Canvas, Box]:
 
 def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
     """Write csa.tcl, run Magic, and leave csa.mag, csa.gds and csa.lef; returns the area in um2."""
+    out_dir = Path(out_dir)
+    place = next(path for path in (out_dir, *out_dir.parents) if path.exists())
+    if not place.is_dir():
+        raise LayoutError(f"cannot write the views into {out_dir}, because {place} is a file, not a folder")
+
+    def clear():
+        try:
+            if out_dir.is_dir():
+                for item in [*out_dir.glob("*.mag"), *(out_dir / name for name in (
+                        f"{CELL}.gds", f"{CELL}.lef", f"{CELL}.tcl", "magic.log"))]:
+                    item.unlink(missing_ok=True)
+        except OSError as error:
+            raise LayoutError(f"cannot remove the views in {out_dir} ({error.strerror})") from None
+
+    # The views of an earlier run are removed before anything else, so a
+    # failed run leaves none that sign-off could take for this sizing's.
+    clear()
+
     sizing = load_sizing(sizing_path)
     floorplan_devices(sizing)
     canvas, outline = smallest(sizing)
@@ -779,7 +806,6 @@ def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
                                  or canvas.extent.x1 > outline.x1 + 1e-6 or canvas.extent.y1 > outline.y1 + 1e-6):
         raise LayoutError(f"drawing {canvas.extent} spills out of the outline {outline}")
 
-    out_dir = Path(out_dir)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise LayoutError("PDK_ROOT is not set")
@@ -790,8 +816,11 @@ def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
     if magic is None:
         raise LayoutError("magic is not on PATH")
 
-    out_dir.parent.mkdir(parents=True, exist_ok=True)
-    stage = Path(tempfile.mkdtemp(prefix=f".{CELL}-", dir=out_dir.parent))
+    try:
+        out_dir.parent.mkdir(parents=True, exist_ok=True)
+        stage = Path(tempfile.mkdtemp(prefix=f".{CELL}-", dir=out_dir.parent))
+    except OSError as error:
+        raise LayoutError(f"cannot stage the views beside {out_dir} ({error.strerror})") from None
     try:
         tcl = stage / f"{CELL}.tcl"
         tcl.write_text(script(CELL, canvas.lines, {"gds": f"{CELL}.gds", "lef": f"{CELL}.lef"}))
@@ -803,11 +832,21 @@ def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
         for suffix in ("mag", "gds", "lef"):
             if not (stage / f"{CELL}.{suffix}").is_file():
                 raise LayoutError(f"Magic wrote no {CELL}.{suffix}")
-        out_dir.mkdir(parents=True, exist_ok=True)
-        for item in out_dir.glob("*.mag"):
-            item.unlink()
-        for item in stage.iterdir():
-            shutil.move(str(item), out_dir / item.name)
+
+        # csa.gds is moved last, so a move stopped part way never leaves it
+        # beside an incomplete set. A failed move removes the views again.
+        items = sorted(stage.iterdir(), key=lambda item: (item.stem == CELL, item.suffix == ".gds"))
+        moved = False
+        try:
+            out_dir.mkdir(parents=True, exist_ok=True)
+            for item in items:
+                shutil.move(str(item), out_dir / item.name)
+            moved = True
+        except OSError as error:
+            raise LayoutError(f"cannot move the views into {out_dir} ({error.strerror})") from None
+        finally:
+            if not moved:
+                clear()
     finally:
         shutil.rmtree(stage, ignore_errors=True)
     return area_um2(outline)

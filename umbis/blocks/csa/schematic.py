@@ -171,6 +171,12 @@ def write_schematic(sizing_path, out_path):
     """Writes the netlist through a temporary file, so that a failure leaves
     no netlist behind, not even one from an earlier sizing."""
     out_path = Path(out_path)
+    if out_path.is_dir():
+        raise UmbisError(f"cannot write the netlist {out_path}, because it is a folder")
+    place = next(path for path in out_path.parents if path.exists())
+    if not place.is_dir():
+        raise UmbisError(f"cannot write the netlist {out_path}, because {place} is a file, not a folder")
+
     try:
         sizing = load_sizing(sizing_path)
         text = netlist(sizing, f"{CELL} : charge-sensitive amplifier from {sizing_path}")
@@ -178,11 +184,14 @@ def write_schematic(sizing_path, out_path):
         out_path.unlink(missing_ok=True)
         raise
 
-    out_path.parent.mkdir(parents=True, exist_ok=True)
     temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}")
     try:
+        out_path.parent.mkdir(parents=True, exist_ok=True)
         temporary.write_text(text)
         os.replace(temporary, out_path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise UmbisError(f"cannot write the netlist {out_path} ({error.strerror})") from None
     except BaseException:
         temporary.unlink(missing_ok=True)
         raise
