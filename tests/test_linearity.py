@@ -22,9 +22,11 @@ spec = importlib.util.spec_from_file_location("linearity", SCRIPT)
 linearity = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(linearity)
 
-CHARGES = linearity.CHARGES_FC
+CHARGES        = linearity.CHARGES_FC
+TOP            = max(CHARGES)
+BELOW_TOP      = sorted(CHARGES)[-2]
 SLOPE_V_PER_FC = 0.01
-BASE_V = 0.27
+BASE_V         = 0.27
 
 
 # ----------------------------------------------------------------------------
@@ -43,17 +45,41 @@ def leverage(charges, row, column):
     return 1 / count + (row - mean) * (column - mean) / spread
 
 
-def log_text(peaks, bases):
+def log_text(peaks, bases, hole_peaks=None, hole_bases=None):
+    """A run log as ngspice writes it. The holes repeat the electrons unless given."""
+    hole_peaks = peaks if hole_peaks is None else hole_peaks
+    hole_bases = bases if hole_bases is None else hole_bases
     lines = ["Circuit: csa linearity", ""]
     lines += [f"{f'base_{charge}fc':<20}=  {value:e}" for charge, value in bases.items()]
     lines += [f"{f'top_{charge}fc':<20}=  {value:e} at=  1.0e-05" for charge, value in peaks.items()]
+    lines += [f"{f'hole_base_{charge}fc':<20}=  {value:e}" for charge, value in hole_bases.items()]
+    lines += [f"{f'hole_low_{charge}fc':<20}=  {-value:e} at=  3.0e-04" for charge, value in hole_peaks.items()]
     lines += [f"peak_{charge}fc = {value:e}" for charge, value in peaks.items()]
+    lines += [f"hole_peak_{charge}fc = {value:e}" for charge, value in hole_peaks.items()]
     return "\n".join(lines) + "\n"
 
 
-def write_log(folder, peaks, bases):
-    (folder / "run.log").write_text(log_text(peaks, bases))
+def write_log(folder, peaks, bases, hole_peaks=None, hole_bases=None):
+    (folder / "run.log").write_text(log_text(peaks, bases, hole_peaks, hole_bases))
     return folder
+
+
+def run_script(folder):
+    return subprocess.run(["python3", str(SCRIPT)], cwd=PROJECT_ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def printed(stdout):
+    results = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition("=")
+        results[name.strip()] = float(value)
+    return results
+
+
+def clipped(limit_v, charges=CHARGES):
+    """Peaks of 10 mV/fC that clip softly at limit_v, as tanh does."""
+    return {charge: limit_v * math.tanh(SLOPE_V_PER_FC * charge / limit_v) for charge in charges}
 
 
 def flat(charges=CHARGES):
@@ -66,7 +92,7 @@ def flat(charges=CHARGES):
 
 def test_linear_peaks_give_full_range_and_no_deviation():
     peaks = straight()
-    assert linearity.input_range(peaks) == 40
+    assert linearity.input_range(peaks) == TOP
     assert linearity.deviation(peaks) == pytest.approx(0, abs=1e-9)
 
 
@@ -75,37 +101,92 @@ def test_linear_peaks_give_full_range_and_no_deviation():
 # ----------------------------------------------------------------------------
 
 def low_top_peak(ratio):
-    """Linear peaks with the 40 fC peak lowered until it sits ratio off its fitted line."""
-    # A drop d at 40 fC leaves a residual d (1 - h) there and pulls the line
-    # at 40 fC down by d h, with h the point's own leverage.
-    own = leverage(CHARGES, 40, 40)
-    line = SLOPE_V_PER_FC * 40
+    """Linear peaks with the top peak lowered until it sits ratio off its fitted line."""
+    # A drop d at the top leaves a residual d (1 - h) there and pulls the
+    # line at the top down by d h, with h the point's own leverage.
+    own = leverage(CHARGES, TOP, TOP)
+    line = SLOPE_V_PER_FC * TOP
     drop = ratio * line / ((1 - own) + ratio * own)
     peaks = straight()
-    peaks[40] -= drop
+    peaks[TOP] -= drop
     return peaks
 
 
 def test_top_peak_just_past_tolerance_cuts_range():
     peaks = low_top_peak(0.021)
-    assert linearity.range_ratio(peaks, 40) == pytest.approx(0.021, rel=1e-9)
-    assert linearity.input_range(peaks) == 35
+    assert linearity.range_ratio(peaks, TOP) == pytest.approx(0.021, rel=1e-9)
+    assert linearity.input_range(peaks) == BELOW_TOP
 
 
 def test_top_peak_just_inside_tolerance_keeps_range():
     peaks = low_top_peak(0.019)
-    assert linearity.range_ratio(peaks, 40) == pytest.approx(0.019, rel=1e-9)
-    assert linearity.input_range(peaks) == 40
+    assert linearity.range_ratio(peaks, TOP) == pytest.approx(0.019, rel=1e-9)
+    assert linearity.input_range(peaks) == TOP
 
 
 def test_range_is_largest_passing_charge_not_first_failure():
-    # A high 1 fC peak fails every short fit but not the full one, so the
-    # range is 40 fC and not 2 fC.
+    # A high 1 fC peak fails every short fit but the first and the full one,
+    # so the range is the top charge and not 5 fC.
     peaks = straight()
-    peaks[1] += 0.0105
-    assert linearity.range_ratio(peaks, 35) > 0.02
-    assert linearity.range_ratio(peaks, 40) <= 0.02
-    assert linearity.input_range(peaks) == 40
+    peaks[1] += 0.021
+    assert all(linearity.range_ratio(peaks, charge) > 0.02 for charge in CHARGES[2:-1])
+    assert linearity.range_ratio(peaks, TOP) <= 0.02
+    assert linearity.input_range(peaks) == TOP
+
+
+# ----------------------------------------------------------------------------
+# Range between two charges and at the end of the sweep
+# ----------------------------------------------------------------------------
+
+def test_range_between_two_charges(tmp_path):
+    # Clipping at 1 V leaves the 50 fC fit at 1.84 % and the 55 fC fit at
+    # 2.28 %, and every fit above it further out.
+    peaks = clipped(1.0)
+    assert linearity.range_ratio(peaks, 50) == pytest.approx(0.01838, abs=1e-5)
+    assert linearity.range_ratio(peaks, 55) == pytest.approx(0.02279, abs=1e-5)
+    assert all(linearity.range_ratio(peaks, charge) > 0.02 for charge in CHARGES if charge > 50)
+
+    done = run_script(write_log(tmp_path, peaks, flat()))
+    assert done.returncode == 0, done.stderr
+    results = printed(done.stdout)
+    assert results["range_fc"] == 50
+    assert results["range_capped"] == 0
+    assert "top charge" not in done.stderr
+
+
+def test_range_never_left_is_capped(tmp_path):
+    done = run_script(write_log(tmp_path, straight(), flat(), clipped(1.0)))
+    assert done.returncode == 0, done.stderr
+    results = printed(done.stdout)
+    assert results["range_fc"] == TOP
+    assert results["range_capped"] == 1
+    assert results["range_holes_capped"] == 0
+    assert f"range_fc is the top charge of the sweep, as the fit up to {TOP} fC stays within 2 %" in done.stderr
+    assert "range_holes_fc is the top charge" not in done.stderr
+
+
+def test_holes_range_between_two_charges(tmp_path):
+    # Clipping at 0.6 V leaves the 30 fC fit at 1.53 % and the 35 fC fit at
+    # 2.19 %.
+    holes = clipped(0.6)
+    assert linearity.range_ratio(holes, 30) == pytest.approx(0.01531, abs=1e-5)
+    assert linearity.range_ratio(holes, 35) == pytest.approx(0.02192, abs=1e-5)
+    assert all(linearity.range_ratio(holes, charge) > 0.02 for charge in CHARGES if charge > 30)
+
+    results = linearity.figures(write_log(tmp_path, clipped(1.0), flat(), holes))
+    assert results["range_fc"] == 50
+    assert results["range_holes_fc"] == 30
+    assert results["range_capped"] == results["range_holes_capped"] == 0
+
+
+def test_holes_range_never_left_is_capped(tmp_path):
+    done = run_script(write_log(tmp_path, clipped(1.0), flat(), straight()))
+    assert done.returncode == 0, done.stderr
+    results = printed(done.stdout)
+    assert results["range_holes_fc"] == TOP
+    assert results["range_holes_capped"] == 1
+    assert results["range_capped"] == 0
+    assert "range_holes_fc is the top charge of the sweep" in done.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -113,11 +194,11 @@ def test_range_is_largest_passing_charge_not_first_failure():
 # ----------------------------------------------------------------------------
 
 def bent_top(percent):
-    """Peaks bent by k (1, -2, 1) at 20, 25 and 30 fC, which leaves the fitted line alone."""
+    """Peaks bent by k (1, -2, 1) at 10, 20 and 30 fC, which leaves the fitted line alone."""
     step = percent / 100 * SLOPE_V_PER_FC * 30 / 2
     peaks = straight()
-    peaks[20] += step
-    peaks[25] -= 2 * step
+    peaks[10] += step
+    peaks[20] -= 2 * step
     peaks[30] += step
     return peaks
 
@@ -132,19 +213,24 @@ def test_deviation_just_inside_two_percent():
 
 def test_deviation_ignores_charges_above_30_fc():
     peaks = bent_top(1.0)
-    peaks[40] *= 0.5
+    peaks[35] *= 0.5
+    peaks[TOP] *= 0.5
     assert linearity.deviation(peaks) == pytest.approx(1.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("charge", [1, 30])
-def test_largest_deviation_found_first_and_last(charge):
+@pytest.mark.parametrize("charge, worst_at", [(1, 1), (30, 20)])
+def test_largest_deviation_of_a_lifted_end(charge, worst_at):
+    # A lift at 1 fC leaves its largest residual there. The line follows a
+    # lift at 30 fC, the charge of most leverage, so closely that the largest
+    # residual is left at 20 fC.
     fitted = [q for q in CHARGES if q <= 30]
     lift = 0.003
     peaks = straight()
     peaks[charge] += lift
-    residual = lift * (1 - leverage(fitted, charge, charge))
+    residuals = {q: lift * ((q == charge) - leverage(fitted, q, charge)) for q in fitted}
+    assert max(residuals, key=lambda q: abs(residuals[q])) == worst_at
     line = SLOPE_V_PER_FC * 30 + lift * leverage(fitted, 30, charge)
-    assert linearity.deviation(peaks) == pytest.approx(100 * residual / line, rel=1e-9)
+    assert linearity.deviation(peaks) == pytest.approx(100 * abs(residuals[worst_at]) / line, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -181,8 +267,22 @@ def test_running_sum_baseline_fails(tmp_path):
         bases[charge] = BASE_V + total * SLOPE_V_PER_FC
         total += charge
     write_log(tmp_path, straight(), bases)
-    with pytest.raises(linearity.LinearityError, match="base_2fc moved"):
+    with pytest.raises(linearity.LinearityError, match=f"base_{CHARGES[1]}fc moved"):
         linearity.figures(tmp_path)
+
+
+@pytest.mark.parametrize("moved_mv", [5.1, -5.1])
+def test_hole_baseline_past_limit_fails(tmp_path, moved_mv):
+    hole_bases = flat()
+    hole_bases[TOP] += moved_mv / 1e3
+    write_log(tmp_path, straight(), flat(), straight(), hole_bases)
+    with pytest.raises(linearity.LinearityError, match=f"hole_base_{TOP}fc moved"):
+        linearity.figures(tmp_path)
+
+
+def test_step_from_electrons_to_holes_counts():
+    hole_bases = {charge: BASE_V + 2e-3 for charge in CHARGES}
+    assert linearity.baseline_shift(flat(), hole_bases) == pytest.approx(2e-3, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -195,8 +295,7 @@ def test_missing_run_log_fails(tmp_path):
 
 
 def test_missing_run_log_exits_non_zero(tmp_path):
-    done = subprocess.run(["python3", str(SCRIPT)], cwd=PROJECT_ROOT, capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    done = run_script(tmp_path)
     assert done.returncode != 0
     assert "run.log does not exist" in done.stderr
     assert "range_fc" not in done.stdout
@@ -212,59 +311,93 @@ def test_missing_folder_variable_exits_non_zero():
 
 def test_missing_peak_fails(tmp_path):
     peaks = straight()
-    del peaks[15]
-    write_log(tmp_path, peaks, flat())
-    with pytest.raises(linearity.LinearityError, match="peak_15fc is missing"):
+    del peaks[35]
+    write_log(tmp_path, peaks, flat(), straight())
+    with pytest.raises(linearity.LinearityError, match="^peak_35fc is missing"):
         linearity.figures(tmp_path)
 
 
 def test_missing_baseline_fails(tmp_path):
     bases = flat()
     del bases[40]
-    write_log(tmp_path, straight(), bases)
-    with pytest.raises(linearity.LinearityError, match="base_40fc is missing"):
+    write_log(tmp_path, straight(), bases, straight(), flat())
+    with pytest.raises(linearity.LinearityError, match="^base_40fc is missing"):
         linearity.figures(tmp_path)
 
 
+def test_missing_hole_peak_fails(tmp_path):
+    holes = straight()
+    del holes[35]
+    write_log(tmp_path, straight(), flat(), holes)
+    with pytest.raises(linearity.LinearityError, match="hole_peak_35fc is missing"):
+        linearity.figures(tmp_path)
+
+
+def test_missing_hole_baseline_fails(tmp_path):
+    hole_bases = flat()
+    del hole_bases[40]
+    write_log(tmp_path, straight(), flat(), straight(), hole_bases)
+    with pytest.raises(linearity.LinearityError, match="hole_base_40fc is missing"):
+        linearity.figures(tmp_path)
+
+
+def test_log_without_holes_fails():
+    text = "".join(line + "\n" for line in log_text(straight(), flat()).splitlines() if "hole" not in line)
+    with pytest.raises(linearity.LinearityError, match="hole_peak_1fc is missing"):
+        linearity.read_figures(text)
+
+
+@pytest.mark.parametrize("kind", ["peak", "hole_peak"])
 @pytest.mark.parametrize("garbled", ["2.7e-03x", "nan", "inf", "failed", ""])
-def test_garbled_number_fails(garbled):
-    text = log_text(straight(), flat()).replace("peak_10fc = 1.000000e-01", f"peak_10fc = {garbled}")
-    assert f"peak_10fc = {garbled}\n" in text
-    with pytest.raises(linearity.LinearityError, match="peak_10fc is not a number"):
+def test_garbled_number_fails(kind, garbled):
+    text = log_text(straight(), flat()).replace(f"\n{kind}_10fc = 1.000000e-01", f"\n{kind}_10fc = {garbled}")
+    assert f"\n{kind}_10fc = {garbled}\n" in text
+    with pytest.raises(linearity.LinearityError, match=f"^{kind}_10fc is not a number"):
         linearity.read_figures(text)
 
 
-def test_garbled_charge_name_fails():
-    text = log_text(straight(), flat()) + "peak_tenfc = 0.1\n"
-    with pytest.raises(linearity.LinearityError, match="no whole charge"):
+@pytest.mark.parametrize("kind", ["peak", "hole_peak"])
+def test_garbled_charge_name_fails(kind):
+    text = log_text(straight(), flat()) + f"{kind}_tenfc = 0.1\n"
+    with pytest.raises(linearity.LinearityError, match=f"^{kind}_tenfc names no whole charge"):
         linearity.read_figures(text)
 
 
-def test_repeated_peak_fails():
-    text = log_text(straight(), flat()) + "peak_5fc = 0.05\n"
-    with pytest.raises(linearity.LinearityError, match="twice"):
+@pytest.mark.parametrize("kind", ["peak", "hole_peak"])
+def test_repeated_peak_fails(kind):
+    text = log_text(straight(), flat()) + f"{kind}_5fc = 0.05\n"
+    with pytest.raises(linearity.LinearityError, match=f"^{kind}_5fc is printed twice"):
         linearity.read_figures(text)
 
 
-def test_unknown_charge_fails():
-    text = log_text(straight(), flat()) + "peak_50fc = 0.5\n"
-    with pytest.raises(linearity.LinearityError, match="not a charge"):
+@pytest.mark.parametrize("kind", ["peak", "hole_peak"])
+def test_unknown_charge_fails(kind):
+    text = log_text(straight(), flat()) + f"{kind}_90fc = 0.9\n"
+    with pytest.raises(linearity.LinearityError, match=f"^{kind}_90fc is not a charge"):
         linearity.read_figures(text)
 
 
 def test_negative_peak_fails():
     peaks = straight()
     peaks[5] = -peaks[5]
-    with pytest.raises(linearity.LinearityError, match="peak_5fc is not positive"):
-        linearity.read_figures(log_text(peaks, flat()))
+    with pytest.raises(linearity.LinearityError, match="^peak_5fc is not positive"):
+        linearity.read_figures(log_text(peaks, flat(), straight()))
+
+
+def test_hole_dip_of_wrong_sense_fails():
+    # A hole that lifts the shaper output gives a negative depth.
+    holes = straight()
+    holes[5] = -holes[5]
+    with pytest.raises(linearity.LinearityError, match="hole_peak_5fc is not positive"):
+        linearity.read_figures(log_text(straight(), flat(), holes))
 
 
 def test_two_charges_fail_and_three_pass():
     two, three = (1, 2), (1, 2, 5)
     with pytest.raises(linearity.LinearityError, match="2 charges found"):
         linearity.read_figures(log_text(straight(charges=two), flat(two)), two)
-    peaks, bases = linearity.read_figures(log_text(straight(charges=three), flat(three)), three)
-    assert sorted(peaks) == sorted(bases) == [1, 2, 5]
+    found = linearity.read_figures(log_text(straight(charges=three), flat(three)), three)
+    assert all(sorted(found[kind]) == [1, 2, 5] for kind in linearity.KINDS)
 
 
 # ----------------------------------------------------------------------------
@@ -299,7 +432,8 @@ def test_figures_match_hand_calculation(tmp_path):
 
     write_log(tmp_path, peaks, bases)
     results = linearity.figures(tmp_path, charges)
-    assert results["range_fc"] == 30
+    assert results["range_fc"] == results["range_holes_fc"] == 30
+    assert results["range_capped"] == results["range_holes_capped"] == 0
     assert results["deviation_pct"] == pytest.approx(100 * 13 / 731, rel=1e-6)
     assert results["baseline_shift_mv"] == pytest.approx(1.2, rel=1e-6)
 
@@ -316,15 +450,13 @@ def test_schematic_range_at_typical(tmp_path):
     typical = next(corner for corner in corners() if corner.name == "tt")
 
     run_deck(DECK, typical, NETLIST, tmp_path)
-    done = subprocess.run(["python3", str(SCRIPT)], cwd=PROJECT_ROOT, capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
 
-    results = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition("=")
-        results[name.strip()] = float(value)
+    results = printed(done.stdout)
     print(done.stdout)
-    assert set(results) == {"range_fc", "deviation_pct", "baseline_shift_mv"}
+    assert set(results) == {"range_fc", "range_capped", "deviation_pct", "baseline_shift_mv",
+                            "range_holes_fc", "range_holes_capped"}
     assert all(math.isfinite(value) for value in results.values())
     assert results["range_fc"] >= 30
+    assert results["range_capped"] == results["range_holes_capped"] == 0

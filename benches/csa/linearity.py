@@ -9,13 +9,14 @@ import re
 import sys
 from pathlib import Path
 
-CHARGES_FC = (1, 2, 5, 10, 15, 20, 25, 30, 35, 40)
-RANGE_TOLERANCE = 0.02
+CHARGES_FC       = (1, 5, 10, 20, 30, 35, 40, 45, 50, 55, 60, 65, 70, 80)
+RANGE_TOLERANCE  = 0.02
 DEVIATION_TOP_FC = 30
 BASELINE_LIMIT_V = 5e-3
-FEWEST_CHARGES = 3
+FEWEST_CHARGES   = 3
 
-FIGURE = re.compile(r"^\s*(peak|base)_(\w+?)fc\s*=(.*)$")
+KINDS  = ("peak", "base", "hole_peak", "hole_base")
+FIGURE = re.compile(r"^\s*((?:hole_)?(?:peak|base))_(\w+?)fc\s*=(.*)$")
 
 
 class LinearityError(Exception):
@@ -27,8 +28,8 @@ class LinearityError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_figures(text, charges=CHARGES_FC):
-    """Returns the peaks and baselines in volts, each keyed by charge in fC."""
-    found = {"peak": {}, "base": {}}
+    """Returns {kind: {charge in fC: volts}} for the peaks and baselines of either sign."""
+    found = {kind: {} for kind in KINDS}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
@@ -48,7 +49,6 @@ def read_figures(text, charges=CHARGES_FC):
             raise LinearityError(f"{name} is printed twice")
         found[kind][charge] = value
 
-    peaks, bases = found["peak"], found["base"]
     for kind, values in found.items():
         unknown = sorted(set(values) - set(charges))
         if unknown:
@@ -56,15 +56,17 @@ def read_figures(text, charges=CHARGES_FC):
         missing = [charge for charge in charges if charge not in values]
         if missing:
             raise LinearityError(f"{kind}_{missing[0]}fc is missing")
-    if len(peaks) < FEWEST_CHARGES:
-        raise LinearityError(f"{len(peaks)} charges found, at least {FEWEST_CHARGES} are needed")
+    if len(found["peak"]) < FEWEST_CHARGES:
+        raise LinearityError(f"{len(found['peak'])} charges found, at least {FEWEST_CHARGES} are needed")
 
     # A peak at or below zero means no signal or the wrong sense, and would
-    # make the relative figures meaningless.
-    for charge, peak in peaks.items():
-        if peak <= 0:
-            raise LinearityError(f"peak_{charge}fc is not positive: {peak:g} V")
-    return peaks, bases
+    # make the relative figures meaningless. The deck gives a hole's peak as
+    # the depth of its dip, so both signs must be positive here.
+    for kind in ("peak", "hole_peak"):
+        for charge, peak in found[kind].items():
+            if peak <= 0:
+                raise LinearityError(f"{kind}_{charge}fc is not positive: {peak:g} V")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -130,21 +132,22 @@ def deviation(peaks, top_fc=DEVIATION_TOP_FC):
     return 100 * worst / line_top
 
 
-def baseline_shift(bases):
-    """Largest change of the OUT baseline from one charge to the next, in volts."""
-    if len(bases) < 2:
+def baseline_shift(bases, hole_bases=None):
+    """Largest change of the OUT baseline from one charge to the next, in volts, holes after electrons."""
+    ordered = [(f"base_{charge}fc", bases[charge]) for charge in sorted(bases)]
+    ordered += [(f"hole_base_{charge}fc", hole_bases[charge]) for charge in sorted(hole_bases or {})]
+    if len(ordered) < 2:
         raise LinearityError("a baseline shift needs at least two charges")
-    ordered = [bases[charge] for charge in sorted(bases)]
 
     # A baseline that wanders means the bench or the block did not reset
     # before a charge, so the peaks are not comparable.
-    first = ordered[0]
-    for charge in sorted(bases):
-        moved = bases[charge] - first
+    first = ordered[0][1]
+    for name, value in ordered:
+        moved = value - first
         if abs(moved) > BASELINE_LIMIT_V:
-            raise LinearityError(f"base_{charge}fc moved {moved * 1e3:+.3f} mV from the first baseline, "
+            raise LinearityError(f"{name} moved {moved * 1e3:+.3f} mV from the first baseline, "
                                  f"more than {BASELINE_LIMIT_V * 1e3:g} mV")
-    return max(abs(later - earlier) for earlier, later in zip(ordered, ordered[1:]))
+    return max(abs(later - earlier) for (_, earlier), (_, later) in zip(ordered, ordered[1:]))
 
 
 # ----------------------------------------------------------------------------
@@ -155,12 +158,21 @@ def figures(folder, charges=CHARGES_FC):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise LinearityError(f"{log} does not exist")
-    peaks, bases = read_figures(log.read_text(errors="replace"), charges)
-    shift = baseline_shift(bases)
+    found = read_figures(log.read_text(errors="replace"), charges)
+    shift = baseline_shift(found["base"], found["hole_base"])
+    electrons = input_range(found["peak"])
+    holes = input_range(found["hole_peak"])
+
+    # A flag of 1 means that the fit through every charge stays within 2 %, so
+    # the range printed is the top charge of the sweep and the real range is
+    # at least that.
     return {
-        "range_fc": input_range(peaks),
-        "deviation_pct": deviation(peaks),
+        "range_fc": electrons,
+        "range_capped": int(electrons == max(charges)),
+        "deviation_pct": deviation(found["peak"]),
         "baseline_shift_mv": shift * 1e3,
+        "range_holes_fc": holes,
+        "range_holes_capped": int(holes == max(charges)),
     }
 
 
@@ -174,6 +186,10 @@ def main():
         sys.exit(f"linearity.py: {error}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    for name, flag in (("range_fc", "range_capped"), ("range_holes_fc", "range_holes_capped")):
+        if results[flag]:
+            print(f"linearity.py: {name} is the top charge of the sweep, as the fit up to "
+                  f"{results[name]:g} fC stays within 2 %", file=sys.stderr)
 
 
 if __name__ == "__main__":

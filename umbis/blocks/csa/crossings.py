@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import os
+import shutil
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +14,8 @@ from umbis.kit import Corner
 from umbis.spice import SpiceError, corner_header, cores, parse_figures, run_deck
 
 BENCHES = PROJECT_ROOT / "benches" / "csa"
-DECKS = ("supply", "openloop", "noise", "charge", "psrr")
+RUNS    = PROJECT_ROOT / "build" / "crossings"
+DECKS   = ("supply", "openloop", "noise", "charge", "psrr")
 
 FIGURES = (
     ("supply",    "idd_ua",                 "supply current (uA)"),
@@ -24,7 +25,10 @@ FIGURES = (
     ("charge",    "pedestal_mv",            "reset pedestal (mV)"),
     ("charge",    "residue_mv",             "reset residue (mV)"),
     ("linearity", "range_fc",               "input range (fC)"),
+    ("linearity", "range_capped",           "input range capped (0 or 1)"),
     ("linearity", "deviation_pct",          "nonlinearity (%)"),
+    ("linearity", "range_holes_fc",         "input range for holes (fC)"),
+    ("linearity", "range_holes_capped",     "input range for holes capped (0 or 1)"),
     ("loop",      "phase_margin_deg",       "phase margin, RST low (deg)"),
     ("loop",      "phase_margin_reset_deg", "phase margin, RST high (deg)"),
     ("psrr",      "psrr_10k_db",            "PSRR at 10 kHz (dB)"),
@@ -74,7 +78,7 @@ def run_corner(netlist, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     table = {}
     for deck in DECKS:
-        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist).items():
+        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist, folder / deck).items():
             table[f"{deck}.{name}"] = value
 
     run = folder / "linearity"
@@ -98,8 +102,24 @@ def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise UmbisError(f"netlist {netlist} does not exist")
-    folder = Path(folder or tempfile.mkdtemp(prefix="umbis_crossings_"))
+    if workers is not None and workers < 1:
+        raise UmbisError(f"workers must be at least 1, not {workers}")
     workers = workers or max(1, min(len(corners), cores(), 8))
+
+    # Corner folders are emptied first, so no file of an earlier run is read
+    # as this run's.
+    # The post scripts run from the project root, so the folder they are given
+    # must not be relative to where the command was started.
+    folder = Path(folder or RUNS).resolve()
+    for corner in corners:
+        run = folder / corner.name
+        try:
+            if run.is_dir():
+                shutil.rmtree(run)
+            run.mkdir(parents=True)
+        except OSError as error:
+            raise UmbisError(f"cannot make the run folder {run} ({error.strerror})") from None
+
     try:
         with ThreadPoolExecutor(workers) as pool:
             results = list(pool.map(lambda corner: run_corner(netlist, corner, folder / corner.name), corners))

@@ -111,7 +111,7 @@ datasheet exists.
 
 | Pin | Direction | Value or function |
 |---|---|---|
-| IN | input | detector node, 1 pF to VSS in every bench |
+| IN | input | detector node, takes electrons (OUT rises), 1 pF to VSS in every bench |
 | OUT | output | follower output, 0.5 pF load in every bench |
 | VREF | input | 0.27 V |
 | IBIAS | input | 1 uA into the pin |
