@@ -33,8 +33,10 @@ by its row in signoff/pending.
        VREF (0.27 V in the first cut), weak-inversion output devices and a
        narrow, long follower (0.7/0.9 um) whose VGS stays positive.
      - The openloop bench at ff_hot in the sign-off run (56.3 dB after
-       extraction), and the crossing runs of `umbis crossings` (53.1 dB at
-       sf, 1.14 V, 85 C). The sizing's window test is pending (umbis:sizing).
+       extraction in the CI check on commit 1b430e2), and the crossing runs of
+       `umbis crossings` on that extraction (51.9 dB at sf, 1.26 V, 85 C, and
+       52.9 dB at sf, 1.14 V, 85 C, doc/csa_crossings.md). The sizing's window
+       test is pending (umbis:sizing).
    * - 2
      - With RST low, IN has no DC path but leakage, so op, ac and noise
        benches linearise a saturated amplifier, or read the ENC low with
@@ -45,25 +47,30 @@ by its row in signoff/pending.
        from OUT to IN (Section 3, case 11).
      - Each of these benches prints vin_offset_mv, and
        tests/test_input_offset.py holds it below 10 mV on the schematic at
-       all five corners. The ENC hand check is pending (umbis:enc).
+       all five corners. tests/test_benches.py runs the noise bench on an
+       ideal integrator whose only noise is a 60 kohm series resistor and
+       holds its ENC within 2 % of the closed form (202.3 against 200.0 e-).
    * - 3
      - One 7 um MIM square spends 1.321 of the 1.353 gain window on its own
        spread, so the gain reads 8.46 mV/fC at ss with high passives.
      - Blocks charge_gain.
-     - Cf is two 9.63 um squares in series, centred after extraction so
-       that the loop-gain error lowers the high-gain ff corners more than
-       the ss corners (Section 3, case 16).
+     - Cf is two 9.85 um squares in series, centred both on the sign-off
+       extraction and on a copy without the overlap that the top plate
+       shields (Section 5, case 20).
      - The charge bench at every corner and over 40 samples in the sign-off
-       run (8.74 to 11.20 mV/fC after extraction). The sizing test of the
-       two capacitor corners is pending (umbis:sizing).
+       run (8.68 to 11.24 mV/fC after extraction on commit 1b430e2), and
+       `umbis shielding` after it. The sizing test of the two capacitor
+       corners is pending (umbis:sizing).
    * - 4
      - Charges injected after one reset sum to 33 fC and saturate OUT, so
        range_fc reads about 10 fC.
      - Blocks input_range.
      - The linearity bench resets before each charge and waits 10 us.
-     - The linearity bench resets for 4 us before each of ten charges from
-       1 to 40 fC, and its post script fails when a baseline moves by more
-       than 5 mV. The range is 40 fC at every CI corner after extraction.
+     - The linearity bench resets for 4 us before each of fourteen charges
+       from 1 to 80 fC, and its post script fails when a baseline moves by
+       more than 5 mV. The range is 40 to 50 fC at the CI corners after
+       extraction on commit 1b430e2, measured and not the sweep's end
+       (Section 5, case 21).
    * - 5
      - Without compensation the RST-low margin is 30 to 46 deg, and with RST
        high and a 3 kohm switch it is negative.
@@ -71,7 +78,8 @@ by its row in signoff/pending.
      - A 10 um MIM square at core_out and a 600 um xhigh_po resistor (about
        4.4 Mohm) in series with the reset switch.
      - The loop command in the sign-off run, with RST low and high, at every
-       corner after extraction (least margins 67.2 deg and 58.1 deg).
+       corner after extraction (least margins 65.7 deg and 57.1 deg on commit
+       1b430e2).
    * - 6
      - Cf joins OUT and IN inside the flat extracted cell, so a probe in a
        plain deck measures the wrong transfer, and an unlabelled core_out
@@ -102,8 +110,8 @@ by its row in signoff/pending.
      - Degrades the margin of input_range.
      - The switch is 0.42 by 0.15 um, and the reset resistance comes from the
        series resistor.
-     - The charge bench prints pedestal_mv (2.0 to 5.5 mV after extraction,
-       Section 3, case 15). The comparison with the sizing's predicted
+     - The charge bench prints pedestal_mv (1.9 to 5.5 mV after extraction
+       on commit 1b430e2, Section 3, case 15). The comparison with the sizing's predicted
        pedestal is pending (umbis:sizing).
 
 2. Cases from the second review
@@ -131,8 +139,8 @@ is now part of the design.
        transient bench (charge, linearity) uses exactly that pulse, and the
        charge bench starts its measured reset from 30 fC on Cf.
      - The charge bench prints residue_mv, the shift of the baseline after a
-       4 us reset of 30 fC (0.07 mV or less after extraction, at every
-       corner and crossing). Holding the
+       4 us reset of 30 fC (0.08 mV or less after extraction on commit
+       1b430e2, at every corner and crossing). Holding the
        residue in the sizing at high R and C is pending (umbis:sizing).
 
 3. Cases found during the first cut
@@ -178,8 +186,9 @@ after the plan was fixed. Each changed the design or a bench.
        gate-to-body capacitance, and the rejection at 10 kHz was 15 to 17 dB.
      - Misses the psrr stretch row by 23 dB.
      - The pair sits in an n-well of its own, tied to its source (tail) by
-       its n-tap ring. The rejection is 39 to 41 dB after extraction, at a
-       cost of about 0.5 dB of DC gain and 2 to 4 % of ENC.
+       its n-tap ring. The rejection is 40.0 to 41.7 dB after extraction on
+       commit 1b430e2, at a cost of about 0.5 dB of DC gain and 2 to 4 % of
+       ENC.
      - The psrr bench at every corner in the sign-off run.
    * - 15
      - RST ran beside IN in the first layout (1.0 fF), so the extracted
@@ -189,12 +198,12 @@ after the plan was fixed. Each changed the design or a bench.
        downwards, and IN runs above a VSS shield track (0.045 fF).
      - The charge bench's pedestal_mv after extraction.
    * - 16
-     - The fringe between the joined top plates of Cf and the two bottom
-       plates adds about 9 fF to each square, so with 9.85 um squares the
-       extracted charge gain read 8.37 mV/fC at ss, 85 C.
+     - The extraction puts about 9 fF beside each Cf square, so with 9.85 um
+       squares the extracted charge gain read 8.37 mV/fC at ss, 85 C.
      - Blocks charge_gain.
-     - The squares were cut to 9.63 um, which centres the extracted gain.
-     - The charge bench at every corner in the sign-off run.
+     - The squares were cut to 9.63 um. Case 20 showed that most of the
+       9 fF is shielded in the device, and replaced this fix.
+     - Case 20.
 
 4. Review of the changes
 ========================
@@ -238,13 +247,67 @@ project's benches. The table keeps what the review showed.
      - On the schematic the charge gain reads 11.84 mV/fC at ff, -20 C,
        above the 11.5 mV/fC limit.
      - None for sign-off, which holds the extracted netlist.
-     - The squares are centred on the extracted gain, which includes about
-       9 fF of fringe on each square (case 16). The extracted gain is 11.20
-       mV/fC at ff, -20 C.
-     - The charge bench at every corner in the sign-off run.
+     - Case 20 re-centred Cf without the shielded overlap, and the schematic
+       now reads 11.32 mV/fC at ff, -20 C on commit 1b430e2.
+     - The charge bench at every corner in the sign-off run, and
+       `umbis shielding`.
 
 The review found that the body on tail holds on headroom (the pair keeps
 0.22 V or more of VSD against 0.1 V of saturation voltage at the fs, 85 C
 crossing), on phase margin, and on start-up from a 1 us supply ramp with RST
 high at ss, -20 C. It did not look at the layout, the well capacitance of
 tail, or mismatch away from tt.
+
+5. Cases from the first repairs
+===============================
+
+A review of the first cut re-ran its own benches on the extracted netlist of
+commit e551f6b and found the cases below. The figures of the fix come from
+the CI check on commit 1b430e2 and the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The kit's Magic technology file puts the MIM layers last in its plane
+       order, so the extraction counts metal4 over metal3 through a MIM's
+       top plate, which shields it in the device. The generator covers the
+       whole plate with metal4, and an isolated 9.85 um square extracts
+       9.22 fF between its plates beside the kit model's 200.0 fF (the
+       technology file's area and side terms give 10.19 fF). Cf was centred
+       on that coupling, so without it the charge gain read 11.80 mV/fC at
+       ff, -20 C.
+     - The charge_gain row fails in the device while the sign-off passes.
+     - The top plates of Cf and Cc take metal4 only on a 0.4 um strip along
+       the edge where their wire lands (the generator's contact coverage),
+       which leaves 1.94 fF on the isolated square (1.72 fF from the
+       terms). Cf is two 9.85 um squares, centred on both extractions.
+       `umbis shielding` removes from a copy of the sign-off extraction the
+       coupling between each MIM's plates, up to what the technology file's
+       terms give for the metal4 inside its outline, and runs the charge
+       bench on both.
+     - tests/test_shielding.py runs benches/mim/isolated_mim.py and holds
+       Magic's figure within 15 % of the terms. `umbis shielding` runs in CI
+       after every sign-off at the five corners. Run once with 40 samples
+       and the 14 crossings on the extraction of commit 1b430e2, the gain
+       spans 8.630 to 11.259 mV/fC on the sign-off extraction and 8.687 to
+       11.356 mV/fC on the copy, and the two differ by 0.86 % at most, so no
+       'tool:' row is needed.
+   * - 21
+     - The linearity bench stopped at 40 fC, and at ss, -20 C and 85 C the
+       40 fC peak was already 2.1 to 2.3 % below the 1 to 10 fC slope, so
+       range_fc read the sweep's end and not the block's range.
+     - Blocks input_range from being measured.
+     - The bench injects 1 to 80 fC, past the largest range found at any
+       corner or crossing (65 fC), and prints range_capped = 1 where the
+       2 % band is never left. The same charges of holes give
+       range_holes_fc, which gates nothing.
+     - The linearity bench in the sign-off run (range 40 to 50 fC at the
+       corners, 45 to 55 fC over 40 samples, never capped), and the crossing
+       runs (35 to 65 fC).

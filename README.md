@@ -6,24 +6,60 @@ through schematic, layout, DRC, LVS, extraction and re-simulation. The first
 block is a charge-sensitive amplifier (CSA) for a beam monitor. A photodiode
 transimpedance amplifier and a gm-C shaper follow.
 
-## 1. Commands
+The gm/ID tables and the thesis's hand analysis are built, but the sizing
+search is not. The committed CSA sizing (blocks/csa/sizing.json) is therefore
+still a first pass, made with quick gm/ID runs in ngspice, and the search
+will replace it (umbis:sizing in signoff/pending).
 
-Two commands do all the set-up on a fresh machine, including the project
-venv (`.venv`, Python 3.11, from requirements.txt).
+## 1. Set-up and commands
+
+The project needs the machine's tools: ngspice 45, Magic 8.3, Netgen, KLayout
+and the command `signoff`. PDK_ROOT must name the folder that holds sky130A
+(for example /opt/pdk). The Makefile builds its own venv (`.venv`, from
+requirements.txt) from a Python 3.11 that it looks for in
+/root/.pyenv/versions/3.11*/bin and then on PATH, leaving out pyenv's shims,
+so it also works with an empty HOME. Another interpreter can be named with
+`make PYTHON311=/path/to/python3.11`. All Python packages named by the
+project are served at the pinned versions, so none was replaced. matplotlib
+draws the table plots.
+
+Two commands do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
-| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, and runs `signoff run signoff/csa.toml`. |
-| `make check` | Builds the same, runs the tests (`pytest tests/`), then runs `signoff run signoff/csa.toml`. This is what CI runs, through .ci/run. |
-| `make lut` | Sweeps the full gm/ID tables into build/lut/ (outside CI). `umbis lut --check` also compares random lookups with ngspice, and `umbis lut --plot` draws the tt tables under build/lut/plots/. |
-| `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice (outside CI). |
+| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `signoff run signoff/csa.toml`, then `umbis shielding`. |
+| `make check` | Builds the same, runs the tests (`pytest tests/`), then the sign-off and `umbis shielding`. This is what CI runs, through .ci/run. |
 
-The tools come with the machine: ngspice 45, Magic 8.3, Netgen, KLayout and
-the sky130A PDK under `$PDK_ROOT`. All Python packages named by the project
-are served at the pinned versions, so none was replaced. matplotlib draws the
-table plots.
+The `umbis` command, which the venv holds as .venv/bin/umbis, has the
+subcommands below. Each refuses a bad path or count with a one-line error
+and a non-zero exit.
 
-## 2. Sign-off
+| Subcommand | What it does |
+|---|---|
+| `umbis schematic` | Writes the CSA netlist build/csa/csa.spice from the sizing file. |
+| `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
+| `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
+| `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
+| `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. |
+| `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
+
+## 2. Results after a run
+
+The sign-off run writes its table of figures to
+build/signoff/csa/spec/table.md, every value by row and corner to
+build/signoff/csa/spec/values.csv, and the verdict, figures and checks to
+build/signoff/csa/report.json. Each bench's deck and log sit beside them,
+under build/signoff/csa/spec/BENCH/CORNER/. The extracted netlist that the
+benches ran on is build/signoff/csa/netlists/csa.spice. The layout can be
+looked at with `klayout build/csa/csa.gds`.
+
+A binding row must hold at every corner, and over the 40 mismatch samples
+where it names them, for the run to end in SIGNOFF PASS. A stretch row is
+measured and printed with the rest, but gates nothing, so a stretch miss
+still ends in PASS. The stretch rows are enc_low (250 e-), gain_spread and
+psrr (40 dB at 10 kHz).
+
+## 3. Sign-off
 
 The project needs the command `signoff`, which is installed and tested on the
 machine. It runs the kit's DRC and LVS, extracts parasitics and holds every
@@ -37,16 +73,21 @@ signoff/pending is the one list of unmet figures and unbuilt parts. Rows under
 are the project's own items, which `signoff` does not judge. No release is
 cut while the list holds a row.
 
-The first cut of the CSA meets every binding row after extraction, and its
-sign-off run ends in SIGNOFF PASS. It is not released, because the planted
-faults, the views, the gm/ID tables and the sizing search are still open in
+The CSA meets every binding row after extraction, and the sign-off run of
+the CI check on commit 1b430e2 ends in SIGNOFF PASS. It is not released,
+because the planted faults, the views and the sizing search are still open in
 signoff/pending. blocks/csa/sizing.md gives its figures and the reason for
-each size, doc/design_review.rst the review findings and their cover, and
-doc/csa_crossings.md the benches at the corner crossings, which
-`umbis crossings --netlist build/signoff/csa/netlists/csa.spice` runs outside
-CI after a sign-off run.
+each size, doc/design_review.rst the review findings and their cover,
+doc/csa_crossings.md the benches at the corner crossings and
+doc/hand_analysis.rst the core in the thesis's hand form.
 
-## 3. gm/ID tables
+The kit's Magic technology file lets metal4 over a MIM's top plate couple to
+the bottom plate's metal3, which the top plate shields in the device. The
+MIM top plates therefore take metal4 only on a narrow strip, and
+`umbis shielding` holds the charge gain on both extractions (doc/design_review.rst,
+case 20).
+
+## 4. gm/ID tables
 
 The tables hold, for each transistor type and each corner of
 signoff/csa.limits.toml, the figures of one finger of fixed width over L, VGS,
@@ -103,7 +144,7 @@ baseline results in the same run. The tolerance is 2 mV.
 | sky130_fd_pr__pfet_01v8_lvt | 0.54565 V | 0.54550 V | +0.16 mV |
 | sky130_fd_pr__nfet_03v3_nvt | -0.13185 V | -0.13188 V | +0.03 mV |
 
-## 4. CSA operating conditions
+## 5. CSA operating conditions
 
 The block's bias and timing are fixed values, the same at every corner and
 mismatch sample, and every bench uses them. They are given here until the
@@ -124,21 +165,22 @@ path. A reset shorter than 4 us leaves part of the last charge on Cf, and the
 residue builds up over repeated events. The charge bench starts its measured
 reset from 30 fC on Cf and prints the baseline shift it leaves (residue_mv).
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The table lists the folders.
 
 | Folder | Contents |
 |---|---|
 | umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, command line |
-| umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan and crossing runs |
+| umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs and hand-form figures |
 | blocks/csa/ | sizing.json and the note on how each size was chosen |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
+| benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
 | doc/ | design_review.rst, the crossing runs and the hand analysis |
 
-## 6. Run times
+## 7. Run times
 
 The times below are benchmarks, not tests. Each is one run of .ci/run on a
 fresh clone with an empty HOME, venv set-up included, on the commit named.
@@ -148,9 +190,12 @@ The restricted run was pinned with `taskset -c 0,1`.
 |---|---|---|---|---|
 | 2718e2b | 8 | 171 s | 53 s | 81 s |
 | 5d0b362 | 2 | 324 s (10.8 core-minutes at most) | 50 s | 239 s |
+| 1b430e2 | 8 | 422 s (30 core-minutes of CPU) | 152 s | 205 s |
 
-DRC, LVS, extraction and the LEF check take under 10 s together. The crossing
-runs of doc/csa_crossings.md take 36 s on 6 workers.
+DRC, LVS, extraction and the LEF check take under 10 s together. The
+linearity bench grew from 10 to 28 reset cycles on commit 1b430e2, and takes
+24 to 28 s a run at tt in place of 9 to 10 s. The crossing runs of
+doc/csa_crossings.md took 59 s on 8 workers on commit 1b430e2.
 
 The table sweeps were timed on commit 3bc016a. The full build is the median
 of three runs on 8 workers, and the CI slice is the median of three runs of

@@ -41,36 +41,39 @@ The table gives the reason for each device group.
 | pcasc_bias | 0.42 / 2.5 | Its VSG sets the mirror's VSD near 0.15 to 0.2 V. |
 | follower | 0.7 / 0.9 (nvt) | A narrow, long native device keeps its VGS above 0.1 V at ff, 85 C, so core_out stays on the cascodes' good side. |
 | reset_switch | 0.42 / 0.15 | Small gate, so the pedestal stays at 1.4 to 4.1 mV. |
-| Cf | 2 x 9.63 x 9.63 MIM in series | Centres the extracted charge gain in the window after the loop-gain error. The fringe between the joined top plates and the two bottom plates adds about 9 fF to each square, which 9.85 um squares did not allow for. |
-| Cc | 10 x 10 MIM | Crossover near 2.5 MHz with RST low and a phase margin near 67 deg. |
+| Cf | 2 x 9.85 x 9.85 MIM in series | Centres the charge gain in the window after the loop-gain error, both on the sign-off extraction and on a copy without the metal4 coupling that the top plate shields in the device (doc/design_review.rst, case 20). Each top plate takes metal4 only on a 0.4 um strip, so the two extractions differ by 0.86 % at most. |
+| Cc | 10 x 10 MIM | Crossover near 2.5 MHz with RST low and a phase margin near 67 deg. Its top plate takes metal4 on a strip too. |
 | reset resistor | 0.35 x 600 xhigh_po, 12 segments | About 4.4 Mohm, which moves the reset zero well below crossover. A design-only loop run gave about 60 deg with RST high, and about 52 deg with 350 um. |
 
 ## 3. Sign-off figures
 
-The figures below were printed by `signoff run signoff/csa.toml` on the
-extracted netlist of commit 2718e2b (build/signoff/csa/spec/values.csv and the
-benches' run logs). Every binding row is met, and the run ends in SIGNOFF
-PASS. doc/csa_crossings.md holds the same benches at the corner crossings.
+The figures below were printed by `signoff run signoff/csa.toml` in the CI
+check of commit 1b430e2 (build/signoff/csa/spec/values.csv and the benches'
+run logs). Every binding row is met, and the run ends in SIGNOFF PASS.
+doc/csa_crossings.md holds the same benches at the corner crossings.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| charge gain (mV/fC) | 9.87 | 8.75 | 8.74 | 11.20 | 11.15 |
+| charge gain (mV/fC) | 9.84 | 8.69 | 8.68 | 11.24 | 11.18 |
 | open-loop gain (dB) | 62.8 | 64.3 | 63.0 | 62.0 | 56.3 |
-| ENC (e-) | 244 | 220 | 281 | 212 | 278 |
+| ENC (e-) | 244 | 220 | 282 | 212 | 278 |
 | supply current (uA) | 16.79 | 16.66 | 16.92 | 16.66 | 16.89 |
-| input range (fC) | 40 | 40 | 40 | 40 | 40 |
-| nonlinearity (%) | 0.013 | 0.114 | 0.147 | 0.009 | 0.038 |
-| phase margin, RST low (deg) | 68.3 | 67.6 | 67.2 | 69.2 | 70.8 |
-| phase margin, RST high (deg) | 61.3 | 63.7 | 61.9 | 59.9 | 58.1 |
-| PSRR at 10 kHz (dB) | 39.9 | 40.9 | 40.5 | 39.2 | 40.3 |
-| reset pedestal (mV) | 3.3 | 2.0 | 2.3 | 4.9 | 5.5 |
-| reset residue after 4 us (mV) | -0.008 | 0.070 | 0.064 | -0.018 | -0.004 |
+| input range (fC) | 45 | 40 | 45 | 50 | 50 |
+| input range for holes (fC) | 10 | 20 | 10 | 10 | 5 |
+| nonlinearity (%) | 0.022 | 0.106 | 0.120 | 0.009 | 0.036 |
+| phase margin, RST low (deg) | 66.8 | 66.2 | 65.7 | 67.6 | 69.3 |
+| phase margin, RST high (deg) | 60.2 | 62.5 | 60.8 | 58.7 | 57.1 |
+| PSRR at 10 kHz (dB) | 40.7 | 41.7 | 41.2 | 40.0 | 41.2 |
+| reset pedestal (mV) | 3.3 | 1.9 | 2.3 | 4.9 | 5.5 |
+| reset residue after 4 us (mV) | -0.008 | 0.077 | 0.071 | -0.018 | -0.004 |
 
-Over 40 mismatch samples at tt the charge gain spans 9.83 to 9.89 mV/fC
-(sigma over mean 0.0013), the open-loop gain 60.2 to 64.7 dB and the input
-range is 40 fC in every sample. V(IN) - VREF is 4.7 mV rms, with a largest
-sample of 9.9 mV. The ENC misses the 250 e- stretch row at the hot corners,
-and the PSRR misses the 40 dB stretch row by up to 0.8 dB.
+Over 40 mismatch samples at tt the charge gain spans 9.80 to 9.86 mV/fC
+(sigma over mean 0.0012), the open-loop gain 59.9 to 64.4 dB and the input
+range 45 to 55 fC. V(IN) - VREF in the openloop bench is 4.8 mV rms over the
+samples, with a largest sample of 11.8 mV. The ENC misses the 250 e- stretch
+row at the hot corners, and the PSRR misses the 40 dB stretch row by 0.002 dB
+at ff_cold. `umbis shielding` on the same extraction gives 9.92, 8.74, 8.74,
+11.33 and 11.28 mV/fC at the five corners without the shielded overlap.
 
 The bench-only phase margins of Section 2 came from a design-only bench that
 broke the loop at the follower's gate with a 1 GH inductor and a 1 F
