@@ -23,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut schematic layout csa check clean
+.PHONY: venv lut predict schematic layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -67,6 +67,14 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 	@for view in tcl mag gds lef; do \
 	    test -s $(CSA_DIR)/csa.$$view || { echo "make layout: $(CSA_DIR)/csa.$$view was not written" >&2; exit 1; }; \
 	done
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+
+# The model's figures at every corner beside ngspice runs of the schematic.
+predict: venv schematic
+	$(UMBIS) predict --check --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from umbis import PROJECT_ROOT, UmbisError
 from umbis import kit as kit_module
 
@@ -254,3 +256,72 @@ def widest_difference(table, first, second):
     differences = {label: row[second] / row[first] - 1 for label, row in table.items()}
     label = max(differences, key=lambda key: abs(differences[key]))
     return label, differences[label]
+
+
+# ----------------------------------------------------------------------------
+# Predictions against ngspice
+# ----------------------------------------------------------------------------
+
+PREDICTION_MISS = 0.20
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """One predicted figure beside its simulated counterpart."""
+    kind:      str
+    item:      str
+    corner:    str
+    predicted: float
+    simulated: float
+    unit:      str
+
+    @property
+    def error(self):
+        """Relative error; a figure in dB is compared as the ratio of the two gains."""
+        if self.unit == "dB":
+            return 10 ** ((self.predicted - self.simulated) / 20) - 1
+        return self.predicted / self.simulated - 1
+
+    @property
+    def missed(self):
+        return not abs(self.error) <= PREDICTION_MISS
+
+
+def compare_predictions(corner, predicted, simulated):
+    """Comparisons of one corner from {(kind, item): (value, unit)} of each side.
+
+    Every simulated figure must have its prediction and the other way round,
+    and each must be a finite number; a simulated zero cannot be compared.
+    """
+    if set(predicted) != set(simulated):
+        missing = sorted(set(predicted) ^ set(simulated))
+        raise CheckError(f"{corner}: {missing[0]} is on one side of the comparison only")
+    if not predicted:
+        raise CheckError(f"{corner}: nothing to compare")
+    found = []
+    for key in sorted(predicted):
+        (value, unit), (reference, reference_unit) = predicted[key], simulated[key]
+        if unit != reference_unit:
+            raise CheckError(f"{corner}: {key} is in {unit} on one side and {reference_unit} on the other")
+        for side, number in (("predicted", value), ("simulated", reference)):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise CheckError(f"{corner}: {side} {key} is not a number: {number!r}")
+        if unit != "dB" and reference == 0:
+            raise CheckError(f"{corner}: simulated {key} is zero")
+        found.append(Comparison(key[0], key[1], corner, float(value), float(reference), unit))
+    return found
+
+
+def error_summary(comparisons):
+    """{kind: (median |error|, worst comparison)} over the comparisons."""
+    if not comparisons:
+        raise CheckError("no comparisons to sum up")
+    kinds = {}
+    for comparison in comparisons:
+        kinds.setdefault(comparison.kind, []).append(comparison)
+    summary = {}
+    for kind, items in kinds.items():
+        errors = [abs(item.error) for item in items]
+        worst = max(items, key=lambda item: abs(item.error))
+        summary[kind] = (float(np.median(errors)), worst)
+    return summary

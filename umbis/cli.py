@@ -230,6 +230,67 @@ def shielding(arguments):
         raise UmbisError(f"{len(misses)} charge gains are outside the charge_gain row")
 
 
+def predict(arguments):
+    from umbis import checks
+    from umbis import kit as kit_module
+    from umbis.blocks.csa import model
+    from umbis.blocks.csa import prediction as predictions
+    from umbis.blocks.csa.devices import load_sizing
+    from umbis.spice import cores
+
+    corners = kit_module.corners()
+    if arguments.corner:
+        known = {corner.name: corner for corner in corners}
+        unknown = [name for name in arguments.corner if name not in known]
+        if unknown:
+            raise UmbisError(f"unknown corner {', '.join(unknown)}; signoff/csa.limits.toml has {', '.join(known)}")
+        corners = [known[name] for name in arguments.corner]
+    if arguments.workers is not None and arguments.workers < 1:
+        raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+    check_output_folder(arguments.tables, "--tables")
+    sizing = load_sizing(arguments.sizing)
+    tables = predictions.tables_for(sizing, corners, arguments.tables, arguments.workers or cores())
+    runs = Path("build") / "predict"
+
+    results, comparisons = {}, []
+    for corner in corners:
+        folder = runs / corner.name
+        if arguments.check:
+            results[corner.name], found = predictions.check(sizing, corner, tables[corner.name],
+                                                            arguments.netlist, folder)
+            comparisons += found
+        else:
+            results[corner.name] = model.predict(sizing, corner, tables[corner.name], folder / "model")
+
+    # Figures at every corner, with the thesis's form beside them
+    bounds = predictions.limits()
+    names = [corner.name for corner in corners]
+    print(f"{'figure':<32} {'unit':<8}" + "".join(f"{name:>10}" for name in names) + "  least margin")
+    for key, figure in results[names[0]].figures.items():
+        values = [results[name].figures[key].value for name in names]
+        row = f"{key:<32} {figure.unit:<8}" + "".join(f"{value:>10.4g}" for value in values)
+        for limit in bounds.get(key, []):
+            least = min(predictions.margin(value, limit) for value in values)
+            row += f"  {least:+.4g} ({limit[0]}{', stretch' if limit[3] else ''})"
+        print(row)
+        if key in results[names[0]].hand:
+            hands = [results[name].hand[key].value for name in names]
+            print(f"{'  thesis square-law form':<32} {figure.unit:<8}" + "".join(f"{value:>10.4g}" for value in hands))
+
+    if arguments.check:
+        print(f"\n{'corner':<8} {'kind':<8} {'item':<24} {'model':>10} {'ngspice':>10} {'error':>8}")
+        for item in comparisons:
+            flag = "  MISS" if item.missed else ""
+            print(f"{item.corner:<8} {item.kind:<8} {item.item:<24} {item.predicted:>10.4g} "
+                  f"{item.simulated:>10.4g} {item.error:>+8.1%}{flag}")
+        print()
+        for kind, (median, worst) in checks.error_summary(comparisons).items():
+            print(f"{kind:<8} median {median:.2%}, worst {worst.error:+.2%} ({worst.item} at {worst.corner})")
+        misses = [item for item in comparisons if item.missed]
+        print(f"umbis predict: {len(misses)} of {len(comparisons)} figures differ from ngspice by more than "
+              f"{checks.PREDICTION_MISS:.0%}; these go on the pending list and do not fail the run")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -277,6 +338,16 @@ def parser():
     command.add_argument("--crossings", action="store_true", help="also run the corner crossings")
     command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
     command.set_defaults(run=shielding)
+
+    command = commands.add_parser("predict", help="predict the CSA's figures from the gm/ID tables")
+    command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
+    command.add_argument("--corner", action="append", help="corner of signoff/csa.limits.toml (default: all); repeatable")
+    command.add_argument("--tables", type=Path, default=Path("build/lut/csa"),
+                         help="folder of the sizing's tables, swept where missing (default build/lut/csa)")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
+    command.add_argument("--check", action="store_true", help="compare with ngspice runs of the schematic")
+    command.add_argument("--netlist", type=Path, default=BUILD / "csa.spice", help="schematic netlist for --check")
+    command.set_defaults(run=predict)
 
     return root
 

@@ -373,8 +373,8 @@ def parse_noise(output, grid, where):
 # Sweeps and storage
 # ----------------------------------------------------------------------------
 
-def table_path(out_dir, model, corner_name):
-    return Path(out_dir) / f"{model}_{corner_name}.npz"
+def table_path(out_dir, model, corner_name, tag=""):
+    return Path(out_dir) / f"{model}{tag}_{corner_name}.npz"
 
 
 def _sweep_one(model, finger_width, grid, corner, vsb, folder, kit_name):
@@ -392,7 +392,7 @@ def _sweep_one(model, finger_width, grid, corner, vsb, folder, kit_name):
     return dc, noise
 
 
-def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, kit_name="sky130A"):
+def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, kit_name="sky130A", tags=None):
     """Sweeps one table for each model and corner; returns their paths.
 
     grids and widths map a model to a grid and a finger width other than its
@@ -419,9 +419,10 @@ def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, ki
     jobs = []
     for model, width, grid, corner, _ in plans:
         for index, vsb in enumerate(grid.vsb):
-            folder = runs / f"{model}_{corner.name}_vsb{index}"
+            folder = runs / f"{model}{(tags or {}).get(model, '')}_{corner.name}_vsb{index}"
             jobs.append((_sweep_one, (model, width, grid, corner, vsb, folder, kit_name)))
-        jobs.append((_shifts_one, (model, width, grid, corner, runs / f"{model}_{corner.name}_shifts", kit_name)))
+        jobs.append((_shifts_one, (model, width, grid, corner,
+                                   runs / f"{model}{(tags or {}).get(model, '')}_{corner.name}_shifts", kit_name)))
 
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: job[0](*job[1]), jobs))
@@ -449,7 +450,7 @@ def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, ki
             "noise_frequencies": list(NOISE_FREQUENCIES),
             **identity,
         }
-        paths.append(_store(table_path(out_dir, model, corner.name), header, arrays))
+        paths.append(_store(table_path(out_dir, model, corner.name, (tags or {}).get(model, "")), header, arrays))
     if runs.is_dir() and not any(runs.iterdir()):
         runs.rmdir()
     return paths
@@ -627,6 +628,28 @@ class _Curves:
             result[name] = value
         for name in result:
             result[name][~inside] = np.nan
+        return result
+
+    def at(self, coordinates, vgs):
+        """log id, log gm and the fields at a VGS, linear between the grid's VGS points."""
+        count = vgs.shape[0]
+        step = self.vgs[1] - self.vgs[0]
+        position = np.clip(np.floor((vgs - self.vgs[0]) / step).astype(int), 0, len(self.vgs) - 2)
+        fraction = (vgs - self.vgs[position]) / step
+        names = ("log_id", "log_gm") + tuple(self.fields)
+        result = {name: np.zeros(count) for name in names}
+        bad = np.zeros(count, bool)
+        sources = {"log_id": self.log_id, "log_gm": self.log_gm, **self.fields}
+        for index, weight in self.corners(coordinates):
+            used = weight > 0
+            for end in (position, position + 1):
+                bad |= used & self.unusable[index + (end,)]
+            for name in names:
+                start = sources[name][index + (position,)]
+                end = sources[name][index + (position + 1,)]
+                result[name] += np.where(used, weight * (start + fraction * (end - start)), 0.0)
+        for name in names:
+            result[name][bad] = np.nan
         return result
 
     def reach(self, coordinates):
@@ -837,6 +860,61 @@ class Table:
         }
         usable = inside & ~missing
         return {name: np.where(usable, value, np.nan).reshape(shape) for name, value in figures.items()}
+
+    def at_vgs(self, length, vgs, vds, vsb=0.0, fingers=1, strict=True):
+        """Per-width figures at a VGS (a magnitude) of a device of fingers.
+
+        The bias solve of a circuit model needs the current at a given VGS,
+        where lookup() takes gm/ID. The device of several fingers sits at the
+        one finger's VGS less the kit's threshold shift. Points outside the
+        grid raise LutRangeError with strict set and give NaN without it.
+        """
+        values = [np.asarray(value, dtype=float) for value in (length, vgs, vds, vsb, fingers)]
+        length, vgs, vds, vsb, fingers = np.broadcast_arrays(*values)
+        shape = length.shape
+        length, vgs, vds, vsb, fingers = (value.ravel() for value in (length, vgs, vds, vsb, fingers))
+        if strict:
+            self._check_range(length, np.ones_like(length), vds, vsb, fingers)
+        inside = (self.covers(length, vds, vsb) & np.isfinite(vgs)
+                  & (fingers >= 1) & (fingers <= max(self.grid.fingers)))
+        safe_length = np.where(inside, length, min(self.grid.length))
+        shift = self.shift(safe_length, np.where(inside, fingers, 1))
+        effective = vgs - shift
+        low, high = min(self.grid.vgs), max(self.grid.vgs)
+        if strict and np.any(inside & ((effective < low - 1e-12) | (effective > high + 1e-12))):
+            index = int(np.flatnonzero(inside & ((effective < low - 1e-12) | (effective > high + 1e-12)))[0])
+            raise LutRangeError(f"{self.model}: VGS = {vgs[index]:g} V is outside the table's "
+                                f"{low:g} to {high:g} V (after a threshold shift of {shift[index] * 1e3:.2f} mV)")
+        inside &= (effective >= low - 1e-12) & (effective <= high + 1e-12)
+        effective = np.clip(np.where(inside, effective, low), low, high)
+        safe_vds = np.where(inside, vds, min(self.grid.vds))
+        safe_vsb = np.where(inside, vsb, min(self.grid.vsb))
+
+        dc = self.curves.at((np.log(safe_length), safe_vsb, safe_vds), effective)
+        noise_vgs = np.clip(effective, min(self.grid.noise_vgs), max(self.grid.noise_vgs))
+        noise = self.noise_curves.at(self._noise_coordinates(safe_length, safe_vds, safe_vsb), noise_vgs)
+        width = self.finger_width
+        current = np.exp(dc["log_id"]) / width
+        gm = np.exp(dc["log_gm"]) / width
+        gds = np.exp(dc["gds"]) / width
+        cgg = np.exp(dc["cgg"]) / width
+        figures = {
+            "id_w":             current,
+            "gm_w":             gm,
+            "gds_w":            gds,
+            "gmb_w":            dc["gmbs"] / width,
+            "gm_id":            gm / current,
+            "cgg_w":            cgg,
+            "cgs_w":            -dc["cgs"] / width,
+            "cgd_w":            -dc["cgd"] / width,
+            "cdd_w":            dc["cdd"] / width,
+            "vth":              dc["vth"] + shift,
+            "vdsat":            dc["vdsat"],
+            "white_gamma":      noise["white_gamma"],
+            "flicker_w":        np.exp(noise["log_flicker_w"]),
+            "flicker_exponent": noise["flicker_exponent"],
+        }
+        return {name: np.where(inside, value, np.nan).reshape(shape) for name, value in figures.items()}
 
     def shift(self, length, fingers):
         """Threshold shift of a device of fingers against one finger, in V.

@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# prediction.py : CSA predictions beside ngspice runs of the schematic
+# ----------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+from umbis import PROJECT_ROOT, UmbisError, kit, lut
+from umbis.blocks.csa import model
+from umbis.blocks.csa.devices import TOPOLOGY
+from umbis.checks import compare_predictions
+from umbis.spice import corner_header, parse_figures, run_deck, run_text
+
+BENCHES = PROJECT_ROOT / "benches" / "csa"
+
+# The reset switch is off with RST low, so its gm is a leakage figure that
+# no model is built to predict.
+SKIPPED = ("reset_switch",)
+
+
+class PredictionError(UmbisError):
+    pass
+
+
+def part_names(sizing):
+    names = []
+    for device in sizing.transistors:
+        if device.role in SKIPPED:
+            continue
+        for side, *_ in TOPOLOGY[device.role]:
+            names.append((f"{device.role}_{side}" if side else device.role, device.model))
+    return names
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def op_deck(sizing):
+    """The supply bench's circuit with one instance of every part printed at the operating point."""
+    source = (BENCHES / "supply.sp").read_text()
+    if "\n.control" not in source:
+        raise PredictionError("benches/csa/supply.sp has no control block to replace")
+    lines = [source.split("\n.control")[0], ".control", "set num_threads=1", "op"]
+    for name, device_model in part_names(sizing):
+        instance = f"@m.xdut.x{name}_1.m{device_model}"
+        lines += [f"let {name}_gm = {instance}[gm]", f"let {name}_id = {instance}[id]",
+                  f"print {name}_gm {name}_id"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(netlist, sizing, corner, folder):
+    """{(kind, item): (value, unit)} from ngspice on the netlist at one corner."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PredictionError(f"netlist {netlist} does not exist; run make schematic first")
+    folder = Path(folder)
+    title, _, rest = op_deck(sizing).partition("\n")
+    text = "\n".join([title, corner_header(corner), f".include {netlist.resolve()}", rest])
+    text = text.replace("{vdd}", f"{corner.vdd:g}")
+    where = f"operating point at {corner.name}"
+    figures = parse_figures(run_text(text, where, folder / "op"), where)
+    found = {}
+    for name, _ in part_names(sizing):
+        if f"{name}_gm" not in figures:
+            raise PredictionError(f"{where}: ngspice printed no gm of {name}")
+        found[("gm", name)] = (figures[f"{name}_gm"], "S")
+
+    benches = (("supply", "idd_ua", "supply", "uA"), ("openloop", "dc_gain_db", "dc_gain", "dB"),
+               ("noise", "enc_e", "enc", "e-"))
+    for bench, figure, kind, unit in benches:
+        values = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder / bench)
+        if figure not in values:
+            raise PredictionError(f"the {bench} bench printed no {figure} at {corner.name}")
+        found[(kind, f"{bench}.{figure}")] = (values[figure], unit)
+    return found
+
+
+def predicted(prediction, sizing):
+    """The same keys from a model prediction, gm for one instance of each part."""
+    found = {}
+    for name, _ in part_names(sizing):
+        point = prediction.points[name]
+        found[("gm", name)] = (point.gm / point.units, "S")
+    figures = prediction.figures
+    found[("supply", "supply.idd_ua")] = (figures["supply.idd_ua"].value, "uA")
+    found[("dc_gain", "openloop.dc_gain_db")] = (figures["openloop.dc_gain_db"].value, "dB")
+    found[("enc", "noise.enc_e")] = (figures["noise.enc_e"].value, "e-")
+    return found
+
+
+def check(sizing, corner, tables, netlist, folder):
+    """Comparisons of the model against ngspice at one corner."""
+    prediction = model.predict(sizing, corner, tables, Path(folder) / "model")
+    simulated = simulate(netlist, sizing, corner, folder)
+    return prediction, compare_predictions(corner.name, predicted(prediction, sizing), simulated)
+
+
+# ----------------------------------------------------------------------------
+# Tables and limits
+# ----------------------------------------------------------------------------
+
+def tables_for(sizing, corners, folder=model.TABLES, workers=1):
+    """{corner name: tables}, sweeping the sizing's tables where they are missing or stale."""
+    result = {}
+    stale = []
+    for corner in corners:
+        try:
+            result[corner.name] = model.load_tables(sizing, corner, folder)
+        except lut.LutError:
+            stale.append(corner)
+    if stale:
+        model.build_tables(sizing, stale, folder, workers)
+        for corner in stale:
+            result[corner.name] = model.load_tables(sizing, corner, folder)
+    return result
+
+
+def limits(path=None):
+    """{figure: [(row, least, greatest, stretch)]} of the specification's corner rows."""
+    path = Path(path) if path else kit.limits_path()
+    try:
+        with open(path, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PredictionError(f"limits file {path} cannot be read ({error})") from None
+    found = {}
+    for row in rows:
+        if not isinstance(row, dict) or "samples" in row or "figure" not in row:
+            continue
+        found.setdefault(row["figure"], []).append(
+            (row.get("name", row["figure"]), row.get("min", -math.inf), row.get("max", math.inf),
+             bool(row.get("stretch"))))
+    return found
+
+
+def margin(value, row):
+    """Distance to the nearer limit of a row in the figure's unit; negative past it."""
+    _, least, greatest, _ = row
+    return min(value - least, greatest - value)
