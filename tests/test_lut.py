@@ -570,3 +570,28 @@ def test_grid_checks():
         replace(grid, vds=(0.0, 0.1, 0.3, 0.6, 0.9, 1.2)).check()
     with pytest.raises(lut.LutError, match="fingers"):
         replace(grid, fingers=(2, 4)).check()
+
+
+# ----------------------------------------------------------------------------
+# Lookup by VGS
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model", MODELS)
+def test_lookup_by_vgs_returns_the_gm_id_lookup(slice_tables, model):
+    table = slice_table(slice_tables, model, "ss_cold")
+    length = table.grid.length[len(table.grid.length) // 2]
+    for gm_id in (8.0, 15.0, 20.0):
+        by_gm_id = table.lookup(length, gm_id, 0.55, 0.1, 4)
+        by_vgs = table.at_vgs(length, by_gm_id["vgs"], 0.55, 0.1, 4)
+        assert float(by_vgs["gm_id"]) == pytest.approx(gm_id, rel=0.01)
+        for name in ("id_w", "gds_w", "cgg_w"):
+            assert float(by_vgs[name]) == pytest.approx(float(by_gm_id[name]), rel=0.01)
+
+
+def test_lookup_by_vgs_past_the_grid_fails(slice_tables):
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    with pytest.raises(lut.LutRangeError, match="VGS = 1.35 V is outside"):
+        table.at_vgs(0.5, 1.35, 0.6)
+    with pytest.raises(lut.LutRangeError, match="VDS"):
+        table.at_vgs(0.5, 0.6, 1.4)
+    assert np.isnan(table.at_vgs(0.5, 1.35, 0.6, strict=False)["id_w"])

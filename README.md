@@ -40,6 +40,7 @@ and a non-zero exit.
 | `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
 | `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
+| `umbis predict` | Prints the model's figures at the five corners from the sizing's own gm/ID tables, which it sweeps into build/lut/csa/ where they are missing. `--check` sets them beside ngspice (`make predict`). |
 | `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
 
@@ -144,7 +145,65 @@ baseline results in the same run. The tolerance is 2 mV.
 | sky130_fd_pr__pfet_01v8_lvt | 0.54565 V | 0.54550 V | +0.16 mV |
 | sky130_fd_pr__nfet_03v3_nvt | -0.13185 V | -0.13188 V | +0.03 mV |
 
-## 5. CSA operating conditions
+## 5. CSA model and predictions
+
+The model (umbis/blocks/csa/model.py) predicts the CSA's figures at a corner
+from sizing.json and gm/ID tables of the sizing's own devices, one table for
+each model and finger width at the sizing's lengths (build/lut/csa/). It
+solves the closed loop's bias node by node from the mirror ratios, with OUT
+and IN at VREF plus the input offset, and takes each device's small-signal
+figures from its table. The core's DC gain, output resistance and the
+transfer of each device's noise follow from a nodal solve of the core, the
+charge gain from 1/Cf at the corner's capacitor value less the loop-gain
+error, the ENC from the input-referred spectrum behind CR-RC2, and the phase
+margins from pole estimates at core_out, the fold nodes, OUT and the mirror.
+`umbis predict` prints every figure at the five corners with its margin to
+the specification and, where the thesis has an equation, the square-law
+figure beside it. The model's input range is the charge that takes core_out
+to the p cascode's saturation voltage, which is 20 to 40 % below the range
+that the linearity bench measures.
+
+The prediction check (`umbis predict --check`, `make predict`) sets the gm of
+every device beside an ngspice operating point of the schematic, and the
+supply current, DC gain and ENC beside the supply, openloop and noise
+benches. A difference above 20 % is a miss, listed in signoff/pending under
+umbis:predictions, and does not fail CI. On commit 5e96408 no figure missed,
+and the table below gives the median and worst difference of each kind over
+the five corners. tests/test_model.py runs the same check in CI.
+
+| Kind | Median | Worst |
+|---|---|---|
+| gm of 20 devices | 0.18 % | -2.84 % (pcasc_ref at ff_hot) |
+| supply current | 0.20 % | -0.31 % (ss_cold) |
+| DC gain | 2.28 % | -10.8 %, that is -0.99 dB (ff_hot) |
+| ENC | 4.47 % | +6.1 % (ff_hot) |
+
+The model's figures are set beside the extracted sign-off figures of the CI
+check on commit 1b430e2 in the table below.
+
+| Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| charge gain (mV/fC) | model | 9.90 | 8.73 | 8.72 | 11.31 | 11.14 |
+| | sign-off | 9.84 | 8.69 | 8.68 | 11.24 | 11.18 |
+| open-loop gain (dB) | model | 62.6 | 64.1 | 62.6 | 61.9 | 55.0 |
+| | sign-off | 62.8 | 64.3 | 63.0 | 62.0 | 56.3 |
+| ENC (e-) | model | 252 | 226 | 291 | 217 | 291 |
+| | sign-off | 244 | 220 | 282 | 212 | 278 |
+| supply current (uA) | model | 16.75 | 16.61 | 16.88 | 16.63 | 16.87 |
+| | sign-off | 16.79 | 16.66 | 16.92 | 16.66 | 16.89 |
+| phase margin, RST low (deg) | model | 66.8 | 66.6 | 66.1 | 67.3 | 69.8 |
+| | sign-off | 66.8 | 66.2 | 65.7 | 67.6 | 69.3 |
+| phase margin, RST high (deg) | model | 60.2 | 62.2 | 60.7 | 59.0 | 58.9 |
+| | sign-off | 60.2 | 62.5 | 60.8 | 58.7 | 57.1 |
+| input range (fC) | model | 34.9 | 30.7 | 27.8 | 39.2 | 38.3 |
+| | sign-off | 45 | 40 | 45 | 50 | 50 |
+| reset pedestal (mV) | model | 2.6 | 1.4 | 1.8 | 3.7 | 4.1 |
+| | sign-off | 3.3 | 1.9 | 2.3 | 4.9 | 5.5 |
+
+At ff_hot the model puts the p cascode of the mirror's reference side 46 mV
+below its saturation voltage, which is where the DC gain falls to 55 to 56 dB.
+
+## 6. CSA operating conditions
 
 The block's bias and timing are fixed values, the same at every corner and
 mismatch sample, and every bench uses them. They are given here until the
@@ -165,7 +224,7 @@ path. A reset shorter than 4 us leaves part of the last charge on Cf, and the
 residue builds up over repeated events. The charge bench starts its measured
 reset from 30 fC on Cf and prints the baseline shift it leaves (residue_mv).
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 The table lists the folders.
 
@@ -180,7 +239,7 @@ The table lists the folders.
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
 | doc/ | design_review.rst, the crossing runs and the hand analysis |
 
-## 7. Run times
+## 8. Run times
 
 The times below are benchmarks, not tests. Each is one run of .ci/run on a
 fresh clone with an empty HOME, venv set-up included, on the commit named.
@@ -191,6 +250,7 @@ The restricted run was pinned with `taskset -c 0,1`.
 | 2718e2b | 8 | 171 s | 53 s | 81 s |
 | 5d0b362 | 2 | 324 s (10.8 core-minutes at most) | 50 s | 239 s |
 | 1b430e2 | 8 | 422 s (30 core-minutes of CPU) | 152 s | 205 s |
+| c451696 | 2 | 802 s (23 core-minutes of CPU) | 136 s | 606 s |
 
 DRC, LVS, extraction and the LEF check take under 10 s together. The
 linearity bench grew from 10 to 28 reset cycles on commit 1b430e2, and takes
@@ -207,3 +267,11 @@ threshold checks) pinned to two cores.
 | `umbis lut --workers 8`, 15 tables | 8 | 51 s | 5.2 core-minutes | 0.42 GB |
 | `umbis lut --workers 2`, 15 tables | 2 | 152 s | 4.8 core-minutes | 0.39 GB |
 | CI slice, `pytest tests/test_lut.py` | 2 | 46 s | 1.2 core-minutes | 0.17 GB |
+
+The prediction check was timed once each on commit 5e96408. The CI run
+sweeps the sizing's 8 device kinds at the five corners and checks all five.
+
+| Run | Cores | Wall time | CPU time |
+|---|---|---|---|
+| CI check, `pytest tests/test_model.py` | 2 | 57 s | 1.3 core-minutes |
+| `make predict` with the tables swept afresh | 8 | 28 s | 1.2 core-minutes |
