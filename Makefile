@@ -23,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut predict schematic layout csa check clean
+.PHONY: venv lut size predict schematic layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -67,6 +67,22 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 	@for view in tcl mag gds lef; do \
 	    test -s $(CSA_DIR)/csa.$$view || { echo "make layout: $(CSA_DIR)/csa.$$view was not written" >&2; exit 1; }; \
 	done
+
+# ----------------------------------------------------------------------------
+# Sizing search
+# ----------------------------------------------------------------------------
+
+# The area-first search from blocks/csa/spec.toml on the full tables. It
+# writes the search's sizing and blocks/csa/sizing_report.md, both generated.
+SEARCH_SIZING := blocks/csa/sizing_search.json
+
+size: venv
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    for device in sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_03v3_nvt; do \
+	        test -s build/lut/$${device}_$${corner}.npz || { $(MAKE) lut && break 2; }; \
+	    done; \
+	done
+	$(UMBIS) size --spec blocks/csa/spec.toml --out $(SEARCH_SIZING) --report blocks/csa/sizing_report.md
 
 # ----------------------------------------------------------------------------
 # Predictions

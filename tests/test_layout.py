@@ -271,3 +271,81 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
     with pytest.raises(LayoutError, match="magic is not on PATH"):
         write_layout(SIZING, tmp_path / "csa")
     assert not (tmp_path / "csa").exists()
+
+
+# ----------------------------------------------------------------------------
+# Floorplan area without Magic
+# ----------------------------------------------------------------------------
+
+SCANNED = [SIZING, PROJECT_ROOT / "tests" / "cases" / "sizing_wide.json",
+           PROJECT_ROOT / "tests" / "cases" / "sizing_fingers.json"]
+
+
+def full_scan(sizing):
+    """Every band width drawn in full on its own, the least bounding box kept."""
+    best = None
+    for step in range(200):
+        try:
+            canvas, outline = layout.draw(sizing, 20.0 + step)
+        except LayoutError:
+            continue
+        if best is None or area_um2(outline) < area_um2(best[1]) - 1e-6:
+            best = (canvas, outline, 20.0 + step)
+    return best
+
+
+@pytest.mark.parametrize("path", SCANNED, ids=lambda path: path.stem)
+def test_smallest_matches_the_full_scan(path):
+    sizing = layout.load_sizing(path)
+    canvas, outline, width = full_scan(sizing)
+    fast_canvas, fast_outline = layout.smallest(sizing)
+    assert fast_outline == outline
+    assert fast_canvas.lines == canvas.lines
+    assert layout.floorplan_area(sizing) == (area_um2(outline), width)
+
+
+def test_scanned_sizings_differ():
+    outlines = {layout.smallest(layout.load_sizing(path))[1] for path in SCANNED}
+    assert len(outlines) == len(SCANNED)
+
+
+def test_floorplan_area_builds_no_tcl(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("Tcl text was built")
+
+    for method in ("paint", "device", "label"):
+        monkeypatch.setattr(Canvas, method, refuse)
+    area, width = layout.floorplan_area(layout.load_sizing(SIZING))
+    assert area > 0 and width >= 20.0
+
+
+def test_floorplan_area_equals_gds_bounding_box(built):
+    out, area = built
+    assert layout.floorplan_area(layout.load_sizing(SIZING))[0] == area
+    assert area == pytest.approx(area_um2(gds_bbox(out / "csa.gds")), abs=0.01)
+
+
+@pytest.mark.parametrize("path", SCANNED, ids=lambda path: path.stem)
+def test_area_breakdown_adds_up(path):
+    sizing = layout.load_sizing(path)
+    parts = layout.area_breakdown(sizing)
+    assert tuple(parts) == layout.AREA_PARTS
+    assert sum(parts.values()) == pytest.approx(layout.floorplan_area(sizing)[0], abs=1e-6)
+
+
+def test_area_breakdown_parts_are_positive(summary):
+    parts = layout.area_breakdown(layout.load_sizing(SIZING))
+    summary.append("csa area (um2): " + ", ".join(f"{name} {value:.1f}" for name, value in parts.items()))
+    for name, value in parts.items():
+        assert value > 0, f"{name} takes {value} um2"
+
+
+def test_doubled_cf_raises_the_capacitor_part():
+    sizing = layout.load_sizing(SIZING)
+    side = round(sizing.cf.w * 2 ** 0.5, 2)
+    bigger = replace(sizing, cf=replace(sizing.cf, w=side, l=side))
+    rise = layout.area_breakdown(bigger)["capacitors"] - layout.area_breakdown(sizing)["capacitors"]
+
+    # Cf is drawn as two squares (Cf1 and Cf2), each with the generator's margins around it
+    added = 2 * (side * side - sizing.cf.w * sizing.cf.l)
+    assert rise == pytest.approx(added, rel=0.15)

@@ -595,3 +595,42 @@ def test_lookup_by_vgs_past_the_grid_fails(slice_tables):
     with pytest.raises(lut.LutRangeError, match="VDS"):
         table.at_vgs(0.5, 0.6, 1.4)
     assert np.isnan(table.at_vgs(0.5, 1.35, 0.6, strict=False)["id_w"])
+
+
+@pytest.mark.parametrize("model", MODELS)
+def test_solver_current_is_the_lookup_current(slice_tables, model):
+    table = slice_table(slice_tables, model)
+    generator = np.random.default_rng(7)
+    count = 40
+    length = generator.choice(np.array(table.grid.length), count)
+    vgs = generator.uniform(0.3, 1.0, count)
+    vds = generator.uniform(min(table.grid.vds), max(table.grid.vds), count)
+    vsb = generator.uniform(min(table.grid.vsb), max(table.grid.vsb), count)
+    fingers = generator.integers(1, 9, count)
+    current, gm, gds = table.current_at(length, vgs, vds, vsb, fingers)
+    full = table.at_vgs(length, vgs, vds, vsb, fingers, strict=False)
+    usable = np.isfinite(full["id_w"])
+    assert usable.sum() > count // 2
+    assert current[usable] == pytest.approx(full["id_w"][usable], rel=1e-12)
+    assert gm[usable] == pytest.approx(full["gm_w"][usable], rel=1e-12)
+    assert gds[usable] == pytest.approx(full["gds_w"][usable], rel=1e-12)
+
+
+def test_solver_current_is_nan_past_the_vgs_grid(slice_tables):
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    current, gm, gds = table.current_at(0.5, np.array([0.6, 1.35]), 0.6, 0.0, 1)
+    assert np.isfinite(current[0]) and np.isnan(current[1]) and np.isnan(gm[1]) and np.isnan(gds[1])
+
+
+def test_threshold_shift_in_fingers_by_hand(slice_tables):
+    # Linear in 1/fingers between the sweep's finger counts, held at the ends
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    length = table.grid.length[0]
+    grid = np.asarray(table.grid.fingers, dtype=float)
+    low, high = grid[0], grid[1]
+    shifts = table.shift(np.full(2, length), np.array([low, high]))
+    between = 1.0 / (0.5 / low + 0.5 / high)
+    middle = table.shift(np.full(1, length), np.array([between]))[0]
+    assert middle == pytest.approx(0.5 * (shifts[0] + shifts[1]), abs=1e-12)
+    beyond = table.shift(np.full(2, length), np.array([grid[-1], grid[-1] * 4]))
+    assert beyond[0] == beyond[1]

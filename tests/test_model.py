@@ -244,3 +244,36 @@ def test_predictions_against_ngspice(sizing_tables, tmp_path, summary):
                        f"({worst.item} at {worst.corner})")
     assert {item.kind for item in comparisons} == {"gm", "supply", "dc_gain", "enc"}
     assert len([item for item in comparisons if item.kind == "gm"]) == 5 * 20
+
+
+# ----------------------------------------------------------------------------
+# Output swing and the bench's linearity rules
+# ----------------------------------------------------------------------------
+
+def test_linear_rise_that_clips_at_40_fc_gives_a_range_of_40_fc():
+    charges = np.linspace(0, 80e-15, 801)
+    gain = 10e-3 / 1e-15
+    rises = np.minimum(charges, 40e-15) * gain
+    range_fc, deviation_pct, capped = model.linearity(charges, rises, largest=True)
+    # Up to 40 fC every peak lies on the line; at 45 fC the peak is 11 % low
+    assert range_fc == 40
+    assert deviation_pct == pytest.approx(0.0, abs=1e-9)
+    assert not capped
+
+
+def test_clipping_moved_down_moves_the_range_down():
+    charges = np.linspace(0, 80e-15, 801)
+    rises = np.minimum(charges, 35e-15) * 1e13
+    assert model.linearity(charges, rises, largest=True)[0] == 35
+
+
+def test_a_swing_that_ends_below_30_fc_is_refused():
+    charges = np.linspace(0, 25e-15, 251)
+    with pytest.raises(model.ModelError, match="swings only 25.0 fC"):
+        model.linearity(charges, charges * 1e13, largest=False)
+
+
+def test_a_rise_that_stays_linear_to_80_fc_is_capped():
+    charges = np.linspace(0, 90e-15, 901)
+    range_fc, _, capped = model.linearity(charges, charges * 1e13, largest=True)
+    assert range_fc == 80 and capped

@@ -291,6 +291,64 @@ def predict(arguments):
               f"{checks.PREDICTION_MISS:.0%}; these go on the pending list and do not fail the run")
 
 
+def square_law(arguments):
+    from umbis.blocks.csa import square_law as method
+
+    check_output_file(arguments.out, "--out")
+    result = method.run(out=arguments.out, folder=Path("build") / "square_law")
+    print("\n".join(method.report(result)))
+    print(f"umbis square-law: wrote {result.sizing_path} and {result.netlist}")
+    missing = [verdict for verdict in result.verdicts if verdict.status == "no figure"]
+    if missing:
+        raise UmbisError(f"{len(missing)} figures could not be measured; their run logs are under build/square_law/")
+
+
+def size(arguments):
+    import shlex
+
+    from umbis.blocks.csa import size as method
+
+    check_output_file(arguments.out, "--out")
+    check_output_file(arguments.report, "--report")
+    from umbis.blocks.csa import search
+
+    for name in ("pool", "starts", "rounds", "seed"):
+        if getattr(arguments, name) is None:
+            setattr(arguments, name, getattr(search, name.upper()))
+    for name in ("pool", "starts", "rounds"):
+        if getattr(arguments, name) < 1:
+            raise UmbisError(f"--{name} must be at least 1, not {getattr(arguments, name)}")
+    if arguments.workers is not None and arguments.workers < 1:
+        raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+    front = None
+    if arguments.front == "none":
+        front = []
+    elif arguments.front is not None:
+        try:
+            front = [float(value) for value in arguments.front.split(",") if value.strip()]
+        except ValueError:
+            raise UmbisError(f"--front must be ENC limits in e- separated by commas, not {arguments.front!r}") from None
+        if not front:
+            raise UmbisError("--front names no ENC limit")
+    from umbis.spice import cores
+
+    command = "umbis " + " ".join(shlex.quote(part) for part in arguments.argv)
+    sized, square = method.run(
+        spec_path=arguments.spec, out=arguments.out, report=arguments.report,
+        workers=arguments.workers or max(1, min(5, cores())), pool=arguments.pool, starts=arguments.starts,
+        rounds=arguments.rounds, seed=arguments.seed, front_list=front, square_law=not arguments.no_square_law,
+        full_tables=arguments.tables, folder=arguments.build,
+        command=command, log=lambda message: print(message, file=sys.stderr, flush=True))
+    chosen = sized.chosen
+    print(f"umbis size: {chosen.area:.0f} um2 against {sized.first_cut:.0f} um2 for the first cut; "
+          f"least margins: " + ", ".join(
+              f"{name} {min(check.margin for check in chosen.checks if check.name == name):.3g}"
+              for name in dict.fromkeys(check.name for check in chosen.checks)))
+    if square is not None:
+        print(f"umbis size: square-law area {square.area:.0f} um2, ratio {square.area / chosen.area:.3f}")
+    print(f"umbis size: wrote {arguments.out} and {arguments.report}")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -349,11 +407,38 @@ def parser():
     command.add_argument("--netlist", type=Path, default=BUILD / "csa.spice", help="schematic netlist for --check")
     command.set_defaults(run=predict)
 
+    command = commands.add_parser("square-law", help="size the CSA by the thesis's square law and run it in ngspice")
+    command.add_argument("--out", type=Path, default=Path("build/square_law/sizing.json"),
+                         help="sizing file to write (default build/square_law/sizing.json)")
+    command.set_defaults(run=square_law)
+
+    command = commands.add_parser("size", help="search the CSA sizing of least layout area that meets the spec")
+    command.add_argument("--spec", type=Path, default=Path("blocks/csa/spec.toml"),
+                         help="specification (default blocks/csa/spec.toml)")
+    command.add_argument("--out", type=Path, required=True, help="sizing file to write")
+    command.add_argument("--report", type=Path, default=Path("blocks/csa/sizing_report.md"),
+                         help="report to write (default blocks/csa/sizing_report.md)")
+    command.add_argument("--workers", type=int, default=None, help="processes (default: cores, at most 5)")
+    command.add_argument("--pool", type=int, default=None, help="random points drawn (default search.POOL)")
+    command.add_argument("--starts", type=int, default=None, help="climbs (default search.STARTS)")
+    command.add_argument("--rounds", type=int, default=None, help="most moves of a climb (default search.ROUNDS)")
+    command.add_argument("--seed", type=int, default=None, help="seed of the pool (default search.SEED)")
+    command.add_argument("--front", default=None,
+                         help="ENC limits below the spec's for the area front, in e-, comma-separated "
+                              "(default: the spec's limit less 25 e- at a time); 'none' for no front")
+    command.add_argument("--no-square-law", action="store_true", help="leave out the square-law comparison")
+    command.add_argument("--tables", type=Path, default=Path("build/lut"),
+                         help="folder of the full gm/ID tables of `umbis lut` (default build/lut)")
+    command.add_argument("--build", type=Path, default=Path("build/size"),
+                         help="folder of the narrow tables and ngspice runs (default build/size)")
+    command.set_defaults(run=size)
+
     return root
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    arguments.argv = list(argv) if argv is not None else sys.argv[1:]
     try:
         arguments.run(arguments)
     except UmbisError as error:

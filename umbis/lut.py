@@ -630,13 +630,13 @@ class _Curves:
             result[name][~inside] = np.nan
         return result
 
-    def at(self, coordinates, vgs):
-        """log id, log gm and the fields at a VGS, linear between the grid's VGS points."""
+    def at(self, coordinates, vgs, names=None):
+        """log id, log gm and the fields (or only names) at a VGS, linear between the grid's VGS points."""
         count = vgs.shape[0]
         step = self.vgs[1] - self.vgs[0]
         position = np.clip(np.floor((vgs - self.vgs[0]) / step).astype(int), 0, len(self.vgs) - 2)
         fraction = (vgs - self.vgs[position]) / step
-        names = ("log_id", "log_gm") + tuple(self.fields)
+        names = names or ("log_id", "log_gm") + tuple(self.fields)
         result = {name: np.zeros(count) for name in names}
         bad = np.zeros(count, bool)
         sources = {"log_id": self.log_id, "log_gm": self.log_gm, **self.fields}
@@ -861,6 +861,19 @@ class Table:
         usable = inside & ~missing
         return {name: np.where(usable, value, np.nan).reshape(shape) for name, value in figures.items()}
 
+    def current_at(self, length, vgs, vds, vsb, fingers):
+        """Current and gm per width, and gds per width, at a VGS; NaN outside the grid. For solvers."""
+        length, vgs, vds, vsb, fingers = (np.asarray(value, dtype=float).ravel()
+                                          for value in np.broadcast_arrays(length, vgs, vds, vsb, fingers))
+        shift = self.shift(length, fingers)
+        effective = vgs - shift
+        dc = self.curves.at((np.log(length), vsb, vds), np.clip(effective, self.grid.vgs[0], self.grid.vgs[-1]),
+                            ("log_id", "log_gm", "gds"))
+        outside = (effective < self.grid.vgs[0]) | (effective > self.grid.vgs[-1])
+        width = self.finger_width
+        values = [np.exp(dc["log_id"]) / width, np.exp(dc["log_gm"]) / width, np.exp(dc["gds"]) / width]
+        return tuple(np.where(outside, np.nan, value) for value in values)
+
     def at_vgs(self, length, vgs, vds, vsb=0.0, fingers=1, strict=True):
         """Per-width figures at a VGS (a magnitude) of a device of fingers.
 
@@ -931,10 +944,16 @@ class Table:
         sign = 1.0 if kit.transistor(self.model).polarity == "n" else -1.0
         table = sign * (self.arrays["shift"] - self.arrays["shift"][:, :1])
         by_length = table[lower] * (1 - weight)[:, None] + table[upper] * weight[:, None]
-        inverse = 1.0 / np.asarray(self.grid.fingers, dtype=float)
-        # np.interp wants a rising axis, and 1/fingers falls.
-        return np.array([np.interp(1.0 / count, inverse[::-1], row[::-1])
-                         for count, row in zip(fingers, by_length)])
+        # Linear in 1/fingers on a rising axis (1/fingers falls), held at the ends as np.interp does.
+        axis = (1.0 / np.asarray(self.grid.fingers, dtype=float))[::-1]
+        rows = by_length[:, ::-1]
+        wanted = np.clip(1.0 / np.broadcast_to(fingers, length.shape).ravel(), axis[0], axis[-1])
+        if axis.size == 1:
+            return rows[:, 0]
+        lower = np.clip(np.searchsorted(axis, wanted, side="right") - 1, 0, axis.size - 2)
+        fraction = (wanted - axis[lower]) / (axis[lower + 1] - axis[lower])
+        picked = np.arange(rows.shape[0])
+        return rows[picked, lower] * (1 - fraction) + rows[picked, lower + 1] * fraction
 
     def _reach_error(self, length, gm_id, vds, vsb, missing):
         index = int(np.flatnonzero(missing)[0])

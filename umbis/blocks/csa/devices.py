@@ -52,7 +52,7 @@ TOPOLOGY = {
 CAPACITORS = ("cf", "cc")
 
 # Keys of each table of the sizing file
-TOP_KEYS        = ("block", "vref_v", "ibias_ua", "devices", "caps", "reset_resistor")
+TOP_KEYS        = ("block", "vref_v", "ibias_ua", "devices", "caps", "reset_resistor", "generated_by")
 TRANSISTOR_KEYS = ("model", "w", "l", "nf", "count")
 CAPACITOR_KEYS  = ("w", "l")
 RESISTOR_KEYS   = ("model", "w", "l", "segments")
@@ -127,6 +127,9 @@ def parse_sizing(data, where="sizing"):
     table = _known(_table(data, where), TOP_KEYS, where)
     if _field(table, "block", where) != "csa":
         raise SizingError(f"{where}: block is {table['block']!r}, not 'csa'")
+    # A generated sizing names the command that wrote it; nothing reads it.
+    if "generated_by" in table:
+        _text(table["generated_by"], f"{where}: generated_by")
 
     devices = _table(_field(table, "devices", where), f"{where}: devices")
     unknown = sorted(set(devices) - set(TOPOLOGY))

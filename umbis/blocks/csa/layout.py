@@ -499,53 +499,77 @@ def _capacities(first: float, rest: float):
         yield rest
 
 
-def plan(sizing: CsaSizing, width: float) -> list[list]:
+class Memo(dict):
+    """Results of one sizing that do not depend on the band width, kept over a scan."""
+
+    def once(self, key, build):
+        if key not in self:
+            self[key] = build()
+        return self[key]
+
+
+def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[list]:
     """Bands from the bottom up, each a list of groups placed left to right.
 
     Mirror bands alternate between pins up and pins down, so two bands share one channel.
     """
-    devices = floorplan_devices(sizing)
+    memo = Memo() if memo is None else memo
+    devices = memo.once("devices", lambda: floorplan_devices(sizing))
 
     def ring(parts: list, kind: str, up: bool) -> RingGroup:
         return RingGroup(parts, kind, "VSS" if kind == "p" else "VDD", up)
 
+    # Equal rows give equal rings, so one object serves every width
+    def mirror_ring(row: list[Unit], kind: str, up: bool) -> RingGroup:
+        key = ("ring", kind, up, tuple((unit.name, unit.size, unit.drain, unit.gate, unit.supply) for unit in row))
+        return memo.once(key, lambda: ring([unit.part(up) for unit in row], kind, up))
+
     # Resistor and NMOS mirrors, sources on their rings
-    resistor = sizing.reset_resistor
-    low = Loose(ResistorPart(
-        "xreset_resistor",
-        PolyResistor(resistor.model, resistor.w, resistor.segment_length, resistor.segments),
-        "rst_mid", "OUT", "VSS"))
+    def resistor_part() -> Loose:
+        resistor = sizing.reset_resistor
+        return Loose(ResistorPart(
+            "xreset_resistor",
+            PolyResistor(resistor.model, resistor.w, resistor.segment_length, resistor.segments),
+            "rst_mid", "OUT", "VSS"))
+
+    low = memo.once("low", resistor_part)
     bias = [("nbias", "nbias", "IBIAS", "IBIAS"), ("vbp1_sink", "vbp1_sink", "vbp1", "IBIAS"),
             ("vbp2_sink", "vbp2_sink", "vbp2", "IBIAS"), ("ncasc_bias", "ncasc_bias", "vbn2", "vbn2")]
-    nmos = _units(devices, bias + [("fold_sink_out", "fold_sink", "fold_out", "IBIAS"),
-                                   ("fold_sink_ref", "fold_sink", "fold_ref", "IBIAS"),
-                                   ("follower_sink", "follower_sink", "OUT", "IBIAS")], "VSS")
+    nmos = memo.once("nmos", lambda: _units(devices, bias + [("fold_sink_out", "fold_sink", "fold_out", "IBIAS"),
+                                                             ("fold_sink_ref", "fold_sink", "fold_ref", "IBIAS"),
+                                                             ("follower_sink", "follower_sink", "OUT", "IBIAS")],
+                                            "VSS"))
     first = width - low.extent.width - GROUP_GAP - RING_OVERHEAD
     bands = []
     if first > 8.0:
         rows = _fill(nmos, _capacities(first, width - RING_OVERHEAD))
-        bands.append([low, ring([unit.part(True) for unit in rows[0]], "p", True)])
+        bands.append([low, mirror_ring(rows[0], "p", True)])
         rows = rows[1:]
     else:
         rows = _fill(nmos, _capacities(width - RING_OVERHEAD, width - RING_OVERHEAD))
         bands.append([low])
     for index, row in enumerate(rows):
         up = index % 2 == 1
-        bands.append([ring([unit.part(up) for unit in row], "p", up)])
+        bands.append([mirror_ring(row, "p", up)])
 
     # Cascodes and follower, then the input pair with the reset switch
-    follower = devices["follower"]
-    middle = [
-        RingGroup([_pair(devices["pair"])], "n", TOPOLOGY["pair"][0][4], False),
-        ring([_switch(devices["reset_switch"])], "p", False),
-        ring([_two_sided("xncasc_out", devices["ncasc"], "core_out", "vbn2", "fold_out", True, False, "top"),
-              _two_sided("xncasc_ref", devices["ncasc"], "mir", "vbn2", "fold_ref", True, False, "top")], "p", False),
-        Loose(FollowerPart("xfollower", Mos(follower.model, follower.w, follower.l,
-                                            follower.nf * follower.count, guard=True),
-                           "VDD", "OUT", "core_out", "VSS")),
-        ring([_two_sided("xpcasc_out", devices["pcasc"], "core_out", "vbp2", "pm_out", True, True, "bottom"),
-              _two_sided("xpcasc_ref", devices["pcasc"], "mir", "vbp2", "pm_ref", True, True, "bottom")], "n", False),
-    ]
+    def middle_groups() -> list:
+        follower = devices["follower"]
+        return [
+            RingGroup([_pair(devices["pair"])], "n", TOPOLOGY["pair"][0][4], False),
+            ring([_switch(devices["reset_switch"])], "p", False),
+            ring([_two_sided("xncasc_out", devices["ncasc"], "core_out", "vbn2", "fold_out", True, False, "top"),
+                  _two_sided("xncasc_ref", devices["ncasc"], "mir", "vbn2", "fold_ref", True, False, "top")],
+                 "p", False),
+            Loose(FollowerPart("xfollower", Mos(follower.model, follower.w, follower.l,
+                                                follower.nf * follower.count, guard=True),
+                               "VDD", "OUT", "core_out", "VSS")),
+            ring([_two_sided("xpcasc_out", devices["pcasc"], "core_out", "vbp2", "pm_out", True, True, "bottom"),
+                  _two_sided("xpcasc_ref", devices["pcasc"], "mir", "vbp2", "pm_ref", True, True, "bottom")],
+                 "n", False),
+        ]
+
+    middle = memo.once("middle", middle_groups)
     for tier in (middle,):
         band, used = [], 0.0
         for group in tier:
@@ -559,23 +583,25 @@ def plan(sizing: CsaSizing, width: float) -> list[list]:
         bands.append(band)
 
     # Capacitors above the pair, PMOS mirrors beside and above them
-    cap_row = Loose(CapRow(MimCap(sizing.cf.w, sizing.cf.l), MimCap(sizing.cc.w, sizing.cc.l),
-                           {"cc_bottom": "VSS", "cc_top": "core_out", "cf1_bottom": "OUT", "cf2_bottom": "IN"}))
-    pmos = _units(devices, [("pbias", "pbias", "vbp1", "vbp1"), ("vbn2_source", "vbn2_source", "vbn2", "vbp1"),
-                            ("pcasc_bias", "pcasc_bias", "vbp2", "vbp2"),
-                            ("pmirror_out", "pmirror", "pm_out", "mir"), ("pmirror_ref", "pmirror", "pm_ref", "mir"),
-                            ("tail", "tail", "tail", "vbp1")], "VDD")
+    cap_row = memo.once("cap_row", lambda: Loose(CapRow(
+        MimCap(sizing.cf.w, sizing.cf.l), MimCap(sizing.cc.w, sizing.cc.l),
+        {"cc_bottom": "VSS", "cc_top": "core_out", "cf1_bottom": "OUT", "cf2_bottom": "IN"})))
+    pmos = memo.once("pmos", lambda: _units(
+        devices, [("pbias", "pbias", "vbp1", "vbp1"), ("vbn2_source", "vbn2_source", "vbn2", "vbp1"),
+                  ("pcasc_bias", "pcasc_bias", "vbp2", "vbp2"),
+                  ("pmirror_out", "pmirror", "pm_out", "mir"), ("pmirror_ref", "pmirror", "pm_ref", "mir"),
+                  ("tail", "tail", "tail", "vbp1")], "VDD"))
     first = width - cap_row.extent.width - GROUP_GAP - RING_OVERHEAD
     if first > 8.0:
         rows = _fill(pmos, _capacities(first, width - RING_OVERHEAD))
-        bands.append([cap_row, ring([unit.part(False) for unit in rows[0]], "n", False)])
+        bands.append([cap_row, mirror_ring(rows[0], "n", False)])
         rows = rows[1:]
     else:
         rows = _fill(pmos, _capacities(width - RING_OVERHEAD, width - RING_OVERHEAD))
         bands.append([cap_row])
     for index, row in enumerate(rows):
         up = (len(rows) - 1 - index) % 2 == 1
-        bands.append([ring([unit.part(up) for unit in row], "n", up)])
+        bands.append([mirror_ring(row, "n", up)])
     return bands
 
 
@@ -627,12 +653,85 @@ class Channel:
 
 
 # ----------------------------------------------------------------------------
+# Canvases without Tcl text
+# ----------------------------------------------------------------------------
+
+class PinCanvas(Canvas):
+    """Takes the drawing calls of a pin pass and keeps nothing."""
+
+    def paint(self, layer: str, box: Box):
+        pass
+
+    def via(self, cut: str, x: float, y: float, lower=None, upper=None):
+        pass
+
+    def device(self, *args, **kwargs):
+        pass
+
+    def label(self, *args, **kwargs):
+        pass
+
+    def grow_extent(self, box: Box):
+        pass
+
+
+class ExtentCanvas(Canvas):
+    """Keeps the extent of a drawing without its Tcl text."""
+
+    def paint(self, layer: str, box: Box):
+        self.grow_extent(box)
+
+    def device(self, name: str, generator: str, params: dict, x: float, y: float,
+               orient: int = 0, extent: Box | None = None):
+        if extent is not None:
+            self.grow_extent(extent.shift(x, y))
+
+    def label(self, *args, **kwargs):
+        pass
+
+
+# ----------------------------------------------------------------------------
 # Whole cell
 # ----------------------------------------------------------------------------
 
-def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
-    """The whole cell with bands packed to the given width."""
-    bands = plan(sizing, width)
+@dataclass
+class Arrangement:
+    """Bands, channels and spine placed for one band width, before anything is drawn."""
+
+    width: float
+    bands: list[list]
+    placed: list[tuple[list, float]]
+    band_y: list[float]
+    channels: list[Channel]
+    spine_x: dict[str, float]
+    left: float
+    outline: Box
+
+
+def arrange(sizing: CsaSizing, width: float, memo: Memo | None = None) -> Arrangement:
+    """Places bands, channels and spine for the given band width without drawing them."""
+    memo = Memo() if memo is None else memo
+    bands = plan(sizing, width, memo)
+
+    # The placement depends on the groups alone, and plan() hands out the same group
+    # objects for equal contents, so a plan seen at an earlier width is not placed again.
+    # The key holds the groups themselves rather than their ids, which could be reused.
+    key = ("placed", tuple(tuple(band) for band in bands))
+    if key not in memo:
+        try:
+            memo[key] = place_bands(bands, width, memo)
+        except LayoutError as error:
+            memo[key] = error
+    found = memo[key]
+    if isinstance(found, LayoutError):
+        raise found
+    return replace(found, width=width)
+
+
+def place_bands(bands: list[list], width: float, memo: Memo | None = None) -> Arrangement:
+    """Channels, spine and outline for bands planned at the given width."""
+    memo = Memo() if memo is None else memo
+    asked = width
 
     # Band contents placed left to right, relative to the band's lower-left corner
     placed = []
@@ -644,12 +743,12 @@ def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
         placed.append((items, max(group.extent.height for group in band)))
 
     # Pins are found by drawing each band once at a trial height
-    trial = Canvas()
+    trial = PinCanvas()
     band_pins = []
     for items, _ in placed:
         pins = []
         for group, x in items:
-            pins += group.draw(trial, x, 0.0)
+            pins += memo.once(("pins", group, x), lambda: group.draw(trial, x, 0.0))
         band_pins.append(pins)
 
     channels = []
@@ -677,7 +776,6 @@ def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
     spine_x = {net: margin + SPINE_WIDTH / 2 + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
     left = margin + len(spine_nets) * SPINE_PITCH + 0.8
 
-    canvas = Canvas()
     y = margin
     band_y = []
     for index, (items, height) in enumerate(placed):
@@ -689,6 +787,19 @@ def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
     top = y + margin
     width = max(left + sum(group.extent.width for group in band) + GROUP_GAP * (len(band) - 1) for band in bands)
     outline = Box(0.0, 0.0, width + margin, top)
+
+    # Every pin and probed net needs a spine or a trunk for its label
+    trunks = {net for channel in channels for net in channel.order}
+    for net in PINS + PROBED:
+        if net not in spine_x and net not in trunks:
+            raise LayoutError(f"net {net} has no wire to label")
+    return Arrangement(asked, bands, placed, band_y, channels, spine_x, left, outline)
+
+
+def render(arrangement: Arrangement, canvas: Canvas) -> Canvas:
+    """Draws an arrangement onto the canvas."""
+    placed, band_y, channels = arrangement.placed, arrangement.band_y, arrangement.channels
+    spine_x, left, outline = arrangement.spine_x, arrangement.left, arrangement.outline
 
     # Bands
     all_pins = []
@@ -748,11 +859,9 @@ def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
         if net in spine_x:
             x, yl = spine_x[net], min(spans[net])
             box, layer = centred(x, yl, SPINE_WIDTH, SPINE_WIDTH), "m2"
-        elif net in trunk_of:
+        else:
             pins = [pin.x for band in all_pins for pin in band if pin.net == net]
             box, layer = centred(min(pins), trunk_of[net], TRACK_WIDTH, TRACK_WIDTH), "m3"
-        else:
-            raise LayoutError(f"net {net} has no wire to label")
         if net in PINS:
             use = "power" if net == "VDD" else "ground" if net == "VSS" else "signal"
             direction = "output" if net == "OUT" else "inout" if net in ("VDD", "VSS") else "input"
@@ -760,23 +869,96 @@ def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
         else:
             canvas.label(net, layer, box)
 
-    return canvas, outline
+    return canvas
 
 
-def smallest(sizing: CsaSizing) -> tuple[Canvas, Box]:
+def draw(sizing: CsaSizing, width: float) -> tuple[Canvas, Box]:
+    """The whole cell with bands packed to the given width."""
+    arrangement = arrange(sizing, width)
+    return render(arrangement, Canvas()), arrangement.outline
+
+
+def best_arrangement(sizing: CsaSizing) -> Arrangement:
     """Band width with the least bounding box, tried in 1 um steps."""
     narrowest = 20.0
     best = None
+    memo = Memo()
     for step in range(0, 200):
         try:
-            canvas, outline = draw(sizing, narrowest + step)
+            arrangement = arrange(sizing, narrowest + step, memo)
         except LayoutError:
             continue
-        if best is None or area_um2(outline) < area_um2(best[1]) - 1e-6:
-            best = (canvas, outline)
+        if best is None or area_um2(arrangement.outline) < area_um2(best.outline) - 1e-6:
+            best = arrangement
     if best is None:
         raise LayoutError("no band width gives a routable floorplan")
     return best
+
+
+def smallest(sizing: CsaSizing) -> tuple[Canvas, Box]:
+    """Drawing and outline at the band width with the least bounding box."""
+    arrangement = best_arrangement(sizing)
+    return render(arrangement, Canvas()), arrangement.outline
+
+
+def check_spill(canvas: Canvas, outline: Box):
+    extent = canvas.extent
+    if extent is None or (extent.x0 < outline.x0 - 1e-6 or extent.y0 < outline.y0 - 1e-6
+                          or extent.x1 > outline.x1 + 1e-6 or extent.y1 > outline.y1 + 1e-6):
+        raise LayoutError(f"drawing {extent} spills out of the outline {outline}")
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
+def chosen_arrangement(sizing: CsaSizing) -> Arrangement:
+    """The arrangement that write_layout draws, held to the same checks but drawn without Tcl text."""
+    floorplan_devices(sizing)
+    arrangement = best_arrangement(sizing)
+    check_spill(render(arrangement, ExtentCanvas()), arrangement.outline)
+    return arrangement
+
+
+def floorplan_area(sizing: CsaSizing) -> tuple[float, float]:
+    """Bounding box area in um2 that write_layout reports, and the band width chosen for it."""
+    arrangement = chosen_arrangement(sizing)
+    return area_um2(arrangement.outline), arrangement.width
+
+
+AREA_PARTS = ("devices", "capacitors", "resistor", "rings", "routing")
+
+
+def area_breakdown(sizing: CsaSizing) -> dict[str, float]:
+    """The bounding box area in um2 split into the parts of AREA_PARTS.
+
+    Every transistor counts with its part's extent, the follower with the guard ring that its
+    generator draws. A tap ring counts as its group's extent less the transistors inside,
+    so the clearance and gaps within the ring go with it. Routing is whatever is left of
+    the box, so the five parts add up to the floorplan area.
+    """
+    arrangement = chosen_arrangement(sizing)
+    parts = dict.fromkeys(AREA_PARTS, 0.0)
+
+    def area(box: Box) -> float:
+        return box.width * box.height
+
+    for band in arrangement.bands:
+        for group in band:
+            if isinstance(group, RingGroup):
+                held = sum(area(part.extent) for part in group.parts)
+                parts["devices"] += held
+                parts["rings"] += area(group.extent) - held
+            elif isinstance(group.part, CapRow):
+                parts["capacitors"] += sum(area(cap.extent) for _, cap in group.part.order)
+            elif isinstance(group.part, ResistorPart):
+                parts["resistor"] += area(group.extent)
+            elif isinstance(group.part, FollowerPart):
+                parts["devices"] += area(group.extent)
+            else:
+                raise LayoutError(f"no area part for {type(group.part).__name__}")
+    parts["routing"] = area_um2(arrangement.outline) - sum(parts.values())
+    return parts
 
 
 def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
@@ -802,9 +984,7 @@ def write_layout(sizing_path: str | Path, out_dir: str | Path) -> float:
     sizing = load_sizing(sizing_path)
     floorplan_devices(sizing)
     canvas, outline = smallest(sizing)
-    if canvas.extent is None or (canvas.extent.x0 < outline.x0 - 1e-6 or canvas.extent.y0 < outline.y0 - 1e-6
-                                 or canvas.extent.x1 > outline.x1 + 1e-6 or canvas.extent.y1 > outline.y1 + 1e-6):
-        raise LayoutError(f"drawing {canvas.extent} spills out of the outline {outline}")
+    check_spill(canvas, outline)
 
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:

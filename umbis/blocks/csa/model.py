@@ -144,8 +144,7 @@ class Part:
     def current(self, vgs, vds, vsb=0.0):
         """Drain current of all units, with the bias held inside the table so a solver stays finite."""
         vgs, vds, vsb = self.clamp(vgs, vds, vsb)
-        figures = self.table.at_vgs(self.device.l, vgs, vds, vsb, self.device.nf, strict=False)
-        value = float(figures["id_w"]) * self.width
+        value = float(self.table.current_at(self.device.l, vgs, vds, vsb, self.device.nf)[0][0]) * self.width
         if not math.isfinite(value):
             raise ModelError(f"{self.name}: no current in the table at VGS {vgs:g} V, VDS {vds:g} V, VSB {vsb:g} V")
         return value
@@ -475,6 +474,95 @@ def input_noise(points, transfer, gain, frequencies, temperature, thermal=None):
     return total / gain ** 2
 
 
+# ----------------------------------------------------------------------------
+# Output swing
+# ----------------------------------------------------------------------------
+
+SWING_STEP = 0.01
+
+
+def _linearity_script():
+    """The linearity bench's post script, whose range and deviation rules the model applies."""
+    import importlib.util
+
+    path = PROJECT_ROOT / "benches" / "csa" / "linearity.py"
+    loader = importlib.util.spec_from_file_location("csa_linearity", path)
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module
+
+
+def output_swing(found, nodes, points, vdd, feedback, total):
+    """OUT's rise against the charge, as core_out rises and the output branch leaves saturation.
+
+    Each step holds the output branch's current and the fold node, solves
+    pm_out and OUT again, and takes the loop gain from the core's small
+    signal there. Returns (charge in C, OUT's rise in V), ending where the
+    branch can no longer carry its current.
+    """
+    current = points["pcasc_out"].id
+    mirror, cascode = found["pmirror_out"], found["pcasc_out"]
+    follower, sink = found["follower"], found["follower_sink"]
+    vsg_mirror = vdd - nodes["mir"]
+    rises, gains = [0.0], []
+    state = dict(points)
+    for step in np.arange(0.0, vdd, SWING_STEP):
+        core = nodes["core_out"] + step
+
+        def excess(pm_out):
+            return cascode.current(pm_out - nodes["vbp2"], pm_out - core, vdd - pm_out) - \
+                mirror.current(vsg_mirror, vdd - pm_out)
+
+        low, high = core + 1e-4, vdd - 1e-4
+        if low >= high or excess(low) > 0 or excess(high) < 0:
+            break
+        pm_out = brentq(excess, low, high, xtol=1e-7)
+        if abs(cascode.current(pm_out - nodes["vbp2"], pm_out - core, vdd - pm_out) - current) > 0.05 * current:
+            break
+
+        def follower_excess(out):
+            return follower.current(core - out, vdd - out, out) - sink.current(nodes["ibias"], out)
+
+        bottom = max(nodes["out"] - 0.2, 0.05)
+        if not bottom < core or follower_excess(bottom) * follower_excess(core) > 0:
+            # The follower cannot carry its sink's current at any OUT below core_out
+            break
+        out = brentq(follower_excess, bottom, core, xtol=1e-7)
+        state["pcasc_out"] = cascode.point(pm_out - nodes["vbp2"], pm_out - core, vdd - pm_out)
+        state["pmirror_out"] = mirror.point(vsg_mirror, vdd - pm_out)
+        state["ncasc_out"] = found["ncasc_out"].point(nodes["vbn2"] - nodes["fold_out"], core - nodes["fold_out"],
+                                                      nodes["fold_out"])
+        gain, _, _ = core_response(state)
+        follower_point = follower.point(core - out, vdd - out, out)
+        sink_point = sink.point(nodes["ibias"], out)
+        follower_gain = follower_point.gm / (follower_point.gm + follower_point.gmb + follower_point.gds
+                                             + sink_point.gds)
+        closed, _ = charge_gain(feedback, total, gain, follower_gain)
+        gains.append(closed)
+        if step:
+            rises.append(out - nodes["out"])
+        if len(gains) > 1 and gains[-1] < 0.5 * gains[0]:
+            break
+    rises = np.array(rises[:len(gains)])
+    gains = np.array(gains)
+    if rises.size < 2:
+        raise ModelError("the output branch leaves saturation at rest")
+    # dq = dV / G, integrated along OUT's rise
+    charges = np.concatenate([[0.0], np.cumsum(np.diff(rises) * 2 / (gains[1:] + gains[:-1]))])
+    return charges, rises
+
+
+def linearity(charges, rises, largest):
+    """The bench's input range and nonlinearity, applied to the model's OUT steps."""
+    script = _linearity_script()
+    usable = [charge for charge in script.CHARGES_FC if charge * 1e-15 <= charges[-1]]
+    if len(usable) < script.FEWEST_CHARGES or script.DEVIATION_TOP_FC not in usable:
+        raise ModelError(f"the output swings only {charges[-1] * 1e15:.1f} fC before the branch leaves saturation")
+    peaks = {charge: float(np.interp(charge * 1e-15, charges, rises)) for charge in usable}
+    capped = max(usable) == max(script.CHARGES_FC) and largest
+    return script.input_range(peaks), script.deviation(peaks), capped
+
+
 def predict(sizing, corner, tables, folder=None):
     """Every figure of the specification and the benches that the model gives at one corner."""
     found = parts(sizing, tables)
@@ -539,8 +627,11 @@ def predict(sizing, corner, tables, folder=None):
     result.add("model.window_ceiling_mv", (ceiling - nodes["core_out"]) * 1e3, "mV", "core_out below its ceiling")
     tightest = min(points.values(), key=lambda point: point.margin if point.part != "reset_switch" else math.inf)
     result.add("model.saturation_mv", tightest.margin * 1e3, "mV", f"least VDS above vdsat ({tightest.part})")
-    range_fc = follower_gain * (ceiling - nodes["core_out"]) / closed * 1e15
-    result.add("linearity.range_fc", range_fc, "fC", "charge that takes core_out to its ceiling")
+    swing_charges, rises = output_swing(found, nodes, points, vdd, feedback, total)
+    range_fc, deviation_pct, _ = linearity(swing_charges, rises, False)
+    result.add("linearity.range_fc", range_fc, "fC", "input range by the bench's 2 % rule at its charges")
+    result.add("linearity.deviation_pct", deviation_pct, "%", "nonlinearity from 1 to 30 fC")
+    result.add("model.swing_fc", swing_charges[-1] * 1e15, "fC", "charge at which the output branch gives out")
 
     # Reset pedestal. When RST falls, the switch's channel charge goes to IN,
     # because its other side sees only the reset resistor, and its

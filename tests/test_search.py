@@ -1,0 +1,369 @@
+# ----------------------------------------------------------------------------
+# test_search.py : the vectorised sizing search, without tables
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from umbis import kit
+from umbis.blocks.csa import search
+from umbis.blocks.csa.spec import load_spec
+
+SPEC = load_spec()
+CORNER = kit.corners()[0]
+
+
+# ----------------------------------------------------------------------------
+# Node solve
+# ----------------------------------------------------------------------------
+
+def test_bisect_finds_the_root_of_a_steep_balance():
+    targets = np.array([0.1, 0.45, 0.9])
+    # An exponential current against a linear one, as at a node between a
+    # device in weak inversion and one in saturation
+    found = search.bisect(lambda node: 1e-9 * np.exp(node / 0.03) - 1e-9 * np.exp(targets / 0.03),
+                          np.zeros(3), np.full(3, 1.2))
+    assert found == pytest.approx(targets, abs=1e-6)
+
+
+def test_bisect_stays_at_the_end_nearer_zero_when_the_balance_has_one_sign():
+    low, high = np.zeros(2), np.ones(2)
+    above = search.bisect(lambda node: node + 1.0, low, high)
+    below = search.bisect(lambda node: node - 2.0, low, high)
+    assert list(above) == [0.0, 0.0] and list(below) == [1.0, 1.0]
+
+
+# ----------------------------------------------------------------------------
+# Loop margin against hand calculations
+# ----------------------------------------------------------------------------
+
+def test_loop_margin_of_one_pole_is_90_degrees():
+    s = 2j * np.pi * search.LOOP_FREQUENCIES[None, :]
+    forward = 1000.0 / (1 + s / (2 * np.pi * 1e3))
+    assert search.loop_margin(forward, 1.0)[0] == pytest.approx(90.0, abs=0.5)
+
+
+def test_loop_margin_of_two_poles_by_hand():
+    first, second, gain = 1e3, 3e6, 1e4
+    s = 2j * np.pi * search.LOOP_FREQUENCIES[None, :]
+    forward = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    # Unity crossing: gain^2 = (1 + (f/f1)^2)(1 + (f/f2)^2), a quadratic in f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+    assert search.loop_margin(forward, 1.0)[0] == pytest.approx(margin, abs=0.3)
+
+
+def test_loop_margin_is_nan_where_the_loop_never_crosses():
+    s = 2j * np.pi * search.LOOP_FREQUENCIES[None, :]
+    assert math.isnan(search.loop_margin(0.5 / (1 + s / 1e6), 1.0)[0])
+
+
+# ----------------------------------------------------------------------------
+# Synthetic corners for judge
+# ----------------------------------------------------------------------------
+
+PASSIVES = search.Passives(area_f_per_m2=2.0e-3, edge_m=0.0, segment_ohm=3.0e5)
+
+
+def corner(**changes):
+    """Figures of one candidate at one corner, chosen so that every check passes with margin."""
+    count = 1
+    weights = search.shaper_weights(SPEC)
+    # A flat input noise density that gives 250 e- with a total of 1.6 pF
+    density = (250 * 1.602176634e-19 / 1.6e-12) ** 2 / weights.sum()
+    values = dict(
+        corner=CORNER, supply=np.full(count, 15e-6), gain=np.full(count, -2000.0),
+        resistance=np.full(count, 2e7), follower_gain=np.full(count, 0.85), input_cap=np.full(count, 0.5e-12),
+        noise=np.full((count, len(search.NOISE_FREQUENCIES)), density), saturation=np.full(count, 0.08),
+        floor=np.full(count, 0.15), ceiling=np.full(count, 0.4), core_cap=np.full(count, 50e-15),
+        fold_pole=np.full(count, 2 * np.pi * 300e6), mirror_pole=np.full(count, 2 * np.pi * 400e6),
+        out_conductance=np.full(count, 4e-5), out_cap=np.full(count, 10e-15),
+        pedestal_charge=np.full(count, 0.3e-15), switch_ohm=np.full(count, 1e4),
+        feasible=np.ones(count, bool))
+    values.update({name: np.atleast_1d(np.asarray(value, dtype=float)) if name not in ("corner", "noise")
+                   else value for name, value in changes.items()})
+    return search.Corner(**values)
+
+
+def candidates(count=1):
+    return search.draw(count, 1, SPEC.vref_v)
+
+
+def judged(results, spec=SPEC, bounds=None):
+    return search.judge(candidates(), results, spec, [PASSIVES] * len(results), bounds)
+
+
+def test_the_synthetic_corner_is_feasible():
+    verdict = judged([corner()])
+    assert verdict.feasible[0], {name: bool(value[0]) for name, value in verdict.failing.items()}
+    assert verdict.violation[0] == 0.0
+
+
+# Worst corner of each figure, with unequal values in both orders
+WORST = [
+    ("dc_gain",        "gain",       (-2000.0, -800.0),  min),
+    ("supply_current", "supply",     (15e-6, 17e-6),     max),
+    ("saturation_mv",  "saturation", (0.08, 0.05),       min),
+    ("window_mv",      "floor",      (0.15, 0.09),       min),
+    ("input_range",    "ceiling",    (0.4, 0.3),         min),
+    ("pedestal_mv",    "pedestal_charge", (0.3e-15, 0.4e-15), max),
+]
+
+
+@pytest.mark.parametrize("figure, field, values, pick", WORST, ids=[row[0] for row in WORST])
+def test_worst_corner_in_both_orders(figure, field, values, pick):
+    alone = [judged([corner(**{field: value})]).figures[figure][0] for value in values]
+    forward = judged([corner(**{field: values[0]}), corner(**{field: values[1]})]).figures[figure][0]
+    backward = judged([corner(**{field: values[1]}), corner(**{field: values[0]})]).figures[figure][0]
+    assert alone[0] != pytest.approx(alone[1])
+    assert forward == pytest.approx(pick(alone)) and backward == pytest.approx(pick(alone))
+
+
+def test_worst_enc_in_both_orders():
+    quiet, loud = corner(), corner(noise=corner().noise * 1.44)
+    alone = [judged([item]).figures["enc"][0] for item in (quiet, loud)]
+    assert alone[1] == pytest.approx(alone[0] * 1.2, rel=1e-6)
+    assert judged([quiet, loud]).figures["enc"][0] == pytest.approx(alone[1])
+    assert judged([loud, quiet]).figures["enc"][0] == pytest.approx(alone[1])
+
+
+def test_charge_gain_low_and_high_in_both_orders():
+    weak, strong = corner(gain=-800.0), corner(gain=-2000.0)
+    for order in ((weak, strong), (strong, weak)):
+        verdict = judged(list(order))
+        low, high = verdict.figures["charge_low"][0], verdict.figures["charge_high"][0]
+        assert low < high
+        # Cf centres the two gains in the window on a log scale
+        lo, hi = SPEC.bounds("charge_gain")
+        assert math.log(low) + math.log(high) == pytest.approx(math.log(lo * hi), abs=2e-3)
+
+
+def test_enc_by_hand():
+    # ENC = Ctotal sqrt(S sum(w)) / q, with the synthetic density set for 250 e- at 1.6 pF
+    verdict = judged([corner()])
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    total = SPEC.detector_f + feedback + 0.5e-12
+    assert verdict.figures["enc"][0] == pytest.approx(250 * total / 1.6e-12, rel=1e-9)
+
+
+def test_pedestal_by_hand():
+    verdict = judged([corner()])
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    assert verdict.figures["pedestal_mv"][0] == pytest.approx(0.3e-15 / feedback * 1e3, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Each check just inside and just past its bound
+# ----------------------------------------------------------------------------
+
+def bounds_with(name, least=None, most=None):
+    def bounds(row):
+        found = SPEC.bounds(row)
+        if row == name:
+            return (found[0] if least is None else least, found[1] if most is None else most)
+        return found
+    return bounds
+
+
+SPEC_ROWS = [
+    # (check, figure, side): the bound is set a hair beyond the figure on the given side
+    ("enc",            "enc",            "most"),
+    ("supply_current", "supply_current", "most"),
+    ("dc_gain",        "dc_gain",        "least"),
+    ("input_range",    "input_range",    "least"),
+]
+
+
+@pytest.mark.parametrize("check, figure, side", SPEC_ROWS, ids=[row[0] for row in SPEC_ROWS])
+def test_row_just_inside_and_just_past(check, figure, side):
+    value = judged([corner()]).figures[figure][0]
+    step = 1e-6 * abs(value)
+    inside = value + step if side == "most" else value - step
+    past = value - step if side == "most" else value + step
+    keyword = {side: inside}
+    assert judged([corner()], bounds=bounds_with(check, **keyword)).feasible[0]
+    keyword = {side: past}
+    verdict = judged([corner()], bounds=bounds_with(check, **keyword))
+    assert not verdict.feasible[0] and verdict.failing[check][0]
+    assert [name for name, value in verdict.failing.items() if value[0]] == [check]
+
+
+def test_charge_gain_just_inside_and_just_past():
+    results = [corner(gain=-800.0), corner(gain=-2000.0)]
+    verdict = judged(results)
+    low, high = verdict.figures["charge_low"][0], verdict.figures["charge_high"][0]
+    lo, hi = SPEC.bounds("charge_gain")
+    # A window about the same log centre gives the same Cf, so its gains
+    # stay; its half-width is set a hair beyond, then short of, the wider side
+    centre = math.sqrt(lo * hi)
+    spread = max(centre / low, high / centre)
+    for factor, feasible in ((1 + 1e-6, True), (1 - 1e-6, False)):
+        bounds = bounds_with("charge_gain", least=centre / (spread * factor), most=centre * spread * factor)
+        found = judged(results, bounds=bounds)
+        assert found.cf_side[0] == verdict.cf_side[0]
+        assert found.feasible[0] == feasible, factor
+        assert found.failing["charge_gain"][0] == (not feasible)
+
+
+DESIGN = [
+    ("saturation_mv", "saturation_mv", "least"),
+    ("window_mv",     "window_mv",     "least"),
+    ("pedestal_mv",   "pedestal_mv",   "most"),
+]
+
+
+@pytest.mark.parametrize("check, figure, side", DESIGN, ids=[row[0] for row in DESIGN])
+def test_design_constraint_just_inside_and_just_past(check, figure, side):
+    value = judged([corner()]).figures[figure][0]
+    step = 1e-6 * abs(value)
+    for bound, feasible in ((value + step, side == "most"), (value - step, side == "least")):
+        spec = dataclasses.replace(SPEC, design={**SPEC.design, check: bound})
+        verdict = judged([corner()], spec=spec)
+        assert verdict.feasible[0] == feasible, bound
+        assert verdict.failing[check][0] == (not feasible)
+
+
+@pytest.fixture
+def one_option(monkeypatch):
+    """One Cc square and one resistor length, so that a margin has one value to compare."""
+    monkeypatch.setattr(search, "CC_SIDES", (10.0,))
+    monkeypatch.setattr(search, "RESET_SEGMENTS", (12,))
+
+
+@pytest.mark.parametrize("check", ["phase_margin", "phase_margin_reset"])
+def test_phase_margin_just_inside_and_just_past(one_option, check):
+    margin = judged([corner()]).figures[check][0]
+    assert 45 < margin < 90
+    assert judged([corner()], bounds=bounds_with(check, least=margin - 1e-4)).feasible[0]
+    verdict = judged([corner()], bounds=bounds_with(check, least=margin + 1e-4))
+    assert not verdict.feasible[0] and verdict.failing[check][0]
+
+
+def test_residue_by_hand_just_inside_and_just_past(one_option):
+    verdict = judged([corner()])
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    resistance = 12 * PASSIVES.segment_ohm + 1e4
+    residue = SPEC.rows["input_range"].least * 1e-15 / feedback \
+        * math.exp(-SPEC.reset_high_s / (resistance * feedback)) * 1e3
+    for bound, feasible in ((residue * (1 + 1e-6), True), (residue * (1 - 1e-6), False)):
+        spec = dataclasses.replace(SPEC, design={**SPEC.design, "residue_mv": bound})
+        found = judged([corner()], spec=spec)
+        assert found.feasible[0] == feasible
+        assert found.failing["phase_margin_reset"][0] == (not feasible)
+
+
+def test_a_bias_that_failed_fails_the_candidate():
+    verdict = judged([corner(), corner(feasible=np.zeros(1, bool))])
+    assert not verdict.feasible[0] and verdict.failing["bias"][0]
+
+
+def test_garbled_figure_fails_and_is_never_a_pass():
+    verdict = judged([corner(gain=np.nan)])
+    assert not verdict.feasible[0]
+    assert verdict.violation[0] > 0
+
+
+# ----------------------------------------------------------------------------
+# Moves and the least area
+# ----------------------------------------------------------------------------
+
+def test_sizing_round_trip():
+    points = candidates(3)
+    verdict = judged([corner()])
+    verdict = search.Verdict(*(np.repeat(value, 3) if isinstance(value, np.ndarray) else value
+                               for value in dataclasses.astuple(verdict)[:3]),
+                             verdict.figures, np.repeat(verdict.feasible, 3), verdict.failing, verdict.shortfall)
+    for index in range(3):
+        back = search.from_sizing(search.to_sizing(points, verdict, index, SPEC))
+        for name in search.GROUPS:
+            assert back.length[name][0] == points.length[name][index]
+            assert back.fingers[name][0] == points.fingers[name][index]
+        assert (back.tail[0], back.sink[0], back.follower[0], back.vref[0]) == \
+            (points.tail[index], points.sink[index], points.follower[index], points.vref[index])
+
+
+def test_moves_change_one_variable_by_one_option():
+    point = candidates(1)
+    for name, step, change in search.moves(point):
+        copy = point.take(0)
+        change(copy)
+        changed = [key for key in search.GROUPS for store in ("length", "fingers")
+                   if getattr(copy, store)[key][0] != getattr(point, store)[key][0]]
+        changed += [key for key in ("tail", "sink", "follower", "vref")
+                    if getattr(copy, key)[0] != getattr(point, key)[0]]
+        assert len(changed) == 1, name
+        assert step in (-1, 1)
+
+
+def test_the_move_takes_the_least_area_in_both_orders():
+    import json
+
+    point = candidates(1)
+    near = search.Candidates.join([point.take(0), point.take(0)])
+    near.tail[1] = near.tail[0] + 1
+    near.sink[1] = near.sink[0] + 1
+    both = dataclasses.replace(corner(), **{
+        field.name: np.repeat(getattr(corner(), field.name), 2, axis=0)
+        for field in dataclasses.fields(search.Corner) if field.name not in ("corner", "nodes")})
+    verdict = search.judge(near, [both], SPEC, [PASSIVES])
+    assert verdict.feasible.all()
+    keys = [json.dumps(search.to_sizing(near, verdict, index, SPEC), sort_keys=True) for index in (0, 1)]
+    assert keys[0] != keys[1]
+    for areas, expected in (((5000.0, 4000.0), 1), ((4000.0, 5000.0), 0)):
+        context = search.Context(SPEC, [CORNER], {}, [PASSIVES], area_fit=np.zeros(4))
+        context.areas.update(zip(keys, areas))
+        item = search.Climb(point.take(0), search._taken(verdict, 0), 6000.0, [])
+        assert search._move(item, near, verdict, np.arange(2), context, shortlist=2)
+        assert item.area == min(areas)
+        assert item.point.tail[0] == near.tail[expected]
+
+
+def test_no_move_when_no_neighbour_is_smaller():
+    import json
+
+    point = candidates(1)
+    near = search.Candidates.join([point.take(0)])
+    verdict = judged([corner()])
+    context = search.Context(SPEC, [CORNER], {}, [PASSIVES], area_fit=np.zeros(4))
+    context.areas[json.dumps(search.to_sizing(near, verdict, 0, SPEC), sort_keys=True)] = 6000.0
+    item = search.Climb(point.take(0), verdict, 6000.0, [])
+    assert not search._move(item, near, verdict, np.arange(1), context, shortlist=2)
+
+
+# ----------------------------------------------------------------------------
+# The area front
+# ----------------------------------------------------------------------------
+
+def confirmed(area, enc):
+    from umbis.blocks.csa.size import Check, Confirmed
+
+    return Confirmed({}, area, {}, [Check("enc", "tt", enc, -math.inf, 400.0)])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_front_takes_the_least_area_that_holds_each_bound(order):
+    from umbis.blocks.csa.size import least_areas
+
+    found = [confirmed(5200.0, 355.0), confirmed(4700.0, 310.0)]
+    first, second = (found[index] for index in order)
+    levels = [{"limit": 400, "bound": 360.0, "chosen": first},
+              {"limit": 350, "bound": 315.0, "chosen": second},
+              {"limit": 300, "bound": 270.0, "chosen": None, "closest": 280.0}]
+    rows = least_areas(levels)
+    # 360 e-: both hold it, the smaller wins; 315 e-: only the 310 e- point holds it
+    assert rows[0]["area"] == 4700.0 and rows[0]["chosen"] is found[1]
+    assert rows[1]["area"] == (4700.0 if order == (0, 1) else 4700.0)
+    assert rows[2]["area"] is None and rows[2]["closest"] == 280.0
+
+
+def test_front_level_with_only_a_looser_point_takes_its_own():
+    from umbis.blocks.csa.size import least_areas
+
+    small_loud, large_quiet = confirmed(4000.0, 350.0), confirmed(6000.0, 300.0)
+    rows = least_areas([{"limit": 400, "bound": 360.0, "chosen": small_loud},
+                        {"limit": 350, "bound": 315.0, "chosen": large_quiet}])
+    assert [row["area"] for row in rows] == [4000.0, 6000.0]

@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# test_size.py : umbis size end to end at tt, on tables swept for the test
+# ----------------------------------------------------------------------------
+
+import json
+import re
+
+import numpy as np
+import pytest
+
+from umbis import PROJECT_ROOT, kit, lut
+from umbis.blocks.csa import devices, model, search
+from umbis.blocks.csa.spec import load_spec
+from umbis.cli import main
+from umbis.spice import cores
+
+LIMITS = PROJECT_ROOT / "signoff" / "csa.limits.toml"
+SPEC = PROJECT_ROOT / "blocks" / "csa" / "spec.toml"
+INFEASIBLE = PROJECT_ROOT / "tests" / "cases" / "spec_infeasible.toml"
+TT = next(corner for corner in kit.corners() if corner.name == "tt")
+
+# A small search, so that a run takes well under a minute on two cores
+SMALL = ["--pool", "150", "--starts", "2", "--rounds", "4", "--front", "none", "--no-square-law"]
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    """Full tables of the three devices at tt, and the search's narrow ones."""
+    folder = tmp_path_factory.mktemp("tables")
+    lut.build(list(lut.DEVICES), [TT], folder / "full", workers=max(1, min(4, cores())))
+    search.search_tables([TT], folder / "narrow", workers=max(1, min(4, cores())))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def tt_spec(tmp_path_factory):
+    """The committed spec with only the tt corner of the limits file."""
+    folder = tmp_path_factory.mktemp("spec")
+    text = re.sub(r"\[\[corner\]\]\n(?:(?!\[\[).)*",
+                  lambda found: found.group(0) if 'name    = "tt"' in found.group(0) else "",
+                  LIMITS.read_text(), flags=re.S)
+    limits = folder / "tt.limits.toml"
+    limits.write_text(text)
+    spec = folder / "spec.toml"
+    spec.write_text(SPEC.read_text().replace('limits = "signoff/csa.limits.toml"', f'limits = "{limits}"'))
+    assert [corner.name for corner in kit.corners(limits)] == ["tt"]
+    assert set(load_spec(spec).rows) == set(load_spec().rows)
+    return spec
+
+
+def size(arguments, tables, capsys):
+    code = main(["size", *arguments, "--tables", str(tables / "full"), "--build", str(tables / "build"),
+                 "--workers", str(max(1, min(2, cores())))])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+# ----------------------------------------------------------------------------
+# The search's figures against the scalar model
+# ----------------------------------------------------------------------------
+
+POINT = {
+    "length":  {"n_unit": 4.0, "p_unit": 6.0, "pair": 0.5, "ncasc": 0.85, "pcasc": 0.85, "pmirror": 3.0,
+                "follower": 0.9, "ncasc_bias": 6.0, "pcasc_bias": 6.0},
+    "fingers": {"n_unit": 3, "p_unit": 1, "pair": 20, "ncasc": 2, "pcasc": 6, "pmirror": 2,
+                "follower": 1, "ncasc_bias": 1, "pcasc_bias": 2},
+    "tail": 15, "sink": 11, "follower": 4, "vref": 0.27,
+}
+
+
+def test_search_figures_against_the_scalar_model(tables, summary):
+    point = search.Candidates({name: np.array([value]) for name, value in POINT["length"].items()},
+                              {name: np.array([value]) for name, value in POINT["fingers"].items()},
+                              np.array([POINT["tail"]]), np.array([POINT["sink"]]),
+                              np.array([POINT["follower"]]), np.array([POINT["vref"]]))
+    spec = load_spec()
+    table = search.load_search_tables(TT, tables / "full", tables / "narrow")
+    result = search.at_corner(point, TT, table, spec)
+    passive = search.passives(TT, tables / "resistor")
+    verdict = search.judge(point, [result], spec, [passive])
+    sizing = devices.parse_sizing(search.to_sizing(point, verdict, 0, spec))
+    scalar = model.predict(sizing, TT, table, tables / "predict")
+    figures = scalar.figures
+
+    nodes = {"tail": "tail", "fold": "fold_out", "pm": "pm_out", "mir": "mir", "core_out": "core_out",
+             "vbn2": "vbn2", "vbp2": "vbp2"}
+    for name, other in nodes.items():
+        assert result.nodes[name][0] == pytest.approx(scalar.nodes[other], abs=3e-3), name
+    pairs = [
+        ("DC gain (dB)",         verdict.figures["dc_gain"][0],        figures["openloop.dc_gain_db"].value, 0.5, "abs"),
+        ("supply (uA)",          verdict.figures["supply_current"][0], figures["supply.idd_ua"].value,      0.01, "rel"),
+        ("charge gain (mV/fC)",  verdict.figures["charge_low"][0],     figures["charge.gain_mv_fc"].value,  0.01, "rel"),
+        ("ENC (e-)",             verdict.figures["enc"][0],            figures["noise.enc_e"].value,        0.05, "rel"),
+        ("pedestal (mV)",        verdict.figures["pedestal_mv"][0],    figures["charge.pedestal_mv"].value, 0.02, "rel"),
+        ("phase margin (deg)",   verdict.figures["phase_margin"][0],   figures["loop.phase_margin_deg"].value, 3.0, "abs"),
+        ("phase margin RST high (deg)", verdict.figures["phase_margin_reset"][0],
+         figures["loop.phase_margin_reset_deg"].value, 3.0, "abs"),
+    ]
+    for label, vectorised, scalar_value, tolerance, kind in pairs:
+        summary.append(f"search against model at tt, {label}: {vectorised:.4g} against {scalar_value:.4g}")
+        if kind == "abs":
+            assert vectorised == pytest.approx(scalar_value, abs=tolerance), label
+        else:
+            assert vectorised == pytest.approx(scalar_value, rel=tolerance), label
+
+
+def test_a_garbled_candidate_fails_alone(tables):
+    point = search.Candidates({name: np.array([value, value]) for name, value in POINT["length"].items()},
+                              {name: np.array([value, value]) for name, value in POINT["fingers"].items()},
+                              np.array([POINT["tail"]] * 2), np.array([POINT["sink"]] * 2),
+                              np.array([POINT["follower"]] * 2), np.array([POINT["vref"], np.nan]))
+    spec = load_spec()
+    table = search.load_search_tables(TT, tables / "full", tables / "narrow")
+    both = search.at_corner(point, TT, table, spec)
+    alone = search.at_corner(point.take(0), TT, table, spec)
+    assert list(both.feasible) == [True, False]
+    # The batch runs more solver steps for the garbled point, so the good one moves by a hair
+    assert both.gain[0] == pytest.approx(alone.gain[0], rel=1e-6)
+    verdict = search.judge(point, [both], spec, [search.passives(TT, tables / "resistor2")])
+    assert not verdict.feasible[1] and verdict.failing["bias"][1]
+
+
+# ----------------------------------------------------------------------------
+# umbis size
+# ----------------------------------------------------------------------------
+
+def test_two_runs_write_the_same_files(tables, tt_spec, tmp_path, capsys):
+    texts = []
+    out, report = tmp_path / "sizing.json", tmp_path / "report.md"
+    for _ in range(2):
+        code, printed, err = size(["--spec", str(tt_spec), "--out", str(out), "--report", str(report), *SMALL],
+                                  tables, capsys)
+        assert code == 0, err
+        texts.append((out.read_text(), report.read_text()))
+        out.unlink()
+        report.unlink()
+    assert texts[0] == texts[1]
+    data = json.loads(texts[0][0])
+    assert data["generated_by"].startswith("umbis size --spec")
+    sizing = devices.parse_sizing(data)
+    assert sizing.reset_resistor is not None
+    for heading in ("## 1. Area", "## 2. Predicted figures", "## 3. Devices", "## 4. What binds",
+                    "## 6. Area against ENC"):
+        assert heading in texts[0][1]
+
+
+def test_infeasible_spec_fails_with_the_rows_and_the_closest_point(tables, tmp_path, capsys):
+    out, report = tmp_path / "sizing.json", tmp_path / "report.md"
+    code, printed, err = size(["--spec", str(INFEASIBLE), "--out", str(out), "--report", str(report), *SMALL],
+                              tables, capsys)
+    assert code == 1
+    assert "no point meets the specification" in err
+    assert re.search(r"rows that no point met: .*supply_current", err)
+    assert "closest point" in err
+    assert not out.exists() and not report.exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--spec", "tests/cases/no_such_spec.toml"], "does not exist"),
+    (["--pool", "0"], "--pool must be at least 1"),
+    (["--front", "300,abc"], "--front must be ENC limits"),
+    (["--front", "450"], "must lie below the enc row's 400"),
+])
+def test_bad_input_fails_and_writes_nothing(tables, tmp_path, capsys, arguments, message):
+    out, report = tmp_path / "sizing.json", tmp_path / "report.md"
+    code, _, err = size(["--out", str(out), "--report", str(report), *SMALL[:-3], *arguments,
+                         *(["--front", "none"] if "--front" not in arguments else []), "--no-square-law"],
+                        tables, capsys)
+    assert code == 1 and message in err
+    assert not out.exists() and not report.exists()
+
+
+def test_out_that_is_a_folder_is_refused(tables, tmp_path, capsys):
+    code, _, err = size(["--out", str(tmp_path), *SMALL], tables, capsys)
+    assert code == 1 and "it is a folder" in err
+
+
+def test_missing_tables_are_named(tmp_path, capsys):
+    code = main(["size", "--out", str(tmp_path / "sizing.json"), "--tables", str(tmp_path / "none"),
+                 "--build", str(tmp_path / "build"), *SMALL])
+    err = capsys.readouterr().err
+    assert code == 1 and "no full gm/ID tables" in err and "make lut" in err
