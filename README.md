@@ -41,6 +41,8 @@ and a non-zero exit.
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
 | `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
 | `umbis predict` | Prints the model's figures at the five corners from the sizing's own gm/ID tables, which it sweeps into build/lut/csa/ where they are missing. `--check` sets them beside ngspice (`make predict`). |
+| `umbis size --out FILE` | Searches the CSA sizing of least floorplan area that meets blocks/csa/spec.toml at the five corners, on the full tables of `umbis lut`, and writes it with blocks/csa/sizing_report.md (`make size`). |
+| `umbis square-law` | Sizes the CSA by the thesis's square-law method on the same specification and runs it in ngspice. |
 | `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
 
@@ -159,9 +161,9 @@ error, the ENC from the input-referred spectrum behind CR-RC2, and the phase
 margins from pole estimates at core_out, the fold nodes, OUT and the mirror.
 `umbis predict` prints every figure at the five corners with its margin to
 the specification and, where the thesis has an equation, the square-law
-figure beside it. The model's input range is the charge that takes core_out
-to the p cascode's saturation voltage, which is 20 to 40 % below the range
-that the linearity bench measures.
+figure beside it. The model's input range and nonlinearity apply the linearity bench's rules
+(benches/csa/linearity.py) to OUT's rise, which the model follows in 10 mV
+steps of core_out as the output branch leaves saturation.
 
 The prediction check (`umbis predict --check`, `make predict`) sets the gm of
 every device beside an ngspice operating point of the schematic, and the
@@ -179,7 +181,9 @@ the five corners. tests/test_model.py runs the same check in CI.
 | ENC | 4.47 % | +6.1 % (ff_hot) |
 
 The model's figures are set beside the extracted sign-off figures of the CI
-check on commit 1b430e2 in the table below.
+check on commit 1b430e2 in the table below. The model's rows are from
+commit 5e96408, except its input range, which is from `umbis predict` on
+commit 09dd53b, where the model first follows OUT's swing.
 
 | Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -195,7 +199,7 @@ check on commit 1b430e2 in the table below.
 | | sign-off | 66.8 | 66.2 | 65.7 | 67.6 | 69.3 |
 | phase margin, RST high (deg) | model | 60.2 | 62.2 | 60.7 | 59.0 | 58.9 |
 | | sign-off | 60.2 | 62.5 | 60.8 | 58.7 | 57.1 |
-| input range (fC) | model | 34.9 | 30.7 | 27.8 | 39.2 | 38.3 |
+| input range (fC) | model | 45 | 40 | 40 | 45 | 45 |
 | | sign-off | 45 | 40 | 45 | 50 | 50 |
 | reset pedestal (mV) | model | 2.6 | 1.4 | 1.8 | 3.7 | 4.1 |
 | | sign-off | 3.3 | 1.9 | 2.3 | 4.9 | 5.5 |
@@ -203,7 +207,89 @@ check on commit 1b430e2 in the table below.
 At ff_hot the model puts the p cascode of the mirror's reference side 46 mV
 below its saturation voltage, which is where the DC gain falls to 55 to 56 dB.
 
-## 6. CSA operating conditions
+## 6. CSA sizing search
+
+`umbis size` (`make size`) searches the CSA sizing of least layout area that
+meets a specification at every corner. blocks/csa/spec.toml gives the
+block's operating conditions (detector and load capacitance, shaper order
+and peaking time, supply range, IBIAS, least RST high time), the margin that
+the search keeps on each binding row, and its own design constraints: 20 mV
+of VDS above vdsat for every device at rest, a 20 mV core_out window, a
+reset pedestal of at most 10 mV and a residue of at most 1 mV after the
+least RST high time. The limits themselves are read from
+signoff/csa.limits.toml.
+
+The variables are the length and finger count of each device group on the
+gm/ID tables' own grid (so gm/ID follows from the width at the branch
+current), the tail, fold-sink and follower-sink currents in units of the
+0.5 uA mirror unit, and VREF. For each point the search sets Cf so that the
+charge gain sits in the middle of its window over the capacitor corners, and
+takes the smallest Cc square and the fewest reset-resistor segments that
+hold both phase margins and the residue. Every figure comes from a
+vectorised form of the CSA model of Section 5 (umbis/blocks/csa/search.py):
+the bias node by node, the core's nodal small signal, the noise behind the
+shaper and the loop's pole estimates, for thousands of points at once. The
+cost is the floorplan area that the layout writer's own placement code
+(umbis/blocks/csa/layout.py) gives without Magic. A fixed-seed pool of
+points is drawn, and climbs move one option at a time (and, when stuck,
+every pair of moves) first towards meeting every check and then towards less
+area. The scalar model of Section 5 then takes the feasible end points in
+area order, and the first that holds every bound at every corner is the
+answer. An infeasible specification ends with a non-zero exit, the checks
+that no point met and the closest point.
+
+The run writes the sizing (blocks/csa/sizing_search.json) and
+blocks/csa/sizing_report.md, both generated: the predicted figures and
+margins at each corner, the area broken down into devices, capacitors,
+resistor, rings and routing, what stops each variable from moving, the
+thesis's square-law sizing of the same specification (`umbis square-law`)
+with its area and its ngspice figures, and the least area for ENC limits
+below the specification's. blocks/csa/sizing.json stays the first cut until
+the search's point has been drawn and signed off.
+
+The figures below are from `make size` on commit 09dd53b and from
+`umbis predict --check` on the search's point, run on the same commit with
+the point's schematic (`umbis schematic --sizing
+blocks/csa/sizing_search.json`).
+
+| Figure | Value |
+|---|---|
+| floorplan area of the search's point | 4,473 um2 |
+| first cut (blocks/csa/sizing.json) by the same floorplan code | 6,900 um2 (the search's point is 35 % smaller) |
+| square-law sizing of the same specification | 3,804 um2, a ratio of 0.850 to the search's point |
+| routing share of the search's point | 72 % |
+
+The square-law sizing misses dc_gain and enc at all five corners and
+charge_gain at three in ngspice, so its smaller area is not a design that
+meets the specification, and the ratio does not measure what gm/ID sizing
+saves.
+
+The area front, each ENC limit held with the enc row's 10 % margin:
+
+| ENC limit (e-) | Least area (um2) | Worst ENC (e-) |
+|---|---|---|
+| 400 | 4,473 | 356 |
+| 375, 350, 325 | 4,750 | 284 |
+| 300 | 5,389 | 269 |
+| 275 | none met | |
+
+The prediction check of the search's point against ngspice on its
+schematic at the five corners gave no difference above 20 %:
+
+| Kind | Median | Worst |
+|---|---|---|
+| gm of 20 devices | 0.19 % | -1.79 % (pcasc_ref at ff_cold) |
+| supply current | 0.19 % | -0.21 % (ss_cold) |
+| DC gain | 2.37 % | -5.64 %, that is -0.25 dB (ff_hot) |
+| ENC | 0.82 % | +0.99 % (ss_cold) |
+
+In ngspice the point's DC gain runs from 53.96 dB (ff_hot) to 56.67 dB
+(ff_cold) and its ENC up to 353 e- (ss_hot). Its tightest model margins are
+the RST-high phase margin (0.5 deg above the 50 deg bound at ff_hot), the
+charge gain (0.08 mV/fC at ss_cold) and the ENC (3.8 e- at ss_hot). The
+point has not been drawn, extracted or signed off yet.
+
+## 7. CSA operating conditions
 
 The block's bias and timing are fixed values, the same at every corner and
 mismatch sample, and every bench uses them. They are given here until the
@@ -224,22 +310,22 @@ path. A reset shorter than 4 us leaves part of the last charge on Cf, and the
 residue builds up over repeated events. The charge bench starts its measured
 reset from 30 fC on Cf and prints the baseline shift it leaves (residue_mv).
 
-## 7. Layout of the repository
+## 8. Layout of the repository
 
 The table lists the folders.
 
 | Folder | Contents |
 |---|---|
 | umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, command line |
-| umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs and hand-form figures |
-| blocks/csa/ | sizing.json and the note on how each size was chosen |
+| umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs, hand-form figures, model, sizing search and square-law sizing |
+| blocks/csa/ | sizing.json (the first cut) and the note on how each size was chosen, spec.toml, and the search's sizing_search.json and sizing_report.md, which `umbis size` generates |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
 | benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
 | doc/ | design_review.rst, the crossing runs and the hand analysis |
 
-## 8. Run times
+## 9. Run times
 
 The times below are benchmarks, not tests. Each is one run of .ci/run on a
 fresh clone with an empty HOME, venv set-up included, on the commit named.
@@ -275,3 +361,14 @@ sweeps the sizing's 8 device kinds at the five corners and checks all five.
 |---|---|---|---|
 | CI check, `pytest tests/test_model.py` | 2 | 57 s | 1.3 core-minutes |
 | `make predict` with the tables swept afresh | 8 | 28 s | 1.2 core-minutes |
+
+`make size` was timed three times on commit 09dd53b, pinned to six cores
+with `taskset -c 0-5` (the search's five worker processes and the main
+one), each run from blocks/csa/spec.toml to the sizing and its report,
+with the area front and the square-law comparison. The three runs wrote the
+same sizing, and the same report but for the file names in it. The full
+tables of `make lut` were there already.
+
+| Run | Cores | Wall time (median of 3) | CPU time (median of 3) | Peak memory of the main process |
+|---|---|---|---|---|
+| `umbis size` | 6 | 583 s (553 to 629 s) | 28.6 core-minutes | 0.77 GB |
