@@ -73,8 +73,8 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 # ----------------------------------------------------------------------------
 
 # The area-first search from blocks/csa/spec.toml on the full tables. It
-# writes the search's sizing and blocks/csa/sizing_report.md, both generated.
-SEARCH_SIZING := blocks/csa/sizing_search.json
+# writes blocks/csa/sizing.json and blocks/csa/sizing_report.md, both
+# generated; the block is drawn and signed off from that sizing.
 
 size: venv
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
@@ -82,7 +82,7 @@ size: venv
 	        test -s build/lut/$${device}_$${corner}.npz || { $(MAKE) lut && break 2; }; \
 	    done; \
 	done
-	$(UMBIS) size --spec blocks/csa/spec.toml --out $(SEARCH_SIZING) --report blocks/csa/sizing_report.md
+	$(UMBIS) size --spec blocks/csa/spec.toml --out $(SIZING) --report blocks/csa/sizing_report.md
 
 # ----------------------------------------------------------------------------
 # Predictions

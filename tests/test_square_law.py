@@ -14,7 +14,7 @@ from umbis.blocks.csa.spec import load_spec
 from umbis.blocks.csa.square_law import DeviceConstants, SquareLawError, Verdict
 from umbis.cli import main
 
-COMMITTED = json.loads((PROJECT_ROOT / "blocks" / "csa" / "sizing.json").read_text())
+COMMITTED = json.loads((PROJECT_ROOT / "blocks" / "csa" / "first_cut.json").read_text())
 LIMITS = PROJECT_ROOT / "signoff" / "csa.limits.toml"
 SPEC = PROJECT_ROOT / "blocks" / "csa" / "spec.toml"
 

@@ -534,7 +534,9 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         values = gains(middle) * 1e-12
         excess = np.log(values.max(axis=0)) + np.log(values.min(axis=0)) - math.log(lo * hi)
         low, high = np.where(excess > 0, middle, low), np.where(excess > 0, high, middle)
-    cf_side = np.round((low + high) / 2 / 0.005) * 0.005
+    # The kit's generator centres the plate on the cell origin, so a side on a
+    # 0.01 um step puts both edges on the 0.005 um grid.
+    cf_side = np.round((low + high) / 2 / 0.01) * 0.01
     charge = gains(cf_side) * 1e-12
 
     weights = shaper_weights(spec)

@@ -18,7 +18,7 @@ from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa import devices, layout, model, search
 from umbis.blocks.csa.spec import load_spec
 
-FIRST_CUT   = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
+FIRST_CUT   = PROJECT_ROOT / "blocks" / "csa" / "first_cut.json"
 REPORT      = PROJECT_ROOT / "blocks" / "csa" / "sizing_report.md"
 BUILD       = PROJECT_ROOT / "build" / "size"
 FULL_TABLES = PROJECT_ROOT / "build" / "lut"
@@ -371,6 +371,8 @@ def write_all(texts):
             with os.fdopen(handle, "w") as stream:
                 stream.write(text)
             staged.append((temporary, path))
+            # mkstemp makes the file private; a committed view is readable by all
+            os.chmod(temporary, 0o644)
     except OSError as error:
         for temporary, _ in staged:
             Path(temporary).unlink(missing_ok=True)

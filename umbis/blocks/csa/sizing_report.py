@@ -58,7 +58,7 @@ def report_text(sized, out, square):
     parts = layout.area_breakdown(sizing)
     lines += ["## 1. Area", "",
               f"The floorplan that the layout writer draws for this point is {chosen.area:.0f} um2, "
-              f"against {sized.first_cut:.0f} um2 for the first cut (blocks/csa/sizing.json) by the same "
+              f"against {sized.first_cut:.0f} um2 for the first cut (blocks/csa/first_cut.json) by the same "
               f"code, {chosen.area / sized.first_cut - 1:+.1%}.", "",
               "| Part | um2 | Share |", "|---|---|---|"]
     for name, value in parts.items():

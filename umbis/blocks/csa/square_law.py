@@ -26,7 +26,7 @@ from umbis.magic import area_um2
 from umbis.spice import SpiceError, corner_header, cores, parse_figures, run_deck, run_text
 
 BUILD     = PROJECT_ROOT / "build" / "square_law"
-COMMITTED = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
+COMMITTED = PROJECT_ROOT / "blocks" / "csa" / "first_cut.json"
 CHARGE    = PROJECT_ROOT / "benches" / "csa" / "charge.sp"
 GRID      = 0.005
 
