@@ -277,3 +277,47 @@ def test_a_rise_that_stays_linear_to_80_fc_is_capped():
     charges = np.linspace(0, 90e-15, 901)
     range_fc, _, capped = model.linearity(charges, charges * 1e13, largest=True)
     assert range_fc == 80 and capped
+
+
+# ----------------------------------------------------------------------------
+# Extracted sign-off figures
+# ----------------------------------------------------------------------------
+
+VALUES_HEAD = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES_HEAD + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_signoff_values_keep_corner_rows_by_figure(tmp_path):
+    path = values_file(tmp_path, ["dc_gain,tt,55.1,dB,layout", "dc_gain,ff_hot,53.2,dB,layout",
+                                  "dc_gain_mismatch,tt sample 3,54.0,dB,layout",
+                                  "area,the bounding box of csa,4000,um2,layout"])
+    found = predictions.signoff_values(path, ["tt", "ff_hot"])
+    assert found == {"tt": {"openloop.dc_gain_db": (55.1, "dB")}, "ff_hot": {"openloop.dc_gain_db": (53.2, "dB")}}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["dc_gain,tt,abc,dB,layout"], "not a number"),
+    (["dc_gain,tt,nan,dB,layout"], "is nan"),
+    (["dc_gain,tt,55.1,dB"], "4 fields"),
+    (["enc,ss_cold,300,e-,layout"], "no corner row at tt"),
+], ids=["word", "nan", "short", "missing corner"])
+def test_bad_signoff_values_fail(tmp_path, lines, message):
+    with pytest.raises(predictions.PredictionError, match=message):
+        predictions.signoff_values(values_file(tmp_path, lines), ["tt"])
+
+
+def test_signoff_values_with_another_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ndc_gain,55\n")
+    with pytest.raises(predictions.PredictionError, match="does not start with the columns"):
+        predictions.signoff_values(path, ["tt"])
+
+
+def test_missing_signoff_values_fail(tmp_path):
+    with pytest.raises(predictions.PredictionError, match="do not exist"):
+        predictions.signoff_values(tmp_path / "none.csv", ["tt"])

@@ -82,7 +82,7 @@ def corner(**changes):
         floor=np.full(count, 0.15), ceiling=np.full(count, 0.4), core_cap=np.full(count, 50e-15),
         fold_pole=np.full(count, 2 * np.pi * 300e6), mirror_pole=np.full(count, 2 * np.pi * 400e6),
         out_conductance=np.full(count, 4e-5), out_cap=np.full(count, 10e-15),
-        pedestal_charge=np.full(count, 0.3e-15), switch_ohm=np.full(count, 1e4),
+        branch_floor=np.full(count, 0.6), pedestal_charge=np.full(count, 0.3e-15), switch_ohm=np.full(count, 1e4),
         feasible=np.ones(count, bool))
     values.update({name: np.atleast_1d(np.asarray(value, dtype=float)) if name not in ("corner", "noise")
                    else value for name, value in changes.items()})
@@ -111,6 +111,7 @@ WORST = [
     ("window_mv",      "floor",      (0.15, 0.09),       min),
     ("input_range",    "ceiling",    (0.4, 0.3),         min),
     ("pedestal_mv",    "pedestal_charge", (0.3e-15, 0.4e-15), max),
+    ("branch_floor",   "branch_floor", (0.6, 0.4),       min),
 ]
 
 
@@ -213,6 +214,7 @@ DESIGN = [
     ("saturation_mv", "saturation_mv", "least"),
     ("window_mv",     "window_mv",     "least"),
     ("pedestal_mv",   "pedestal_mv",   "most"),
+    ("branch_floor",  "branch_floor",  "least"),
 ]
 
 
@@ -367,3 +369,8 @@ def test_front_level_with_only_a_looser_point_takes_its_own():
     rows = least_areas([{"limit": 400, "bound": 360.0, "chosen": small_loud},
                         {"limit": 350, "bound": 315.0, "chosen": large_quiet}])
     assert [row["area"] for row in rows] == [4000.0, 6000.0]
+
+
+def test_a_starved_branch_fails_whatever_else_holds():
+    verdict = judged([corner(branch_floor=float("nan"))])
+    assert not verdict.feasible[0] and verdict.failing["branch_floor"][0]

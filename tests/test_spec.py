@@ -186,3 +186,39 @@ def test_benches_drive_vref_at_the_spec_value():
     assert "loop.py" in sum(found.values(), []), "loop.py sets no VREF"
     assert found, "no bench drives VREF"
     assert set(found) == {spec.vref_v}, found
+
+
+# ----------------------------------------------------------------------------
+# Mismatch and wiring
+# ----------------------------------------------------------------------------
+
+def test_committed_wiring_and_mismatch_read():
+    spec = load_spec()
+    assert set(spec.wiring) == {"IN", "OUT", "core_out", "fold_out", "fold_ref", "mir"}
+    assert spec.wiring_f()["fold_out"] == pytest.approx(spec.wiring["fold_out"] * 1e-15)
+    assert 0 < spec.design["branch_floor"] < 1 and spec.design["mismatch_sigma"] > 0
+
+
+def test_missing_wiring_net_fails(tmp_path):
+    path = edited(tmp_path, "mir      = 25.0", "")
+    with pytest.raises(SpecError, match=r"\[wiring\] misses mir"):
+        load_spec(path)
+
+
+def test_unknown_wiring_net_fails(tmp_path):
+    path = edited(tmp_path, "mir      = 25.0", "mir = 25.0\ntail = 10.0")
+    with pytest.raises(SpecError, match=r"\[wiring\] has unknown tail"):
+        load_spec(path)
+
+
+def test_negative_wiring_fails(tmp_path):
+    path = edited(tmp_path, "mir      = 25.0", "mir = -1.0")
+    with pytest.raises(SpecError, match="wiring of mir must not be negative"):
+        load_spec(path)
+
+
+@pytest.mark.parametrize("value", ["1.0", "0.0", "\"half\""])
+def test_branch_floor_outside_zero_to_one_fails(tmp_path, value):
+    path = edited(tmp_path, "branch_floor   = 0.15", f"branch_floor = {value}")
+    with pytest.raises(SpecError, match="branch_floor"):
+        load_spec(path)

@@ -325,3 +325,61 @@ def error_summary(comparisons):
         worst = max(items, key=lambda item: abs(item.error))
         summary[kind] = (float(np.median(errors)), worst)
     return summary
+
+
+# ----------------------------------------------------------------------------
+# Reported area against the drawn one
+# ----------------------------------------------------------------------------
+
+# The kit's manufacturing grid, in um
+GRID_UM = 0.005
+
+
+@dataclass(frozen=True)
+class AreaCheck:
+    reported_um2: float
+    width_um:     float
+    height_um:    float
+
+    @property
+    def drawn_um2(self):
+        return self.width_um * self.height_um
+
+
+def gds_box(gds):
+    """Width and height in um of the bounding box of the GDS's one top cell."""
+    import klayout.db as db
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"layout {gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"layout {gds} has {len(tops)} top cells, not one")
+    box = tops[0].dbbox()
+    if box.empty():
+        raise CheckError(f"layout {gds}: top cell {tops[0].name} draws nothing")
+    return box.width(), box.height()
+
+
+def area_check(reported, gds, grid=GRID_UM):
+    """Holds the area that the tool reports to the GDS bounding box.
+
+    reported is (width, height) in um of the tool's outline. Each side must
+    match the drawn one to within half a grid step, so a box one step
+    larger fails.
+    """
+    width, height = gds_box(gds)
+    for name, value in (("width", reported[0]), ("height", reported[1])):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CheckError(f"the reported {name} is not a positive number: {value!r}")
+    for name, tool, drawn in (("width", reported[0], width), ("height", reported[1], height)):
+        if abs(tool - drawn) >= grid / 2:
+            raise CheckError(f"the tool's outline is {tool:.3f} um in {name} and the GDS {drawn:.3f} um, "
+                             f"more than half a grid step of {grid:g} um apart")
+    return AreaCheck(reported[0] * reported[1], width, height)

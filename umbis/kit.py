@@ -102,6 +102,26 @@ XHIGH_RESISTORS = {
 }
 
 
+# Threshold mismatch per square root of gate area (mV um): the relative spread
+# of drain current over 200 instances with the kit's mismatch models (tt,
+# 27 C, VDS 0.6 V, seed 7) over the nominal gm/ID times the root of the area.
+# nfet_01v8_lvt 1.5/0.5, 1.5/2 and 3/1 um at VGS 0.40 V gave 6.02, 6.04 and
+# 6.01, and 1.5/0.5 um at 0.55 V gave 5.99; pfet_01v8_lvt 2/2, 0.42/1.5 and
+# 2/0.6 um at VSG 0.50 to 0.55 V gave 10.44, 10.52 and 10.54, and 2/2 um at
+# 0.70 V gave 9.60. tests/test_mismatch.py repeats one point of each.
+THRESHOLD_MISMATCH = {
+    NFET_LVT: 6.0,
+    PFET_LVT: 10.5,
+}
+
+
+def current_spread(model, gm_over_id, width, length):
+    """Relative standard deviation of a device's drain current from threshold mismatch (Pelgrom)."""
+    if model not in THRESHOLD_MISMATCH:
+        raise KitError(f"no threshold mismatch is known for '{model}'")
+    return gm_over_id * THRESHOLD_MISMATCH[model] * 1e-3 / (width * length) ** 0.5
+
+
 def transistor(model):
     if model not in TRANSISTORS:
         raise KitError(f"'{model}' is not one of the transistors umbis uses: {', '.join(TRANSISTORS)}")

@@ -89,7 +89,8 @@ def run_corner(netlist, corner, folder):
     run = folder / "loop"
     run.mkdir(exist_ok=True)
     header = run / "header.spice"
-    header.write_text(corner_header(corner))
+    header.write_text(corner_header(corner, mismatch=seed is not None)
+                      + (f".option seed={int(seed)}\n" if seed is not None else ""))
     figures = _script("loop.py", run, SIGNOFF_NETLIST=str(Path(netlist).resolve()), SIGNOFF_HEADER=str(header),
                       SIGNOFF_DIR=str(run), SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_CORNER=corner.name)
     for name, value in figures.items():
@@ -97,8 +98,12 @@ def run_corner(netlist, corner, folder):
     return table
 
 
-def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None):
-    """{corner name: {bench.figure: value}} of every bench at every crossing."""
+def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None, samples=0):
+    """{run name: {bench.figure: value}} of every bench at every crossing.
+
+    With samples, each crossing runs instead with the kit's mismatch at seeds
+    1 to samples, and the runs are named corner/sample N.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise UmbisError(f"netlist {netlist} does not exist")
@@ -111,6 +116,10 @@ def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None):
     # The post scripts run from the project root, so the folder they are given
     # must not be relative to where the command was started.
     folder = Path(folder or RUNS).resolve()
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+        raise UmbisError(f"samples must be a whole number, not {samples!r}")
+    jobs = [(corner, None, corner.name) for corner in corners] if not samples else [
+        (corner, seed, f"{corner.name}/sample {seed}") for corner in corners for seed in range(1, samples + 1)]
     for corner in corners:
         run = folder / corner.name
         try:
@@ -122,16 +131,34 @@ def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None):
 
     try:
         with ThreadPoolExecutor(workers) as pool:
-            results = list(pool.map(lambda corner: run_corner(netlist, corner, folder / corner.name), corners))
+            results = list(pool.map(
+                lambda job: run_corner(netlist, job[0], folder / job[2].replace("/sample ", "/sample_"), job[1]),
+                jobs))
     except SpiceError as error:
         raise UmbisError(f"a crossing run failed: {error}") from None
 
-    table = dict(zip((corner.name for corner in corners), results))
-    for corner in corners:
-        missing = [f"{bench}.{name}" for bench, name, _ in FIGURES if f"{bench}.{name}" not in table[corner.name]]
+    table = dict(zip((name for _, _, name in jobs), results))
+    for name, figures in table.items():
+        missing = [f"{bench}.{figure}" for bench, figure, _ in FIGURES if f"{bench}.{figure}" not in figures]
         if missing:
-            raise UmbisError(f"{corner.name}: the benches printed no {', '.join(missing)}")
+            raise UmbisError(f"{name}: the benches printed no {', '.join(missing)}")
     return table
+
+
+def sample_spread(table, corners):
+    """Markdown table of the least and greatest value of every figure over the samples of each crossing."""
+    head = "| Figure | " + " | ".join(f"{corner.name} least | {corner.name} greatest" for corner in corners) + " |"
+    lines = [head, "|---" * (2 * len(corners) + 1) + "|"]
+    for bench, name, label in FIGURES:
+        cells = []
+        for corner in corners:
+            values = [figures[f"{bench}.{name}"] for run, figures in table.items()
+                      if run.startswith(f"{corner.name}/sample ")]
+            if not values:
+                raise UmbisError(f"no samples of {corner.name} in the table")
+            cells += [f"{min(values):.4g}", f"{max(values):.4g}"]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def markdown(table, corners=CROSSINGS):

@@ -337,6 +337,7 @@ def solve_bias(found, ibias, vref, vdd):
 # Small signal of the core
 # ----------------------------------------------------------------------------
 
+WIRED = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir")
 CORE_NODES = ("tail", "fold_out", "fold_ref", "mir", "pm_ref", "pm_out", "core_out")
 
 # (drain, gate, source, bulk) of each core part; other nets are AC ground,
@@ -563,8 +564,26 @@ def linearity(charges, rises, largest):
     return script.input_range(peaks), script.deviation(peaks), capped
 
 
-def predict(sizing, corner, tables, folder=None):
-    """Every figure of the specification and the benches that the model gives at one corner."""
+def branch_spread(sink, tail, vbp1_sink, pbias):
+    """Standard deviation in A of the folded branch current from mirror mismatch.
+
+    Each argument is (current in A, relative spread) of one side's fold sink,
+    the tail, and the two mirror devices between IBIAS and the tail. With the
+    loop closed the pair splits the tail so that both branches carry the mean
+    of the two sinks less half the tail; nbias scales sinks and tail alike and
+    drops out.
+    """
+    (sink_current, sink_spread), (tail_current, tail_spread) = sink, tail
+    chain = tail_spread ** 2 + vbp1_sink[1] ** 2 + pbias[1] ** 2
+    return np.sqrt(2 * (sink_current / 2 * sink_spread) ** 2 + (tail_current / 2) ** 2 * chain)
+
+
+def predict(sizing, corner, tables, folder=None, wiring=None):
+    """Every figure of the specification and the benches that the model gives at one corner.
+
+    wiring holds the routing capacitance of nets in farads; a schematic has none.
+    """
+    wiring = {net: float(wiring.get(net, 0.0)) for net in WIRED} if wiring else dict.fromkeys(WIRED, 0.0)
     found = parts(sizing, tables)
     vdd, vref, ibias = corner.vdd, sizing.vref_v, sizing.ibias_ua * 1e-6
     temperature = corner.temp + 273.15
@@ -599,7 +618,7 @@ def predict(sizing, corner, tables, folder=None):
     follower_gain = follower.gm / (follower.gm + follower.gmb + follower.gds + follower_sink.gds)
     square = mim_capacitance(corner, sizing.cf.w, sizing.cf.l)
     feedback = square / 2
-    input_capacitance = pair.cgg
+    input_capacitance = pair.cgg + wiring["IN"]
     total = DETECTOR_F + feedback + input_capacitance
     closed, loop = charge_gain(feedback, total, gain, follower_gain)
     result.add("charge.gain_mv_fc", closed * 1e-12, "mV/fC", "charge gain, 1 / Cf less the loop-gain error")
@@ -633,6 +652,18 @@ def predict(sizing, corner, tables, folder=None):
     result.add("linearity.deviation_pct", deviation_pct, "%", "nonlinearity from 1 to 30 fC")
     result.add("model.swing_fc", swing_charges[-1] * 1e15, "fC", "charge at which the output branch gives out")
 
+    # Folded branch under mirror mismatch
+    def spread(point, part):
+        device = part.device
+        return point.id, kit.current_spread(device.model, point.gm / point.id, part.width, device.l)
+
+    sigma = branch_spread(spread(points["fold_sink_out"], found["fold_sink_out"]),
+                          spread(points["tail"], found["tail"]),
+                          spread(points["vbp1_sink"], found["vbp1_sink"]),
+                          spread(points["pbias"], found["pbias"]))
+    result.add("model.branch_ua", ncasc.id * 1e6, "uA", "folded branch current")
+    result.add("model.branch_sigma_ua", sigma * 1e6, "uA", "its standard deviation from mirror mismatch")
+
     # Reset pedestal. When RST falls, the switch's channel charge goes to IN,
     # because its other side sees only the reset resistor, and its
     # gate-to-IN capacitance couples the RST step to IN as well.
@@ -643,11 +674,11 @@ def predict(sizing, corner, tables, folder=None):
 
     # Loop gain from pole estimates
     cc = mim_capacitance(corner, sizing.cc.w, sizing.cc.l)
-    core_node = cc + ncasc.cdd + pcasc.cdd + follower.cgd + follower.cgs * (1 - follower_gain)
-    fold_node = pair.cdd + sink.cdd + ncasc.cgs
-    mirror_node = points["pmirror_out"].cgg + points["pmirror_ref"].cgg + points["pcasc_ref"].cdd
+    core_node = cc + ncasc.cdd + pcasc.cdd + follower.cgd + follower.cgs * (1 - follower_gain) + wiring["core_out"]
+    fold_node = pair.cdd + sink.cdd + ncasc.cgs + max(wiring["fold_out"], wiring["fold_ref"])
+    mirror_node = points["pmirror_out"].cgg + points["pmirror_ref"].cgg + points["pcasc_ref"].cdd + wiring["mir"]
     # OUT drives Cf in series with the capacitance at IN
-    out_node = LOAD_F + feedback * (DETECTOR_F + input_capacitance) / total + follower_sink.cdd
+    out_node = LOAD_F + feedback * (DETECTOR_F + input_capacitance) / total + follower_sink.cdd + wiring["OUT"]
     poles = {
         "core_out": 1 / (resistance * core_node),
         "fold":     (ncasc.gm + ncasc.gmb) / fold_node,

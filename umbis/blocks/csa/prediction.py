@@ -2,6 +2,7 @@
 # prediction.py : CSA predictions beside ngspice runs of the schematic
 # ----------------------------------------------------------------------------
 
+import csv
 import math
 import tomllib
 from pathlib import Path
@@ -96,6 +97,59 @@ def check(sizing, corner, tables, netlist, folder):
     prediction = model.predict(sizing, corner, tables, Path(folder) / "model")
     simulated = simulate(netlist, sizing, corner, folder)
     return prediction, compare_predictions(corner.name, predicted(prediction, sizing), simulated)
+
+
+# ----------------------------------------------------------------------------
+# Extracted sign-off figures
+# ----------------------------------------------------------------------------
+
+SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def signoff_values(path, corners, limits_path=None):
+    """{corner: {figure: (value, unit)}} of the corner rows in a sign-off's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"sign-off values {path} do not exist; run signoff run signoff/csa.toml first")
+    figure_of = {}
+    for figure, rows in limits(limits_path).items():
+        for name, *_ in rows:
+            figure_of[name] = figure
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        if next(reader, None) != SIGNOFF_COLUMNS:
+            raise PredictionError(f"{path} does not start with the columns {', '.join(SIGNOFF_COLUMNS)}")
+        found = {corner: {} for corner in corners}
+        for number, line in enumerate(reader, start=2):
+            if len(line) != len(SIGNOFF_COLUMNS):
+                raise PredictionError(f"{path}, line {number}: {len(line)} fields, not {len(SIGNOFF_COLUMNS)}")
+            row, where, value, unit, _ = line
+            if row not in figure_of or where not in found:
+                continue
+            try:
+                number_value = float(value)
+            except ValueError:
+                raise PredictionError(f"{path}, line {number}: {row} at {where} is not a number: {value!r}") from None
+            if not math.isfinite(number_value):
+                raise PredictionError(f"{path}, line {number}: {row} at {where} is {value}")
+            found[where][figure_of[row]] = (number_value, unit)
+    empty = [corner for corner, figures in found.items() if not figures]
+    if empty:
+        raise PredictionError(f"{path} holds no corner row at {', '.join(empty)}")
+    return found
+
+
+def check_extracted(sizing, corner, tables, values, wiring, folder):
+    """Comparisons of the model, with its wiring budget, against the extracted sign-off figures at one corner."""
+    prediction = model.predict(sizing, corner, tables, Path(folder) / "model_wired", wiring)
+    figures = prediction.figures
+    shared = sorted(name for name in values if name in figures)
+    if not shared:
+        raise PredictionError(f"no sign-off figure at {corner.name} is one the model gives")
+    kind = lambda name: name.split(".", 1)[1]
+    predicted_values = {(kind(name), name): (figures[name].value, figures[name].unit) for name in shared}
+    simulated = {(kind(name), name): values[name] for name in shared}
+    return prediction, compare_predictions(corner.name, predicted_values, simulated)
 
 
 # ----------------------------------------------------------------------------

@@ -247,6 +247,7 @@ class Corner:
     mirror_pole:   np.ndarray
     out_conductance: np.ndarray
     out_cap:       np.ndarray
+    branch_floor:  np.ndarray
     pedestal_charge: np.ndarray
     switch_ohm:    np.ndarray
     feasible:      np.ndarray
@@ -327,6 +328,7 @@ def at_corner(candidates, corner, tables, spec, swing=0.1):
     chosen points afterwards.
     """
     vdd, vref, ibias = corner.vdd, candidates.vref, spec.ibias_a
+    wiring = {net: spec.wiring_f().get(net, 0.0) for net in model.WIRED}
     group = groups(candidates, tables)
     n_unit, p_unit = group["n_unit"], group["p_unit"]
     count = len(candidates)
@@ -419,6 +421,21 @@ def at_corner(candidates, corner, tables, spec, swing=0.1):
     supply = ibias + points["tail"]["id"] + 2 * branch + follower_current \
         + n_unit.current(gate_n, vbp1) + n_unit.current(gate_n, vbp2) + p_unit.current(source_p, vdd - vbn2)
 
+    # Folded branch under mirror mismatch, as in umbis.blocks.csa.model
+    def spread(point, group_of, device_model):
+        current = point["id"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            relative = kit.current_spread(device_model, point["gm"] / current, group_of.width, group_of.length)
+        return current, relative
+
+    pbias = p_unit.point(source_p, source_p)
+    vbp1_sink = n_unit.point(gate_n, vbp1)
+    sigma = model.branch_spread(spread(points["fold_sink_out"], sink_group, kit.NFET_LVT),
+                                spread(points["tail"], tail_group, kit.PFET_LVT),
+                                spread(vbp1_sink, n_unit, kit.NFET_LVT), spread(pbias, p_unit, kit.PFET_LVT))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        branch_floor = (branch - spec.design["mismatch_sigma"] * sigma) / branch
+
     margins = [point["vds"] - point["vdsat"] for point in points.values()]
     margins += [follower["vds"] - follower["vdsat"], sink["vds"] - sink["vdsat"]]
     saturation = np.min(np.stack(margins), axis=0)
@@ -426,14 +443,17 @@ def at_corner(candidates, corner, tables, spec, swing=0.1):
     ok = usable & np.isfinite(gain) & (branch > 1e-8) & np.all(np.isfinite(noise), axis=1)
     return Corner(
         corner=corner, supply=supply, gain=gain, resistance=resistance, follower_gain=follower_gain,
-        input_cap=pair["cgg"], noise=noise, saturation=saturation,
+        input_cap=pair["cgg"] + wiring["IN"], noise=noise, saturation=saturation,
         floor=core - fold - ncasc["vdsat"], ceiling=pm - pcasc["vdsat"] - core,
-        core_cap=ncasc["cdd"] + pcasc["cdd"] + follower["cgd"] + follower["cgs"] * (1 - follower_gain),
-        fold_pole=(ncasc["gm"] + ncasc["gmb"]) / (pair["cdd"] + points["fold_sink_out"]["cdd"] + ncasc["cgs"]),
+        core_cap=ncasc["cdd"] + pcasc["cdd"] + follower["cgd"] + follower["cgs"] * (1 - follower_gain)
+        + wiring["core_out"],
+        fold_pole=(ncasc["gm"] + ncasc["gmb"]) / (pair["cdd"] + points["fold_sink_out"]["cdd"] + ncasc["cgs"]
+                                                  + max(wiring["fold_out"], wiring["fold_ref"])),
         mirror_pole=points["pmirror_ref"]["gm"] / (points["pmirror_out"]["cgg"] + points["pmirror_ref"]["cgg"]
-                                                   + points["pcasc_ref"]["cdd"]),
+                                                   + points["pcasc_ref"]["cdd"] + wiring["mir"]),
         out_conductance=follower["gm"] + follower["gmb"] + follower["gds"] + sink["gds"],
-        out_cap=sink["cdd"], pedestal_charge=pedestal_charge, switch_ohm=1 / np.maximum(switch["gds"], 1e-12),
+        out_cap=sink["cdd"] + wiring["OUT"], branch_floor=branch_floor, pedestal_charge=pedestal_charge,
+        switch_ohm=1 / np.maximum(switch["gds"], 1e-12),
         feasible=ok,
         nodes={"ibias": gate_n, "vbp1": vbp1, "vbp2": vbp2, "vbn2": vbn2, "tail": tail, "fold": fold,
                "pm": pm, "mir": mir, "core_out": core, "out": out, "branch": branch,
@@ -540,7 +560,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
     charge = gains(cf_side) * 1e-12
 
     weights = shaper_weights(spec)
-    enc, range_fc, supply, dc_gain, saturation, window, pedestal = [], [], [], [], [], [], []
+    enc, range_fc, supply, dc_gain, saturation, window, pedestal, branch = [], [], [], [], [], [], [], []
     for result, passive, values in zip(results, corner_passives, charge):
         feedback = passive.mim(cf_side) / 2
         pedestal.append(result.pedestal_charge / feedback * 1e3)
@@ -551,6 +571,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         dc_gain.append(20 * np.log10(np.maximum(np.abs(result.gain), 1e-12)))
         saturation.append(result.saturation * 1e3)
         window.append(np.minimum(result.floor, result.ceiling) * 1e3)
+        branch.append(result.branch_floor)
 
     # Cc and the reset resistor: the smallest square, and with it the fewest
     # segments, that hold both phase margins and the residue at every corner.
@@ -634,6 +655,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         "saturation_mv":    np.min(saturation, axis=0),
         "window_mv":        np.min(window, axis=0),
         "pedestal_mv":      np.max(pedestal, axis=0),
+        "branch_floor":     np.min(branch, axis=0),
         "phase_margin":     phase_low,
         "phase_margin_reset": phase_high,
     }
@@ -647,6 +669,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         "saturation_mv":      figures["saturation_mv"] >= spec.design["saturation_mv"],
         "window_mv":          figures["window_mv"] >= spec.design["window_mv"],
         "pedestal_mv":        figures["pedestal_mv"] <= spec.design["pedestal_mv"],
+        "branch_floor":       np.nan_to_num(figures["branch_floor"], nan=-1.0) >= spec.design["branch_floor"],
         "phase_margin":       best_low >= low_bound,
         "phase_margin_reset": ~np.isnan(segments) | ~(best_low >= low_bound),
     }
@@ -671,6 +694,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         "window_mv":          short(figures["window_mv"], spec.design["window_mv"], 100.0),
         "pedestal_mv":        short(figures["pedestal_mv"], spec.design["pedestal_mv"], spec.design["pedestal_mv"],
                                     False),
+        "branch_floor":       short(figures["branch_floor"], spec.design["branch_floor"], 1.0),
         "phase_margin":       np.where(checks["phase_margin"], 0.0,
                                        short(np.where(np.isfinite(best_low), best_low, np.nan), phase, phase)),
         "phase_margin_reset": np.where(checks["phase_margin_reset"], 0.0,
@@ -800,7 +824,7 @@ def _predict_shared_with(context, number, sizing, folder):
 
     corner = context.corners[number]
     try:
-        return scalar.predict(sizing, corner, context.tables[corner.name], folder), None
+        return scalar.predict(sizing, corner, context.tables[corner.name], folder, context.spec.wiring_f()), None
     except scalar.ModelError as error:
         return None, str(error)
 

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from umbis import PROJECT_ROOT, UmbisError
-from umbis.blocks.csa import devices, layout, model, search
+from umbis.blocks.csa import devices, layout, model, search, wiring
 from umbis.blocks.csa.spec import load_spec
 
 FIRST_CUT   = PROJECT_ROOT / "blocks" / "csa" / "first_cut.json"
@@ -33,6 +33,7 @@ DESIGN_CHECKS = {
     "window_mv":     (None,                  "least", "core_out inside its window (mV)"),
     "pedestal_mv":   ("charge.pedestal_mv",  "most",  "reset pedestal (mV)"),
     "residue_mv":    (None,                  "most",  "residue after the least RST high time (mV)"),
+    "branch_floor":  (None,                  "least", "folded branch current left at the mismatch sigmas, of nominal"),
 }
 
 
@@ -87,6 +88,13 @@ def residue_mv(spec, prediction, sizing, corner):
     return charge / feedback * math.exp(-spec.reset_high_s / (resistance * feedback)) * 1e3
 
 
+def branch_floor(spec, prediction):
+    """Fraction of the folded branch current left at mismatch_sigma standard deviations below nominal."""
+    branch = prediction.figures["model.branch_ua"].value
+    sigma = prediction.figures["model.branch_sigma_ua"].value
+    return (branch - spec.design["mismatch_sigma"] * sigma) / branch if branch > 0 else -math.inf
+
+
 def confirm(sizing_data, context, folder):
     """The scalar model's figures of one sizing at every corner, set against the bounds."""
     spec = context.spec
@@ -94,6 +102,11 @@ def confirm(sizing_data, context, folder):
     area = layout.floorplan_area(sizing)[0]
     lo, hi = context.bounds("area")
     checks = [Check("area", "layout", area, lo, hi, "um2")]
+
+    # The model's wiring budget must cover the floorplan's routing
+    routed = wiring.estimate(sizing)
+    for net, budget in spec.wiring.items():
+        checks.append(Check(f"wiring_{net}", "layout", routed.get(net, 0.0), -math.inf, budget, "fF"))
     predictions, errors = {}, {}
     found = search.predict_all(sizing, context, folder)
     for corner in context.corners:
@@ -113,11 +126,12 @@ def confirm(sizing_data, context, folder):
         window = min(figures["model.window_floor_mv"].value, figures["model.window_ceiling_mv"].value)
         values = {"saturation_mv": figures["model.saturation_mv"].value, "window_mv": window,
                   "pedestal_mv": figures["charge.pedestal_mv"].value,
-                  "residue_mv": residue_mv(spec, prediction, sizing, corner)}
+                  "residue_mv": residue_mv(spec, prediction, sizing, corner),
+                  "branch_floor": branch_floor(spec, prediction)}
         for name, (_, side, _) in DESIGN_CHECKS.items():
             bound = spec.design[name]
             least, most = (bound, math.inf) if side == "least" else (-math.inf, bound)
-            checks.append(Check(name, corner.name, values[name], least, most, "mV"))
+            checks.append(Check(name, corner.name, values[name], least, most, "" if name == "branch_floor" else "mV"))
     return Confirmed(sizing_data, area, predictions, checks, errors)
 
 

@@ -7,7 +7,8 @@ import math
 from umbis.blocks.csa import devices, layout
 
 CORNER_ROWS = ("charge_gain", "dc_gain", "enc", "supply_current", "input_range", "nonlinearity",
-               "phase_margin", "phase_margin_reset", "saturation_mv", "window_mv", "pedestal_mv", "residue_mv")
+               "phase_margin", "phase_margin_reset", "saturation_mv", "window_mv", "pedestal_mv", "residue_mv",
+               "branch_floor")
 LABELS = {
     "charge_gain":        ("charge gain", "mV/fC"),
     "dc_gain":            ("DC gain", "dB"),
@@ -21,6 +22,7 @@ LABELS = {
     "window_mv":          ("core_out window", "mV"),
     "pedestal_mv":        ("reset pedestal", "mV"),
     "residue_mv":         ("residue after RST high", "mV"),
+    "branch_floor":       ("folded branch left under mismatch", "of nominal"),
 }
 VARIABLES = {
     "length": "L of", "fingers": "fingers of",
@@ -89,6 +91,19 @@ def report_text(sized, out, square):
     area = by_name["area"]["layout"]
     lines += ["", f"The area bound is {_bound(area.least, area.most)} um2 and the point has {area.value:.0f} um2.",
               ""]
+
+    # Wiring
+    wired = [name for name in by_name if name.startswith("wiring_")]
+    if wired:
+        lines += ["The model adds the wiring budget of blocks/csa/spec.toml to each net. The routing that the "
+                  "floorplan draws for the point is estimated from its track lengths and the kit's "
+                  "capacitance per length, scaled by the allowance for wiring inside the device cells "
+                  "(umbis/blocks/csa/wiring.py), and must stay inside the budget.", "",
+                  "| Net | Wiring estimate (fF) | Budget (fF) |", "|---|---|---|"]
+        for name in wired:
+            check = by_name[name]["layout"]
+            lines.append(f"| {name[len('wiring_'):]} | {check.value:.1f} | {check.most:g} |")
+        lines.append("")
 
     # Devices
     typical = chosen.predictions.get("tt") or chosen.predictions[corners[0]]

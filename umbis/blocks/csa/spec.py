@@ -15,7 +15,8 @@ class SpecError(UmbisError):
 
 
 CONDITIONS = ("detector_f", "load_f", "shaper_order", "peaking_s", "vdd_v", "ibias_a", "vref_v", "reset_high_s")
-DESIGN = ("saturation_mv", "window_mv", "pedestal_mv", "residue_mv")
+DESIGN = ("saturation_mv", "window_mv", "pedestal_mv", "residue_mv", "mismatch_sigma", "branch_floor")
+WIRED_NETS = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir")
 
 
 @dataclass(frozen=True)
@@ -60,6 +61,11 @@ class Spec:
     rows:         dict
     margins:      dict
     design:       dict
+    wiring:       dict = None
+
+    def wiring_f(self):
+        """Wiring capacitance of each net in farads."""
+        return {net: value * 1e-15 for net, value in (self.wiring or {}).items()}
 
     def binding(self):
         """The binding rows that hold at every corner."""
@@ -127,7 +133,7 @@ def load_spec(path=None):
     """Reads spec.toml and the limits file it names; refuses anything missing or inconsistent."""
     path = Path(path) if path else PROJECT_ROOT / "blocks" / "csa" / "spec.toml"
     data = _read(path)
-    unknown = sorted(set(data) - {"block", "limits", "conditions", "margins", "design"})
+    unknown = sorted(set(data) - {"block", "limits", "conditions", "margins", "design", "wiring"})
     if unknown:
         raise SpecError(f"{path}: unknown key {', '.join(unknown)}")
     if data.get("block") != "csa":
@@ -181,6 +187,19 @@ def load_spec(path=None):
     if missing or unknown:
         raise SpecError(f"{path}: [design] " + (f"misses {', '.join(missing)}" if missing
                                                  else f"has unknown {', '.join(unknown)}"))
+    if _number(design["branch_floor"], f"{path}: branch_floor") >= 1.0:
+        raise SpecError(f"{path}: branch_floor must lie between 0 and 1, not {design['branch_floor']!r}")
+
+    wiring = _table(data.get("wiring"), f"{path}: [wiring]")
+    missing = [net for net in WIRED_NETS if net not in wiring]
+    unknown = sorted(set(wiring) - set(WIRED_NETS))
+    if missing or unknown:
+        raise SpecError(f"{path}: [wiring] " + (f"misses {', '.join(missing)}" if missing
+                                                 else f"has unknown {', '.join(unknown)}"))
+    for net in WIRED_NETS:
+        if _number(wiring[net], f"{path}: wiring of {net}", positive=False) < 0:
+            raise SpecError(f"{path}: wiring of {net} must not be negative")
+
     return Spec(
         path=path,
         limits=limits,
@@ -195,4 +214,5 @@ def load_spec(path=None):
         rows=rows,
         margins=margins,
         design={key: _number(design[key], f"{path}: {key}") for key in DESIGN},
+        wiring={net: float(wiring[net]) for net in WIRED_NETS},
     )

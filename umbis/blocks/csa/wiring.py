@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# wiring.py : routing capacitance of each net from the floorplan
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from umbis.blocks.csa import layout
+
+# ----------------------------------------------------------------------------
+# Capacitance per length (aF/um)
+# ----------------------------------------------------------------------------
+
+# From the extraction section of the kit's Magic technology file: area
+# capacitance (aF/um2) times the width, fringe to the substrate (aF/um) on
+# both edges, and the sidewall term (aF/um) to a parallel neighbour at the
+# routing's spacing.
+M2_AREA, M2_FRINGE = 17.5, 37.76
+M3_AREA, M3_FRINGE = 12.37, 40.99
+M3_SIDEWALL = 74.0
+
+
+# Wiring inside the device cells comes on top of the routing. On the drawing
+# of commit 3ec6eb3 the extracted wiring of the core nets (core_out,
+# fold_out, fold_ref, OUT, mir) was 1.46 to 1.81 times the routing estimate.
+CELL_WIRING = 1.6
+
+
+def per_um(area, fringe, width):
+    return area * width + 2 * fringe
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def net_lengths(arrangement):
+    """Stub, trunk and spine lengths in um of every routed net, and each trunk's neighbours."""
+    canvas = layout.PinCanvas()
+    pins = []
+    for (items, _), base in zip(arrangement.placed, arrangement.band_y):
+        found = []
+        for group, x in items:
+            found += group.draw(canvas, arrangement.left + x, base)
+        pins.append(found)
+
+    lengths = {}
+
+    def add(net, kind, value):
+        lengths.setdefault(net, {"stub": 0.0, "trunk": 0.0, "spine": 0.0, "neighbour": 0.0})[kind] += value
+
+    spans = {}
+    for index, channel in enumerate(arrangement.channels):
+        facing = [pin for pin in pins[index] if pin.up] + [pin for pin in pins[index + 1] if not pin.up]
+        extents = {}
+        for net in channel.order:
+            track = channel.track_y(net)
+            xs = [pin.x for pin in facing if pin.net == net]
+            for pin in facing:
+                if pin.net == net:
+                    add(net, "stub", abs(pin.y - track))
+            if net == layout.SHIELD and "IN" in channel.order:
+                xs += [pin.x for pin in facing if pin.net == "IN"]
+            start = arrangement.spine_x[net] - 0.2 if net in arrangement.spine_x else min(xs) - 0.3
+            end = max(xs) + 0.3
+            extents[net] = (start, end)
+            add(net, "trunk", end - start)
+            if net in arrangement.spine_x:
+                spans.setdefault(net, []).append(track)
+
+        # Parallel run with the tracks just above and below
+        for position, net in enumerate(channel.order):
+            start, end = extents[net]
+            for other in channel.order[max(position - 1, 0):position + 2]:
+                if other != net:
+                    low, high = extents[other]
+                    add(net, "neighbour", max(0.0, min(end, high) - max(start, low)))
+
+    for net, ys in spans.items():
+        add(net, "spine", max(ys) - min(ys) + 0.6)
+    return lengths
+
+
+def capacitance_ff(arrangement):
+    """Routing capacitance in fF of every routed net: to the substrate, plus sidewall to its neighbours."""
+    found = {}
+    for net, length in net_lengths(arrangement).items():
+        ground = (length["stub"] * per_um(M2_AREA, M2_FRINGE, layout.STUB_WIDTH)
+                  + length["spine"] * per_um(M2_AREA, M2_FRINGE, layout.SPINE_WIDTH)
+                  + length["trunk"] * per_um(M3_AREA, M3_FRINGE, layout.TRACK_WIDTH))
+        found[net] = (ground + length["neighbour"] * M3_SIDEWALL) * 1e-3
+    return found
+
+
+def estimate(sizing):
+    """Wiring capacitance in fF of every net in the floorplan that the layout writer draws for the sizing.
+
+    The routing estimate is scaled by CELL_WIRING for the wiring inside the device cells.
+    """
+    return {net: value * CELL_WIRING for net, value in capacitance_ff(layout.chosen_arrangement(sizing)).items()}

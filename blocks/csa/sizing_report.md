@@ -6,16 +6,16 @@ This report was written by `umbis size --spec blocks/csa/spec.toml --out blocks/
 
 ## 1. Area
 
-The floorplan that the layout writer draws for this point is 4473 um2, against 6900 um2 for the first cut (blocks/csa/first_cut.json) by the same code, -35.2%.
+The floorplan that the layout writer draws for this point is 7149 um2, against 6900 um2 for the first cut (blocks/csa/first_cut.json) by the same code, +3.6%.
 
 | Part | um2 | Share |
 |---|---|---|
-| devices | 337 | 7.5% |
-| capacitors | 288 | 6.4% |
-| resistor | 291 | 6.5% |
-| rings | 322 | 7.2% |
-| routing | 3234 | 72.3% |
-| total | 4473 | |
+| devices | 953 | 13.3% |
+| capacitors | 303 | 4.2% |
+| resistor | 476 | 6.7% |
+| rings | 803 | 11.2% |
+| routing | 4614 | 64.6% |
+| total | 7149 | |
 
 ## 2. Predicted figures at each corner
 
@@ -23,20 +23,32 @@ Bounds are the specification's limits moved inward by the margins of blocks/csa/
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Least margin |
 |---|---|---|---|---|---|---|---|---|
-| charge gain | mV/fC | 8.585 to 11.38 | 9.869 | 8.664 | 8.691 | 11.28 | 11.17 | 0.0786 |
-| DC gain | dB | >= 53 | 56.14 | 54.15 | 55.49 | 56.46 | 53.46 | 0.457 |
-| ENC | e- | <= 360 | 302.6 | 292.2 | 356.2 | 257.9 | 323.5 | 3.81 |
-| supply current | uA | <= 19 | 14.07 | 13.49 | 14.32 | 13.88 | 14.62 | 4.38 |
-| input range | fC | >= 33 | 45 | 40 | 40 | 45 | 50 | 7 |
-| nonlinearity | % | <= 1 | 0.04015 | 0.1175 | 0.08544 | 0.01844 | 0.03909 | 0.882 |
-| phase margin, RST low | deg | >= 50 | 62.57 | 65.94 | 63.46 | 61.76 | 63.68 | 11.8 |
-| phase margin, RST high | deg | >= 50 | 54.19 | 59.68 | 56.53 | 51 | 50.52 | 0.523 |
-| least VDS above vdsat | mV | >= 20 | 53 | 37.31 | 44.59 | 63.76 | 65.86 | 17.3 |
-| core_out window | mV | >= 20 | 200.7 | 291.4 | 160.1 | 224.8 | 98.55 | 78.5 |
-| reset pedestal | mV | <= 10 | 2.64 | 1.375 | 1.83 | 3.688 | 4.188 | 5.81 |
-| residue after RST high | mV | <= 1 | 1.026e-07 | 1.794e-05 | 1.677e-05 | 5.688e-11 | 5.801e-11 | 1 |
+| charge gain | mV/fC | 8.585 to 11.38 | 9.886 | 8.67 | 8.706 | 11.29 | 11.17 | 0.0845 |
+| DC gain | dB | >= 53 | 56.16 | 53.88 | 55.55 | 56.29 | 53.44 | 0.439 |
+| ENC | e- | <= 360 | 300.9 | 277.4 | 357.8 | 254.2 | 335.9 | 2.2 |
+| supply current | uA | <= 19 | 16.5 | 16.06 | 16.73 | 16.29 | 16.9 | 2.1 |
+| input range | fC | >= 33 | 45 | 40 | 45 | 45 | 45 | 7 |
+| nonlinearity | % | <= 1 | 0.04549 | 0.1203 | 0.08124 | 0.02454 | 0.04167 | 0.88 |
+| phase margin, RST low | deg | >= 50 | 60.19 | 63.07 | 60.39 | 60.01 | 59.9 | 9.9 |
+| phase margin, RST high | deg | >= 50 | 53.7 | 58.38 | 55.19 | 51.51 | 50.15 | 0.149 |
+| least VDS above vdsat | mV | >= 20 | 62.71 | 48.96 | 56.27 | 55.94 | 39.2 | 19.2 |
+| core_out window | mV | >= 20 | 190.1 | 284.2 | 141.7 | 222.1 | 84.11 | 64.1 |
+| reset pedestal | mV | <= 10 | 2.648 | 1.379 | 1.835 | 3.699 | 4.2 | 5.8 |
+| residue after RST high | mV | <= 1 | 0.001567 | 0.02538 | 0.02484 | 2.564e-05 | 2.579e-05 | 0.975 |
+| folded branch left under mismatch | of nominal | >= 0.15 | 0.3471 | 0.4143 | 0.4774 | 0.1573 | 0.3065 | 0.00731 |
 
-The area bound is <= 1.2e+04 um2 and the point has 4473 um2.
+The area bound is <= 1.2e+04 um2 and the point has 7149 um2.
+
+The model adds the wiring budget of blocks/csa/spec.toml to each net. The routing that the floorplan draws for the point is estimated from its track lengths and the kit's capacitance per length, scaled by the allowance for wiring inside the device cells (umbis/blocks/csa/wiring.py), and must stay inside the budget.
+
+| Net | Wiring estimate (fF) | Budget (fF) |
+|---|---|---|
+| IN | 30.3 | 40 |
+| OUT | 45.3 | 55 |
+| core_out | 9.8 | 25 |
+| fold_out | 64.8 | 65 |
+| fold_ref | 50.1 | 65 |
+| mir | 24.9 | 25 |
 
 ## 3. Devices
 
@@ -44,28 +56,28 @@ Operating points at tt from the model. gm/ID follows from the width at the branc
 
 | Part | Model | W (um) | L (um) | nf | count | ID (uA) | gm/ID (1/V) | VDS - vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|
-| nbias | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 2 | 1.000 | 22.1 | 440 |
-| vbp1_sink | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 1 | 0.518 | 21.9 | 571 |
-| pbias | pfet_01v8_lvt | 2 | 2 | 1 | 1 | 0.518 | 10.6 | 422 |
-| vbp2_sink | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 1 | 0.503 | 22.0 | 464 |
-| pcasc_bias | pfet_01v8_lvt | 0.42 | 1.5 | 1 | 1 | 0.503 | 7.4 | 435 |
-| vbn2_source | pfet_01v8_lvt | 2 | 2 | 1 | 1 | 0.520 | 10.6 | 448 |
-| ncasc_bias | nfet_01v8_lvt | 0.42 | 2 | 1 | 1 | 0.520 | 11.9 | 462 |
-| tail | pfet_01v8_lvt | 2 | 2 | 1 | 12 | 6.220 | 10.6 | 419 |
-| pair_out | pfet_01v8_lvt | 2 | 0.6 | 16 | 1 | 3.104 | 16.3 | 433 |
-| pair_ref | pfet_01v8_lvt | 2 | 0.6 | 16 | 1 | 3.116 | 16.3 | 430 |
-| fold_sink_out | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 9 | 3.901 | 22.3 | 75 |
-| fold_sink_ref | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 9 | 3.908 | 22.3 | 77 |
-| ncasc_out | nfet_01v8_lvt | 1.5 | 2 | 6 | 1 | 0.797 | 22.9 | 201 |
-| ncasc_ref | nfet_01v8_lvt | 1.5 | 2 | 6 | 1 | 0.792 | 22.9 | 387 |
-| pcasc_out | pfet_01v8_lvt | 2 | 0.6 | 3 | 1 | 0.797 | 16.0 | 496 |
-| pcasc_ref | pfet_01v8_lvt | 2 | 0.6 | 3 | 1 | 0.792 | 16.1 | 311 |
-| pmirror_out | pfet_01v8_lvt | 2 | 2 | 1 | 1 | 0.797 | 8.6 | 59 |
-| pmirror_ref | pfet_01v8_lvt | 2 | 2 | 1 | 1 | 0.792 | 8.6 | 53 |
-| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.719 | 14.2 | 830 |
-| follower_sink | nfet_01v8_lvt | 1.5 | 0.5 | 1 | 8 | 3.719 | 22.3 | 213 |
+| nbias | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 2 | 1.000 | 20.3 | 409 |
+| vbp1_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.516 | 20.1 | 580 |
+| pbias | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 0.516 | 11.5 | 421 |
+| vbp2_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.506 | 20.2 | 478 |
+| pcasc_bias | pfet_01v8_lvt | 0.42 | 2 | 2 | 1 | 0.506 | 8.1 | 436 |
+| vbn2_source | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 0.515 | 11.5 | 405 |
+| ncasc_bias | nfet_01v8_lvt | 0.42 | 4 | 1 | 1 | 0.515 | 8.7 | 475 |
+| tail | pfet_01v8_lvt | 2 | 3 | 2 | 15 | 7.715 | 11.5 | 388 |
+| pair_out | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.849 | 16.0 | 475 |
+| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.867 | 16.0 | 472 |
+| fold_sink_out | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.054 | 20.5 | 66 |
+| fold_sink_ref | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.066 | 20.5 | 69 |
+| ncasc_out | nfet_01v8_lvt | 1.5 | 0.7 | 2 | 1 | 1.206 | 21.3 | 190 |
+| ncasc_ref | nfet_01v8_lvt | 1.5 | 0.7 | 2 | 1 | 1.199 | 21.3 | 426 |
+| pcasc_out | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.206 | 14.4 | 505 |
+| pcasc_ref | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.199 | 14.5 | 271 |
+| pmirror_out | pfet_01v8_lvt | 2 | 3 | 4 | 1 | 1.206 | 10.5 | 72 |
+| pmirror_ref | pfet_01v8_lvt | 2 | 3 | 4 | 1 | 1.199 | 10.5 | 63 |
+| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.841 | 14.0 | 829 |
+| follower_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 8 | 3.841 | 20.5 | 202 |
 
-VREF 0.27 V; Cf two 9.805 um squares in series; Cc a 6 um square; reset resistor 5 segments of 50 um of res_xhigh_po_0p35.
+VREF 0.27 V; Cf two 9.79 um squares in series; Cc a 7 um square; reset resistor 9 segments of 50 um of res_xhigh_po_0p35.
 
 ## 4. What binds each variable
 
@@ -73,30 +85,30 @@ Each variable moved one option either way from the point, all else held, in the 
 
 | Variable | One option down | One option up |
 |---|---|---|
-| L of n_unit | no option | area +0 um2 |
-| fingers of n_unit | no option | area +383 um2 |
-| L of p_unit | area +55 um2 | area +0 um2 |
-| fingers of p_unit | no option | area +247 um2 |
-| L of pair | misses dc_gain | misses enc |
-| fingers of pair | misses enc | area +0 um2 |
-| L of ncasc | misses dc_gain | area +56 um2 |
-| fingers of ncasc | area +222 um2 | area +55 um2 |
-| L of pcasc | misses saturation_mv | misses saturation_mv |
-| fingers of pcasc | misses saturation_mv | area +0 um2 |
-| L of pmirror | misses saturation_mv | area +55 um2 |
-| fingers of pmirror | no option | misses saturation_mv |
-| L of follower | misses dc_gain | no option |
-| L of ncasc_bias | area +55 um2 | misses dc_gain |
-| fingers of ncasc_bias | no option | misses dc_gain |
+| L of n_unit | misses saturation_mv, branch_floor | misses enc |
+| fingers of n_unit | misses dc_gain, branch_floor | area +683 um2 |
+| L of p_unit | misses branch_floor | area +137 um2 |
+| fingers of p_unit | misses enc, dc_gain | misses branch_floor |
+| L of pair | misses dc_gain, branch_floor | misses enc |
+| fingers of pair | misses enc | misses branch_floor |
+| L of ncasc | misses branch_floor | misses branch_floor |
+| fingers of ncasc | misses dc_gain, saturation_mv, branch_floor | misses dc_gain |
+| L of pcasc | misses saturation_mv | misses dc_gain, saturation_mv |
+| fingers of pcasc | misses dc_gain, saturation_mv | misses saturation_mv |
+| L of pmirror | misses saturation_mv | area +173 um2 |
+| fingers of pmirror | area +0 um2 | misses saturation_mv |
+| L of follower | misses dc_gain, branch_floor | no option |
+| L of ncasc_bias | misses dc_gain, saturation_mv, branch_floor | misses dc_gain |
+| fingers of ncasc_bias | no option | misses dc_gain, saturation_mv, branch_floor |
 | L of pcasc_bias | misses dc_gain, saturation_mv | misses saturation_mv |
-| fingers of pcasc_bias | no option | misses dc_gain, saturation_mv |
-| tail units | misses enc, dc_gain, saturation_mv | misses dc_gain, saturation_mv |
-| follower sink units | misses dc_gain | no option |
-| fold sink units | misses dc_gain, saturation_mv | misses enc, dc_gain, saturation_mv |
+| fingers of pcasc_bias | misses saturation_mv | no option |
+| tail units | misses enc, dc_gain | misses saturation_mv, branch_floor |
+| follower sink units | misses dc_gain, branch_floor | no option |
+| fold sink units | misses saturation_mv, branch_floor | misses enc, dc_gain, saturation_mv |
 
 ## 5. Square-law sizing on the same specification
 
-The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3804 um2 on this specification, so the ratio of the square-law area to the search's is 0.850.
+The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3804 um2 on this specification, so the ratio of the square-law area to the search's is 0.532.
 
 It misses charge_gain, dc_gain, enc in ngspice at one corner or more, so its area is not a design that meets the specification and the ratio does not measure a saving.
 
@@ -116,17 +128,20 @@ The least area that the search finds and the model confirms for each ENC limit, 
 
 | ENC limit (e-) | Bound held (e-) | Least area (um2) | Worst ENC (e-) |
 |---|---|---|---|
-| 400 | 360 | 4473 | 356 |
-| 375 | 338 | 4750 | 284 |
-| 350 | 315 | 4750 | 284 |
-| 325 | 292 | 4750 | 284 |
-| 300 | 270 | 5389 | 269 |
-| 275 | 248 | none met | 247 at the point of least violation |
+| 400 | 360 | 7149 | 358 |
+| 375 | 338 | none met | 334 at the point of least violation |
 
 ## 7. The search
 
-Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 106265 points evaluated at every corner. 0 pool points met every check; 8 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 4473 um2.
+Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 42696 points evaluated at every corner. 0 pool points met every check; 7 climbs ended feasible, and the model took 7 of them in area order before one met every bound, at 7149 um2.
 
 Points of the main search that its vectorised stage took as feasible and the model did not:
 
-- none
+- point of 5839 um2 missed in the model: wiring_fold_out (layout)
+- point of 5958 um2 missed in the model: wiring_fold_out (layout)
+- point of 5990 um2 missed in the model: wiring_fold_out (layout), ss_cold: the bias did not settle (The iteration is not making good progress, as measured by the 
+ improvement from the last five Jacobian evaluations., largest KCL error 0.666 uA), ff_cold: the bias did not settle (The iteration is not making good progress, as measured by the 
+ improvement from the last five Jacobian evaluations., largest KCL error 0.451 uA)
+- point of 6919 um2 missed in the model: wiring_fold_out (layout), wiring_mir (layout)
+- point of 7084 um2 missed in the model: saturation_mv (ff_hot), wiring_fold_out (layout), wiring_mir (layout)
+- point of 7113 um2 missed in the model: wiring_fold_out (layout)
