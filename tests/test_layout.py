@@ -145,9 +145,11 @@ def test_changed_devices_reach_the_layout(monkeypatch):
         return replace(device, l=0.35) if role == "ncasc" else device
 
     monkeypatch.setattr(devices, "_transistor", short_cascode)
-    canvas, _ = layout.smallest(layout.load_sizing(SIZING))
+    sizing = layout.load_sizing(SIZING)
+    ncasc = next(device for device in sizing.transistors if device.role == "ncasc")
+    canvas, _ = layout.smallest(sizing)
     tcl = "\n".join(canvas.lines)
-    assert tcl.count("sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 ") == 2
+    assert tcl.count(f"sky130::sky130_fd_pr__nfet_01v8_lvt w {ncasc.w:g} l 0.35 ") == 2
 
 
 # ----------------------------------------------------------------------------
