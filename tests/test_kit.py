@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from umbis import kit
+from umbis import PROJECT_ROOT, kit
 
 # ----------------------------------------------------------------------------
 # Kit paths
@@ -145,3 +145,23 @@ def test_good_limits_read(tmp_path):
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(kit.KitError, match="does not exist"):
         kit.corners(tmp_path / "absent.limits.toml")
+
+
+# ----------------------------------------------------------------------------
+# Model names and kit paths
+# ----------------------------------------------------------------------------
+
+def test_only_the_kit_module_spells_models_and_kit_paths():
+    source = PROJECT_ROOT / "umbis"
+    found = []
+    for path in sorted(source.rglob("*.py")):
+        if path == source / "kit.py":
+            continue
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            if "sky130_fd_pr__" in line or "sky130A" in line:
+                found.append(f"{path.relative_to(PROJECT_ROOT)}:{number}")
+    assert not found, "model names or kit paths outside umbis/kit.py: " + ", ".join(found)
+
+
+def test_magic_technology_file_is_found():
+    assert kit.kit().magic_tech.name == "sky130A.tech"

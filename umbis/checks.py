@@ -65,7 +65,7 @@ CAPM   = (89, 44)
 METAL3 = (70, 20)
 METAL4 = (71, 20)
 
-MIM_DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.I)
+MIM_DEVICE = re.compile(rf"^(X\S*)\s+(\S+)\s+(\S+)\s+{re.escape(kit_module.MIM_CAP)}\b(.*)$", re.I)
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -85,7 +85,7 @@ class Outline:
 
 def overlap_terms(tech=None):
     """Magic's metal4-over-metal3 area (aF/um2) and side (aF/um) terms from the kit's technology file."""
-    tech = Path(tech) if tech else kit_module.kit().root / "libs.tech" / "magic" / "sky130A.tech"
+    tech = Path(tech) if tech else kit_module.kit().magic_tech
     try:
         text = tech.read_text()
     except OSError as error:
@@ -169,7 +169,7 @@ def shielded_copy(netlist, outlines, terms):
             except (KeyError, ValueError):
                 raise CheckError(f"MIM {found[1]} has no numeric w and l") from None
     if not devices:
-        raise CheckError("the netlist holds no sky130_fd_pr__cap_mim_m3_1")
+        raise CheckError(f"the netlist holds no {kit_module.MIM_CAP}")
 
     classes = {}
     for outline in outlines:

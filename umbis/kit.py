@@ -19,11 +19,13 @@ class KitError(UmbisError):
 # Kit paths
 # ----------------------------------------------------------------------------
 
-KITS = ("sky130A",)
+DEFAULT_KIT = "sky130A"
+KITS        = (DEFAULT_KIT,)
 
 KIT_FILES = {
     "spice_lib":    "libs.tech/combined/sky130.lib.spice",
     "magicrc":      "libs.tech/magic/{name}.magicrc",
+    "magic_tech":   "libs.tech/magic/{name}.tech",
     "netgen_setup": "libs.tech/netgen/{name}_setup.tcl",
     "klayout_tech": "libs.tech/klayout",
 }
@@ -35,11 +37,12 @@ class Kit:
     root:         Path
     spice_lib:    Path
     magicrc:      Path
+    magic_tech:   Path
     netgen_setup: Path
     klayout_tech: Path
 
 
-def kit(name="sky130A", pdk_root=None):
+def kit(name=DEFAULT_KIT, pdk_root=None):
     if name not in KITS:
         raise KitError(f"unknown kit '{name}'; umbis knows {', '.join(KITS)}")
 
@@ -63,10 +66,17 @@ def kit(name="sky130A", pdk_root=None):
 # Devices
 # ----------------------------------------------------------------------------
 
+MODEL_PREFIX = "sky130_fd_pr__"
+
 NFET_LVT    = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT    = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 MIM_CAP     = "sky130_fd_pr__cap_mim_m3_1"
+XHIGH_0P35  = "sky130_fd_pr__res_xhigh_po_0p35"
+XHIGH_0P69  = "sky130_fd_pr__res_xhigh_po_0p69"
+XHIGH_1P41  = "sky130_fd_pr__res_xhigh_po_1p41"
+XHIGH_2P85  = "sky130_fd_pr__res_xhigh_po_2p85"
+XHIGH_5P73  = "sky130_fd_pr__res_xhigh_po_5p73"
 
 
 @dataclass(frozen=True)
@@ -94,12 +104,16 @@ TRANSISTORS = {
 
 # Width of the poly of each extra-high-sheet resistor, in um
 XHIGH_RESISTORS = {
-    "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
-    "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
-    "sky130_fd_pr__res_xhigh_po_1p41": 1.41,
-    "sky130_fd_pr__res_xhigh_po_2p85": 2.85,
-    "sky130_fd_pr__res_xhigh_po_5p73": 5.73,
+    XHIGH_0P35: 0.35,
+    XHIGH_0P69: 0.69,
+    XHIGH_1P41: 1.41,
+    XHIGH_2P85: 2.85,
+    XHIGH_5P73: 5.73,
 }
+
+
+def short_name(model):
+    return model.removeprefix(MODEL_PREFIX)
 
 
 def transistor(model):

@@ -153,7 +153,7 @@ def device(model):
 # Kit identity
 # ----------------------------------------------------------------------------
 
-def kit_identity(process, kit_name="sky130A"):
+def kit_identity(process, kit_name=kit.DEFAULT_KIT):
     """Path, version and model digest of the kit files that a table is swept from."""
     found = kit.kit(kit_name)
     library = found.spice_lib
@@ -196,7 +196,7 @@ def _instance(model, index):
     return f"@m.x{index}.m{model}"
 
 
-def deck_text(model, finger_width, grid, vsb, process, temp, kit_name="sky130A"):
+def deck_text(model, finger_width, grid, vsb, process, temp, kit_name=kit.DEFAULT_KIT):
     sign = 1 if kit.transistor(model).polarity == "n" else -1
     lines = [f"* umbis table sweep of {model}, finger {finger_width:g} um, VSB {vsb:g} V",
              fet_header(process, temp, kit_name),
@@ -242,7 +242,7 @@ def deck_text(model, finger_width, grid, vsb, process, temp, kit_name="sky130A")
     return "\n".join(lines)
 
 
-def shift_deck(model, finger_width, grid, process, temp, kit_name="sky130A"):
+def shift_deck(model, finger_width, grid, process, temp, kit_name=kit.DEFAULT_KIT):
     """A deck that prints the kit's threshold shift (delvto) of each L and finger count.
 
     The kit computes delvto from the total width w = fingers x finger width,
@@ -392,7 +392,7 @@ def _sweep_one(model, finger_width, grid, corner, vsb, folder, kit_name):
     return dc, noise
 
 
-def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, kit_name="sky130A", tags=None):
+def build(models, corners, out_dir=BUILD, workers=1, grids=None, widths=None, kit_name=kit.DEFAULT_KIT, tags=None):
     """Sweeps one table for each model and corner; returns their paths.
 
     grids and widths map a model to a grid and a finger width other than its
@@ -469,7 +469,7 @@ def _store(path, header, arrays):
 # Loading
 # ----------------------------------------------------------------------------
 
-def load(path, model, corner, grid=None, finger_width=None, kit_name="sky130A"):
+def load(path, model, corner, grid=None, finger_width=None, kit_name=kit.DEFAULT_KIT):
     """Reads a table and refuses it unless its header matches what is asked for."""
     path = Path(path)
     if not path.is_file():
@@ -1036,7 +1036,7 @@ def predict_points(table, points):
             for index in range(len(points))]
 
 
-def simulate_points(model, finger_width, points, predicted, corner, folder=None, kit_name="sky130A"):
+def simulate_points(model, finger_width, points, predicted, corner, folder=None, kit_name=kit.DEFAULT_KIT):
     """An ngspice operating point of each device at the VGS that the table gave.
 
     The deck takes the whole corner section of the kit's library, not the

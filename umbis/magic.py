@@ -6,6 +6,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from umbis.kit import MIM_CAP, NFET_LVT, NFET_NATIVE, PFET_LVT
+
 GRID = 0.005
 
 GENERATOR_LIBRARY = "sky130"
@@ -91,6 +93,9 @@ class Canvas:
     def via(self, cut: str, x: float, y: float, lower: tuple[float, float] | None = None,
             upper: tuple[float, float] | None = None):
         """Cut of one kind at (x, y) with its two metal pads; lower and upper override the pad sizes."""
+        # The centre is snapped first. Edges snapped one by one can round apart on a
+        # half grid step and leave the cut short of its enclosure.
+        x, y = snap(x), snap(y)
         (bottom, *bottom_size), (top, *top_size) = PAD[cut]
         self.paint(bottom, centred(x, y, *(lower or bottom_size)))
         self.paint(top, centred(x, y, *(upper or top_size)))
@@ -179,22 +184,22 @@ def tap_ring(canvas: Canvas, outer: Box, kind: str, width: float = RING_WIDTH, i
 # Generator geometry
 # ----------------------------------------------------------------------------
 
-# Rule values of the kit's generator script (sky130A.tcl ruleset and draw procedures)
+# Rule values of the kit's generator script (its ruleset and draw procedures)
 GATE_TO_DIFFCONT = 0.145
 DIFF_CONTACT_EDGE = 0.29
 GATE_EXTENSION = 0.13
 POLY_CONTACT_HALF = 0.165
 GATE_TO_POLYCONT = {
-    "sky130_fd_pr__nfet_01v8_lvt": 0.275,
-    "sky130_fd_pr__pfet_01v8_lvt": 0.32,
-    "sky130_fd_pr__nfet_03v3_nvt": 0.275,
+    NFET_LVT:    0.275,
+    PFET_LVT:    0.32,
+    NFET_NATIVE: 0.275,
 }
 MIN_EFFECTIVE_L = {
-    "sky130_fd_pr__nfet_01v8_lvt": 0.185,
-    "sky130_fd_pr__pfet_01v8_lvt": 0.185,
-    "sky130_fd_pr__nfet_03v3_nvt": 0.0,
+    NFET_LVT:    0.185,
+    PFET_LVT:    0.185,
+    NFET_NATIVE: 0.0,
 }
-GUARD_SPACE = {"sky130_fd_pr__nfet_03v3_nvt": (0.38, 0.38)}
+GUARD_SPACE = {NFET_NATIVE: (0.38, 0.38)}
 MIN_INTERLEAVE_L = 0.26
 
 
@@ -314,7 +319,7 @@ class MimCap:
 
     w: float
     l: float
-    generator: str = "sky130_fd_pr__cap_mim_m3_1"
+    generator: str = MIM_CAP
     offset: float = -0.73
     strip: float = 0.0
     side: str = "east"

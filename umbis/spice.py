@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from umbis import UmbisError
-from umbis.kit import kit as find_kit
+from umbis.kit import DEFAULT_KIT, kit as find_kit
 
 
 class SpiceError(UmbisError):
@@ -35,7 +35,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted d
 # Corner header
 # ----------------------------------------------------------------------------
 
-def corner_header(corner, mismatch=False, kit_name="sky130A"):
+def corner_header(corner, mismatch=False, kit_name=DEFAULT_KIT):
     library = find_kit(kit_name).spice_lib
     section = corner.process + ("_mm" if mismatch else "")
     text = library.read_text()
@@ -57,7 +57,7 @@ def corner_header(corner, mismatch=False, kit_name="sky130A"):
 FET_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
 
 
-def fet_header(process, temp, kit_name="sky130A"):
+def fet_header(process, temp, kit_name=DEFAULT_KIT):
     """The FET part of a process section of the kit's combined library."""
     library = find_kit(kit_name).spice_lib
     found = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)

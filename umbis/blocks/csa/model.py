@@ -51,7 +51,7 @@ def kind_grid(model, lengths):
                     fingers=full.fingers)
 
 
-def build_tables(sizing, corners, folder=TABLES, workers=1, kit_name="sky130A"):
+def build_tables(sizing, corners, folder=TABLES, workers=1, kit_name=kit.DEFAULT_KIT):
     """Sweeps a table for each device kind of the sizing at each corner; returns their paths."""
     paths = []
     for (model, width), lengths in device_kinds(sizing).items():
@@ -60,7 +60,7 @@ def build_tables(sizing, corners, folder=TABLES, workers=1, kit_name="sky130A"):
     return paths
 
 
-def load_tables(sizing, corner, folder=TABLES, kit_name="sky130A"):
+def load_tables(sizing, corner, folder=TABLES, kit_name=kit.DEFAULT_KIT):
     """{(model, finger width): Table} of the sizing at one corner."""
     tables = {}
     for (model, width), lengths in device_kinds(sizing).items():

@@ -60,11 +60,11 @@ KIT_MODULES = {
     kit.PFET_LVT:                      _redeclare(primitives.PMOS_1p8V_LOW, MosParams),
     kit.NFET_NATIVE:                   _redeclare(primitives.NMOS_3p3V_NAT, MosParams),
     kit.MIM_CAP:                       _redeclare(primitives.MIM_M3, MimParams),
-    "sky130_fd_pr__res_xhigh_po_0p35": _redeclare(primitives.PM_PREC_0p35, ResistorParams),
-    "sky130_fd_pr__res_xhigh_po_0p69": _redeclare(primitives.PM_PREC_0p69, ResistorParams),
-    "sky130_fd_pr__res_xhigh_po_1p41": _redeclare(primitives.PM_PREC_1p41, ResistorParams),
-    "sky130_fd_pr__res_xhigh_po_2p85": _redeclare(primitives.PM_PREC_2p85, ResistorParams),
-    "sky130_fd_pr__res_xhigh_po_5p73": _redeclare(primitives.PM_PREC_5p73, ResistorParams),
+    kit.XHIGH_0P35:                    _redeclare(primitives.PM_PREC_0p35, ResistorParams),
+    kit.XHIGH_0P69:                    _redeclare(primitives.PM_PREC_0p69, ResistorParams),
+    kit.XHIGH_1P41:                    _redeclare(primitives.PM_PREC_1p41, ResistorParams),
+    kit.XHIGH_2P85:                    _redeclare(primitives.PM_PREC_2p85, ResistorParams),
+    kit.XHIGH_5P73:                    _redeclare(primitives.PM_PREC_5p73, ResistorParams),
 }
 
 for _model, _module in KIT_MODULES.items():

@@ -14,7 +14,7 @@ from umbis.blocks.csa import model
 
 NBIAS_UNITS = 2
 SWITCH = {"model": kit.NFET_LVT, "w": 0.42, "l": 0.15, "nf": 1, "count": 1}
-RESISTOR = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35}
+RESISTOR = {"model": kit.XHIGH_0P35, "w": kit.XHIGH_RESISTORS[kit.XHIGH_0P35]}
 SEGMENT_UM = 50.0
 
 # The search's fixed settings: pool size, climbs, rounds, area-fit points, seed
@@ -73,7 +73,7 @@ def table_kinds():
     return {key: tuple(sorted(value)) for key, value in kinds.items()}
 
 
-def search_tables(corners, folder, workers=1, kit_name="sky130A"):
+def search_tables(corners, folder, workers=1, kit_name=kit.DEFAULT_KIT):
     """Builds the narrow tables the search needs beside the full tables, where none that reads
     back with the same grid, width and kit is there already; returns their paths."""
     paths = []
@@ -96,7 +96,7 @@ def search_tables(corners, folder, workers=1, kit_name="sky130A"):
     return paths
 
 
-def load_search_tables(corner, full_folder, narrow_folder, kit_name="sky130A"):
+def load_search_tables(corner, full_folder, narrow_folder, kit_name=kit.DEFAULT_KIT):
     """{(model, finger width): Table} of every kind the search reads at one corner."""
     tables = {}
     for (device_model, width), lengths in table_kinds().items():
@@ -1035,7 +1035,7 @@ def _taken(verdict, index):
 
 
 
-def context_for(spec, full_folder, narrow_folder, kit_name="sky130A", folder=None):
+def context_for(spec, full_folder, narrow_folder, kit_name=kit.DEFAULT_KIT, folder=None):
     """The spec's corners with their tables and passives."""
     corners = kit.corners(spec.limits)
     tables = {corner.name: load_search_tables(corner, full_folder, narrow_folder, kit_name) for corner in corners}

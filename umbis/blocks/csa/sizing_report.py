@@ -4,6 +4,7 @@
 
 import math
 
+from umbis import kit
 from umbis.blocks.csa import devices, layout
 
 CORNER_ROWS = ("charge_gain", "dc_gain", "enc", "supply_current", "input_range", "nonlinearity",
@@ -101,14 +102,14 @@ def report_text(sized, out, square):
     for name, point in typical.points.items():
         device = roles[point.role]
         ratio = point.gm / point.id if point.id > 0 else float("nan")
-        lines.append(f"| {name} | {device.model.replace('sky130_fd_pr__', '')} | {device.w:g} | {device.l:g} | "
+        lines.append(f"| {name} | {kit.short_name(device.model)} | {device.w:g} | {device.l:g} | "
                      f"{device.nf} | {device.count} | {point.id * 1e6:.3f} | {ratio:.1f} | "
                      f"{point.margin * 1e3:.0f} |")
     caps = chosen.sizing["caps"]
     resistor = chosen.sizing["reset_resistor"]
     lines += ["", f"VREF {chosen.sizing['vref_v']:g} V; Cf two {caps['cf']['w']:g} um squares in series; "
               f"Cc a {caps['cc']['w']:g} um square; reset resistor {resistor['segments']} segments of "
-              f"{resistor['l'] / resistor['segments']:g} um of {resistor['model'].replace('sky130_fd_pr__', '')}.", ""]
+              f"{resistor['l'] / resistor['segments']:g} um of {kit.short_name(resistor['model'])}.", ""]
 
     # Binding constraints
     lines += ["## 4. What binds each variable", "",

@@ -316,7 +316,7 @@ The table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, command line |
+| umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, the floorplan parts and band placement that every block uses, command line |
 | umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs, hand-form figures, model, sizing search and square-law sizing |
 | blocks/csa/ | sizing.json (the first cut) and the note on how each size was chosen, spec.toml, and the search's sizing_search.json and sizing_report.md, which `umbis size` generates |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
