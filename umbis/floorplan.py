@@ -193,48 +193,52 @@ class FollowerPart(Part):
 
 
 class ResistorPart(Part):
-    """A poly resistor with its segments turned to run in x and joined in series on m1."""
+    """A poly resistor joined in series on m1, its segments running in x (orient 90) or in y (orient 0)."""
 
     area_part = "resistor"
 
-    def __init__(self, name: str, resistor: PolyResistor, start: str, end: str, body: str):
-        self.name, self.resistor = name, resistor
+    def __init__(self, name: str, resistor: PolyResistor, start: str, end: str, body: str, orient: int = 90):
+        self.name, self.resistor, self.orient = name, resistor, orient
         self.start, self.end, self.body = start, end, body
-        self.extent = rotate(resistor.extent, 90)
+        self.extent = rotate(resistor.extent, orient)
 
     def draw(self, canvas: Canvas, x: float, y: float, ring: Box | None) -> list[Pin]:
-        resistor = self.resistor
-        canvas.device(self.name, resistor.generator, resistor.params() | {"viagl": 100}, x, y, orient=90)
+        resistor, orient = self.resistor, self.orient
+        canvas.device(self.name, resistor.generator, resistor.params() | {"viagl": 100}, x, y, orient=orient)
         canvas.grow_extent(self.extent.shift(x, y))
         centres = resistor.centres
         count = len(centres)
 
         def pad(index: int, end: int) -> Box:
-            return rotate(resistor.end_pad(centres[index], end), 90).shift(x, y)
+            return resistor.end_pad(centres[index], end)
+
+        def place(box: Box) -> Box:
+            return rotate(box, orient).shift(x, y)
 
         for index in range(count - 1):
             end = 1 if index % 2 == 0 else -1
-            canvas.paint("m1", pad(index, end).union(pad(index + 1, end)))
+            canvas.paint("m1", place(pad(index, end).union(pad(index + 1, end))))
 
-        pins = []
-        first = pad(0, -1)
-        start_x = first.x0 + 0.2
-        canvas.paint("m1", centred(start_x, (first.y0 + first.y1) / 2, 0.32, 0.32))
-        canvas.via("via1", start_x, (first.y0 + first.y1) / 2)
-        pins.append(Pin(self.start, start_x, (first.y0 + first.y1) / 2, True))
-
+        # The start pin sits at the outer end of its pad, the end pin at the inner end
         last_end = -1 if count % 2 == 0 else 1
-        last = pad(count - 1, last_end)
-        end_x = last.x1 - 0.2 if last_end < 0 else last.x0 + 0.2
-        canvas.paint("m1", centred(end_x, (last.y0 + last.y1) / 2, 0.32, 0.32))
-        canvas.via("via1", end_x, (last.y0 + last.y1) / 2)
-        pins.append(Pin(self.end, end_x, (last.y0 + last.y1) / 2, True))
+        first, last = pad(0, -1), pad(count - 1, last_end)
+        ends = [(self.start, centres[0], first.y0 + 0.2),
+                (self.end, centres[-1], last.y1 - 0.2 if last_end < 0 else last.y0 + 0.2)]
+        pins = []
+        for net, along, across in ends:
+            spot = place(centred(along, across, 0.32, 0.32))
+            canvas.paint("m1", spot)
+            px, py = (spot.x0 + spot.x1) / 2, (spot.y0 + spot.y1) / 2
+            canvas.via("via1", px, py)
+            pins.append(Pin(net, px, py, True))
 
-        lines = rotate(resistor.guard_centre_lines(), 90).shift(x, y)
-        tap_x = lines.x1 - 1.0
-        canvas.paint("m1", centred(tap_x, lines.y1, 0.32, 0.26))
-        canvas.via("via1", tap_x, lines.y1)
-        pins.append(Pin(self.body, tap_x, lines.y1, True))
+        # Body tap on the guard ring's side next to the first segment, 1 um from the end pin's end
+        lines = resistor.guard_centre_lines()
+        tap = place(centred(lines.x0, lines.y1 - 1.0, 0.26, 0.32))
+        canvas.paint("m1", tap)
+        tap_x, tap_y = (tap.x0 + tap.x1) / 2, (tap.y0 + tap.y1) / 2
+        canvas.via("via1", tap_x, tap_y)
+        pins.append(Pin(self.body, tap_x, tap_y, True))
         return pins
 
 
@@ -438,10 +442,13 @@ def order_tracks(below: list[Pin], above: list[Pin], nets: Nets) -> list[str]:
 
 @dataclass
 class Channel:
+    """Tracks below a band; the channel below the first band takes only that band's pins."""
+
     below: list[Pin] = field(default_factory=list)
     above: list[Pin] = field(default_factory=list)
     order: list[str] = field(default_factory=list)
     y0: float = 0.0
+    band: int = 1
 
     @property
     def height(self) -> float:
@@ -495,7 +502,15 @@ class ExtentCanvas(Canvas):
 # Whole cell
 # ----------------------------------------------------------------------------
 
-Planner = Callable[[float, Memo], list[list]]
+@dataclass(frozen=True)
+class Plan:
+    """Bands from the bottom up, each a list of groups, and a group standing at the right edge."""
+
+    bands:  tuple[tuple, ...]
+    column: object | None = None
+
+
+Planner = Callable[[float, Memo], list[Plan]]
 
 
 @dataclass
@@ -511,30 +526,42 @@ class Arrangement:
     left: float
     outline: Box
     nets: Nets
+    column: object | None = None
+    column_at: tuple[float, float] = (0.0, 0.0)
+    column_links: list[int] = field(default_factory=list)
+
+    def groups(self) -> list:
+        return [group for band in self.bands for group in band] + ([self.column] if self.column else [])
 
 
 def arrange(plan: Planner, width: float, nets: Nets, memo: Memo | None = None) -> Arrangement:
     """Places bands, channels and spine for the given band width without drawing them."""
     memo = Memo() if memo is None else memo
-    bands = plan(width, memo)
 
     # The placement depends on the groups alone, and the planner must hand out the same
     # group objects for equal contents, so a plan seen at an earlier width is not placed
     # again. The key holds the groups themselves rather than their ids, which could be reused.
-    key = ("placed", tuple(tuple(band) for band in bands))
-    if key not in memo:
-        try:
-            memo[key] = place_bands(bands, width, nets, memo)
-        except LayoutError as error:
-            memo[key] = error
-    found = memo[key]
-    if isinstance(found, LayoutError):
-        raise found
-    return replace(found, width=width)
+    best, failure = None, None
+    for candidate in plan(width, memo):
+        key = ("placed", candidate)
+        if key not in memo:
+            try:
+                memo[key] = place_bands(candidate.bands, width, nets, memo, candidate.column)
+            except LayoutError as error:
+                memo[key] = error
+        found = memo[key]
+        if isinstance(found, LayoutError):
+            failure = failure or found
+        elif best is None or area_um2(found.outline) < area_um2(best.outline) - 1e-6:
+            best = found
+    if best is None:
+        raise failure or LayoutError(f"no plan at band width {width:g} um")
+    return replace(best, width=width)
 
 
-def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None = None) -> Arrangement:
-    """Channels, spine and outline for bands planned at the given width."""
+def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None = None,
+                column=None) -> Arrangement:
+    """Channels, spine and outline for bands planned at the given width, and the column beside them."""
     memo = Memo() if memo is None else memo
     asked = width
 
@@ -557,16 +584,17 @@ def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None =
         band_pins.append(pins)
 
     channels = []
-    for index in range(len(bands) - 1):
-        below = [pin for pin in band_pins[index] if pin.up]
-        above = [pin for pin in band_pins[index + 1] if not pin.up]
-        channel = Channel(below, above)
+    for index in range(len(bands)):
+        below = [pin for pin in band_pins[index - 1] if pin.up] if index else []
+        above = [pin for pin in band_pins[index] if not pin.up]
+        if index == 0 and not above:
+            continue
+        channel = Channel(below, above, band=index)
         channel.order = order_tracks(below, above, nets)
         channels.append(channel)
-    for index, pins in enumerate(band_pins):
-        stray = [pin.net for pin in pins if (pin.up and index == len(bands) - 1) or (not pin.up and index == 0)]
-        if stray:
-            raise LayoutError(f"band {index} has pins with no channel: {', '.join(stray)}")
+    stray = [pin.net for pin in band_pins[-1] if pin.up]
+    if stray:
+        raise LayoutError(f"band {len(bands) - 1} has pins with no channel: {', '.join(stray)}")
 
     # Nets on more than one channel, and ground for the outer ring, go on the spine
     seen = {}
@@ -582,22 +610,47 @@ def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None =
 
     y = margin
     band_y = []
+    below_band = {channel.band: channel for channel in channels}
     for index, (items, height) in enumerate(placed):
+        if index in below_band:
+            below_band[index].y0 = y
+            y += below_band[index].height
         band_y.append(y)
         y += height
-        if index < len(channels):
-            channels[index].y0 = y
-            y += channels[index].height
     top = y + margin
     width = max(left + sum(group.extent.width for group in band) + GROUP_GAP * (len(band) - 1) for band in bands)
-    outline = Box(0.0, 0.0, width + margin, top)
+    right = width + margin
+
+    # The column stands on the bottom margin, and each of its pins joins the nearest
+    # channel that already has a trunk of its net. The m2 stubs run over the column.
+    column_at, links = (0.0, 0.0), []
+    if column is not None:
+        column_at = (width + GROUP_GAP, margin)
+        pins = memo.once(("pins", column, column_at), lambda: column.draw(trial, *column_at))
+        spans = []
+        for pin in pins:
+            near = sorted((abs(channel.track_y(pin.net) - pin.y), index)
+                          for index, channel in enumerate(channels) if pin.net in channel.order)
+            if not near:
+                raise LayoutError(f"column pin {pin.net} has no channel with its net")
+            index = near[0][1]
+            links.append(index)
+            spans.append((pin.x, *sorted((pin.y, channels[index].track_y(pin.net)))))
+        for first, (x, low, high) in enumerate(spans):
+            for other_x, other_low, other_high in spans[first + 1:]:
+                if abs(x - other_x) < STUB_CLEARANCE and low < other_high + 0.5 and other_low < high + 0.5:
+                    raise LayoutError("stubs of the column's pins overlap")
+        right = column_at[0] + column.extent.width + margin
+        top = max(top, column_at[1] + column.extent.height + margin)
+    outline = Box(0.0, 0.0, right, top)
 
     # Every pin and probed net needs a spine or a trunk for its label
     trunks = {net for channel in channels for net in channel.order}
     for net in nets.pins + nets.probed:
         if net not in spine_x and net not in trunks:
             raise LayoutError(f"net {net} has no wire to label")
-    return Arrangement(asked, bands, placed, band_y, channels, spine_x, left, outline, nets)
+    return Arrangement(asked, bands, placed, band_y, channels, spine_x, left, outline, nets,
+                       column, column_at, links)
 
 
 def render(arrangement: Arrangement, canvas: Canvas) -> Canvas:
@@ -606,17 +659,23 @@ def render(arrangement: Arrangement, canvas: Canvas) -> Canvas:
     spine_x, left, outline = arrangement.spine_x, arrangement.left, arrangement.outline
     nets = arrangement.nets
 
-    # Bands
+    # Bands and column
     all_pins = []
     for (items, _), base in zip(placed, band_y):
         pins = []
         for group, x in items:
             pins += group.draw(canvas, left + x, base)
         all_pins.append(pins)
+    column_pins = []
+    if arrangement.column is not None:
+        x, y = arrangement.column_at
+        column_pins = list(zip(arrangement.column.draw(canvas, x, y), arrangement.column_links))
 
     # Channels: m2 stubs, via2 and m3 trunks
     for index, channel in enumerate(channels):
-        pins = [pin for pin in all_pins[index] if pin.up] + [pin for pin in all_pins[index + 1] if not pin.up]
+        pins = [pin for pin in all_pins[channel.band - 1] if pin.up] if channel.band else []
+        pins += [pin for pin in all_pins[channel.band] if not pin.up]
+        pins += [pin for pin, link in column_pins if link == index]
         for net in channel.order:
             track = channel.track_y(net)
             xs = []
@@ -718,16 +777,15 @@ def area_breakdown(arrangement: Arrangement) -> dict[str, float]:
     def area(box: Box) -> float:
         return box.width * box.height
 
-    for band in arrangement.bands:
-        for group in band:
-            if isinstance(group, RingGroup):
-                held = sum(area(part.extent) for part in group.parts)
-                parts["devices"] += held
-                parts["rings"] += area(group.extent) - held
-            elif isinstance(group.part, Part) and group.part.area_part in parts:
-                parts[group.part.area_part] += group.part.held_area()
-            else:
-                raise LayoutError(f"no area part for {type(group.part).__name__}")
+    for group in arrangement.groups():
+        if isinstance(group, RingGroup):
+            held = sum(area(part.extent) for part in group.parts)
+            parts["devices"] += held
+            parts["rings"] += area(group.extent) - held
+        elif isinstance(group.part, Part) and group.part.area_part in parts:
+            parts[group.part.area_part] += group.part.held_area()
+        else:
+            raise LayoutError(f"no area part for {type(group.part).__name__}")
     parts["routing"] = area_um2(arrangement.outline) - sum(parts.values())
     return parts
 

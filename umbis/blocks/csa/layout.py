@@ -12,7 +12,7 @@ from umbis import UmbisError, floorplan
 from umbis.blocks.csa.devices import TOPOLOGY, CsaSizing, Transistor, load_sizing
 from umbis.floorplan import (
     AREA_PARTS, FINGER_VIA_L, GROUP_GAP, RING_OVERHEAD, Arrangement, ExtentCanvas, FollowerPart,
-    Gate, LayoutError, Loose, Memo, MosPart, Nets, Part, Pin, ResistorPart, RingGroup,
+    Gate, LayoutError, Loose, Memo, MosPart, Nets, Part, Pin, Plan, ResistorPart, RingGroup, Unit,
     capacities, check_spill, clear_views, fill, render, two_sided, units, write_views,
 )
 from umbis.kit import NFET_LVT, NFET_NATIVE, PFET_LVT, XHIGH_0P35
@@ -187,12 +187,31 @@ class CapRow(Part):
 # Floorplan
 # ----------------------------------------------------------------------------
 
-def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[list]:
+def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[Plan]:
+    """The reset resistor as a strip in the bottom band, or as a column at the right edge.
+
+    Beside a column the first NMOS row can send its pins either way, and the better one is kept.
+    """
+    memo = Memo() if memo is None else memo
+    column = memo.once("column", lambda: _resistor(sizing, 0))
+    return [Plan(bands(sizing, width, memo, column=False)),
+            Plan(bands(sizing, width, memo, column=True, first_up=False), column),
+            Plan(bands(sizing, width, memo, column=True, first_up=True), column)]
+
+
+def _resistor(sizing: CsaSizing, orient: int) -> Loose:
+    resistor = sizing.reset_resistor
+    return Loose(ResistorPart(
+        "xreset_resistor",
+        PolyResistor(resistor.model, resistor.w, resistor.segment_length, resistor.segments),
+        "rst_mid", "OUT", "VSS", orient))
+
+
+def bands(sizing: CsaSizing, width: float, memo: Memo, column: bool, first_up: bool = False) -> tuple[tuple, ...]:
     """Bands from the bottom up, each a list of groups placed left to right.
 
     Mirror bands alternate between pins up and pins down, so two bands share one channel.
     """
-    memo = Memo() if memo is None else memo
     devices = memo.once("devices", lambda: floorplan_devices(sizing))
 
     def ring(parts: list, kind: str, up: bool) -> RingGroup:
@@ -204,14 +223,7 @@ def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[list
         return memo.once(key, lambda: ring([unit.part(up) for unit in row], kind, up))
 
     # Resistor and NMOS mirrors, sources on their rings
-    def resistor_part() -> Loose:
-        resistor = sizing.reset_resistor
-        return Loose(ResistorPart(
-            "xreset_resistor",
-            PolyResistor(resistor.model, resistor.w, resistor.segment_length, resistor.segments),
-            "rst_mid", "OUT", "VSS"))
-
-    low = memo.once("low", resistor_part)
+    low = memo.once("low", lambda: _resistor(sizing, 90))
     bias = [("nbias", "nbias", "IBIAS", "IBIAS"), ("vbp1_sink", "vbp1_sink", "vbp1", "IBIAS"),
             ("vbp2_sink", "vbp2_sink", "vbp2", "IBIAS"), ("ncasc_bias", "ncasc_bias", "vbn2", "vbn2")]
     nmos = memo.once("nmos", lambda: units(devices, bias + [("fold_sink_out", "fold_sink", "fold_out", "IBIAS"),
@@ -220,16 +232,20 @@ def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[list
                                             "VSS"))
     first = width - low.extent.width - GROUP_GAP - RING_OVERHEAD
     bands = []
-    if first > 8.0:
-        rows = fill(nmos, capacities(first, width - RING_OVERHEAD))
-        bands.append([low, mirror_ring(rows[0], "p", True)])
-        rows = rows[1:]
-    else:
+    if column:
         rows = fill(nmos, capacities(width - RING_OVERHEAD, width - RING_OVERHEAD))
-        bands.append([low])
-    for index, row in enumerate(rows):
-        up = index % 2 == 1
-        bands.append([mirror_ring(row, "p", up)])
+        for index, row in enumerate(rows):
+            bands.append([mirror_ring(row, "p", (index % 2 == 0) == first_up)])
+    else:
+        if first > 8.0:
+            rows = fill(nmos, capacities(first, width - RING_OVERHEAD))
+            bands.append([low, mirror_ring(rows[0], "p", True)])
+            rows = rows[1:]
+        else:
+            rows = fill(nmos, capacities(width - RING_OVERHEAD, width - RING_OVERHEAD))
+            bands.append([low])
+        for index, row in enumerate(rows):
+            bands.append([mirror_ring(row, "p", index % 2 == 1)])
 
     # Cascodes and follower, then the input pair with the reset switch
     def middle_groups() -> list:
@@ -281,7 +297,7 @@ def plan(sizing: CsaSizing, width: float, memo: Memo | None = None) -> list[list
     for index, row in enumerate(rows):
         up = (len(rows) - 1 - index) % 2 == 1
         bands.append([mirror_ring(row, "n", up)])
-    return bands
+    return tuple(tuple(band) for band in bands)
 
 
 def order_tracks(below: list[Pin], above: list[Pin]) -> list[str]:
