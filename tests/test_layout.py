@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from umbis import PROJECT_ROOT, UmbisError
+from umbis import PROJECT_ROOT, UmbisError, floorplan
 from umbis.blocks.csa import devices, layout
 from umbis.blocks.csa.devices import SizingError
 from umbis.blocks.csa.layout import PINS, PROBED, LayoutError, write_layout
@@ -197,6 +197,30 @@ def test_in_track_is_shielded_by_vss():
     above = [layout.Pin("IN", 5.0, 5.0, False)]
     assert layout.order_tracks(below, above)[-2:] == ["VSS", "IN"]
     assert "VSS" not in layout.order_tracks([layout.Pin("vbp2", 1.0, 0.0, True)], [])
+
+
+def packed(below, above):
+    channel = floorplan.Channel(below, above, layout.order_tracks(below, above))
+    channel.pack(layout.NETS, {}, set())
+    return channel.tracks
+
+
+def test_trunks_apart_in_x_share_a_track():
+    below = [layout.Pin("a", 1.0, 0.0, True), layout.Pin("b", 9.0, 0.0, True)]
+    above = [layout.Pin("a", 2.0, 5.0, False), layout.Pin("b", 10.0, 5.0, False)]
+    assert packed(below, above) == {"a": 0, "b": 0}
+
+
+def test_overlapping_trunks_keep_their_order():
+    below = [layout.Pin("a", 1.0, 0.0, True), layout.Pin("b", 3.0, 0.0, True)]
+    above = [layout.Pin("b", 1.1, 5.0, False), layout.Pin("a", 4.0, 5.0, False)]
+    assert packed(below, above) == {"a": 0, "b": 1}
+
+
+def test_shield_and_in_keep_tracks_of_their_own():
+    below = [layout.Pin("vbp2", 1.0, 0.0, True), layout.Pin("IN", 9.0, 0.0, True)]
+    above = [layout.Pin("IN", 12.0, 5.0, False)]
+    assert packed(below, above) == {"vbp2": 0, "VSS": 1, "IN": 2}
 
 
 # ----------------------------------------------------------------------------

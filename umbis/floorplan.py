@@ -31,6 +31,7 @@ STUB_WIDTH     = 0.2
 FINGER_VIA_L   = 0.45
 GATE_ASIDE     = 0.8
 STUB_CLEARANCE = 0.62
+M3_SPACE       = 0.3
 EMPTY_CHANNEL  = 1.4
 OUTER_RING     = 0.5
 OUTER_INSET    = 0.15
@@ -410,6 +411,16 @@ class Memo(dict):
 # Channel routing
 # ----------------------------------------------------------------------------
 
+def _lower_than(below: list[Pin], above: list[Pin], names) -> dict[str, set[str]]:
+    """For each net, the nets whose tracks must lie above its own."""
+    lower_than = {net: set() for net in names}
+    for low in below:
+        for high in above:
+            if low.net != high.net and abs(low.x - high.x) < STUB_CLEARANCE:
+                lower_than[low.net].add(high.net)
+    return lower_than
+
+
 def order_tracks(below: list[Pin], above: list[Pin], nets: Nets) -> list[str]:
     """Track order from the bottom up so that stubs from the two sides never meet."""
     names = {pin.net for pin in below + above}
@@ -417,11 +428,7 @@ def order_tracks(below: list[Pin], above: list[Pin], nets: Nets) -> list[str]:
     if shielded:
         names.add(nets.ground)
     names = sorted(names)
-    lower_than = {net: set() for net in names}
-    for low in below:
-        for high in above:
-            if low.net != high.net and abs(low.x - high.x) < STUB_CLEARANCE:
-                lower_than[low.net].add(high.net)
+    lower_than = _lower_than(below, above, names)
     order, placed = [], set()
 
     # Low-track nets first, the shielded net on top with the ground shield right below it
@@ -440,6 +447,12 @@ def order_tracks(below: list[Pin], above: list[Pin], nets: Nets) -> list[str]:
     return order
 
 
+def trunk_span(net: str, xs: list[float], spine_x: dict[str, float]) -> tuple[float, float]:
+    """Left and right end of a net's m3 trunk in a channel, as render draws it."""
+    start = spine_x[net] if net in spine_x else min(xs) - 0.3
+    return start - 0.2, max(xs) + 0.3
+
+
 @dataclass
 class Channel:
     """Tracks below a band; the channel below the first band takes only that band's pins."""
@@ -449,15 +462,52 @@ class Channel:
     order: list[str] = field(default_factory=list)
     y0: float = 0.0
     band: int = 1
+    tracks: dict[str, int] = field(default_factory=dict)
+
+    @property
+    def count(self) -> int:
+        return max(self.tracks.values()) + 1 if self.tracks else len(self.order)
 
     @property
     def height(self) -> float:
         if not self.order:
             return EMPTY_CHANNEL
-        return 2 * CHANNEL_MARGIN + TRACK_PITCH * len(self.order)
+        return 2 * CHANNEL_MARGIN + TRACK_PITCH * self.count
 
     def track_y(self, net: str) -> float:
-        return self.y0 + CHANNEL_MARGIN + TRACK_PITCH * (self.order.index(net) + 0.5)
+        index = self.tracks[net] if self.tracks else self.order.index(net)
+        return self.y0 + CHANNEL_MARGIN + TRACK_PITCH * (index + 0.5)
+
+    def pack(self, nets: Nets, spine_x: dict[str, float], open_right: set[str]):
+        """Puts nets whose trunks lie apart in x on one track, keeping every net above those it must clear.
+
+        Nets in open_right may still get a column pin at the right edge, so their trunks are
+        taken to run to the right edge. From the shield up every net keeps a track of its own.
+        """
+        xs = {}
+        for pin in self.below + self.above:
+            xs.setdefault(pin.net, []).append(pin.x)
+        lower_than = _lower_than(self.below, self.above, self.order)
+        alone = len(self.order)
+        if nets.shielded in self.order:
+            alone = self.order.index(nets.ground)
+
+        spans, tracks = {}, {}
+        for position, net in enumerate(self.order):
+            floor = max((tracks[other] + 1 for other in tracks if net in lower_than[other]), default=0)
+            if position >= alone:
+                tracks[net] = max([floor, *(track + 1 for track in tracks.values())])
+                continue
+            start, end = trunk_span(net, xs.get(net, [spine_x.get(net, 0.0)]), spine_x)
+            if net in open_right:
+                end = math.inf
+            track = floor
+            while any(tracks[other] == track and not (end + M3_SPACE <= spans[other][0]
+                                                      or spans[other][1] + M3_SPACE <= start)
+                      for other in tracks):
+                track += 1
+            tracks[net], spans[net] = track, (start, end)
+        self.tracks = tracks
 
 
 # ----------------------------------------------------------------------------
@@ -607,6 +657,16 @@ def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None =
     margin = OUTER_RING + 0.8
     spine_x = {net: margin + SPINE_WIDTH / 2 + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
     left = margin + len(spine_nets) * SPINE_PITCH + 0.8
+
+    # Pins are at band-relative x until here, so they are shifted to absolute x for packing
+    open_right = set()
+    if column is not None:
+        open_right = {pin.net for pin in memo.once(("pins", column), lambda: column.draw(trial, 0.0, 0.0))}
+    for channel in channels:
+        shifted = replace(channel, below=[replace(pin, x=pin.x + left) for pin in channel.below],
+                          above=[replace(pin, x=pin.x + left) for pin in channel.above])
+        shifted.pack(nets, spine_x, open_right)
+        channel.tracks = shifted.tracks
 
     y = margin
     band_y = []
