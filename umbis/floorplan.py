@@ -18,13 +18,15 @@ from umbis.magic import (
     RING_WIDTH, Box, Canvas, Mos, PolyResistor, area_um2, centred, rotate, script, tap_ring,
 )
 
-# Spacing used throughout the floorplan (um)
-PART_GAP       = 1.0
-GROUP_GAP      = 1.6
+# Spacing used throughout the floorplan (um). Groups, empty channels and
+# channels between bands keep 1.3 um because two n-ring groups face each other
+# with their n-wells at the group edges, and n-well spacing is 1.27 um.
+PART_GAP       = 0.4
+GROUP_GAP      = 1.3
 RING_CLEARANCE = 0.4
 TRACK_PITCH    = 0.7
 TRACK_WIDTH    = 0.4
-CHANNEL_MARGIN = 0.2
+CHANNEL_MARGIN = 0.05
 SPINE_PITCH    = 0.7
 SPINE_WIDTH    = 0.4
 STUB_WIDTH     = 0.2
@@ -32,9 +34,11 @@ FINGER_VIA_L   = 0.45
 GATE_ASIDE     = 0.8
 STUB_CLEARANCE = 0.62
 M3_SPACE       = 0.3
-EMPTY_CHANNEL  = 1.4
+EMPTY_CHANNEL  = 1.3
 OUTER_RING     = 0.5
 OUTER_INSET    = 0.15
+OUTER_GAP      = 0.3
+SPINE_GAP      = 0.3
 
 RING_OVERHEAD = 2 * (RING_CLEARANCE + RING_WIDTH + 0.2)
 
@@ -472,7 +476,7 @@ class Channel:
     def height(self) -> float:
         if not self.order:
             return EMPTY_CHANNEL
-        return 2 * CHANNEL_MARGIN + TRACK_PITCH * self.count
+        return max(EMPTY_CHANNEL, 2 * CHANNEL_MARGIN + TRACK_PITCH * self.count)
 
     def track_y(self, net: str) -> float:
         index = self.tracks[net] if self.tracks else self.order.index(net)
@@ -654,9 +658,9 @@ def place_bands(bands: list[list], width: float, nets: Nets, memo: Memo | None =
     spine_nets = [net for net in seen if len(seen[net]) > 1 or net == nets.ground]
     spine_nets.sort(key=nets.spine_rank)
 
-    margin = OUTER_RING + 0.8
+    margin = OUTER_RING + OUTER_GAP
     spine_x = {net: margin + SPINE_WIDTH / 2 + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
-    left = margin + len(spine_nets) * SPINE_PITCH + 0.8
+    left = margin + len(spine_nets) * SPINE_PITCH + SPINE_GAP
 
     # Pins are at band-relative x until here, so they are shifted to absolute x for packing
     open_right = set()
