@@ -23,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut size predict schematic layout csa check clean
+.PHONY: venv lut size predict area schematic layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -68,6 +68,10 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 	    test -s $(CSA_DIR)/csa.$$view || { echo "make layout: $(CSA_DIR)/csa.$$view was not written" >&2; exit 1; }; \
 	done
 
+# The tool's outline held to the GDS bounding box
+area: venv layout
+	$(UMBIS) area
+
 # ----------------------------------------------------------------------------
 # Sizing search
 # ----------------------------------------------------------------------------
@@ -98,6 +102,7 @@ predict: venv schematic
 
 # The shielding check reads the sign-off's extracted netlist, so it runs after it.
 csa: venv schematic layout
+	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
 
@@ -106,6 +111,7 @@ check: venv schematic layout
 	@$(PY) -m pytest tests/; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
+	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
 

@@ -155,6 +155,18 @@ def test_infeasible_spec_fails_with_the_rows_and_the_closest_point(tables, tmp_p
     assert not out.exists() and not report.exists()
 
 
+def test_a_wiring_budget_below_the_floorplan_fails(tables, tt_spec, tmp_path, capsys):
+    # The floorplan routes fold_out over tens of um, far more than 1 fF of wire
+    spec = tmp_path / "spec.toml"
+    spec.write_text(tt_spec.read_text().replace("fold_out = 70.0", "fold_out = 1.0"))
+    out, report = tmp_path / "sizing.json", tmp_path / "report.md"
+    code, printed, err = size(["--spec", str(spec), "--out", str(out), "--report", str(report), *SMALL],
+                              tables, capsys)
+    assert code == 1
+    assert re.search(r"missed in the model: .*wiring_fold_out \(layout\)", err), err
+    assert not out.exists() and not report.exists()
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--spec", "tests/cases/no_such_spec.toml"], "does not exist"),
     (["--pool", "0"], "--pool must be at least 1"),

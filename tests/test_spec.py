@@ -194,25 +194,25 @@ def test_benches_drive_vref_at_the_spec_value():
 
 def test_committed_wiring_and_mismatch_read():
     spec = load_spec()
-    assert set(spec.wiring) == {"IN", "OUT", "core_out", "fold_out", "fold_ref", "mir"}
+    assert set(spec.wiring) == {"IN", "OUT", "core_out", "fold_out", "fold_ref", "mir", "IN_OUT"}
     assert spec.wiring_f()["fold_out"] == pytest.approx(spec.wiring["fold_out"] * 1e-15)
     assert 0 < spec.design["branch_floor"] < 1 and spec.design["mismatch_sigma"] > 0
 
 
 def test_missing_wiring_net_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 25.0", "")
+    path = edited(tmp_path, "mir      = 40.0", "")
     with pytest.raises(SpecError, match=r"\[wiring\] misses mir"):
         load_spec(path)
 
 
 def test_unknown_wiring_net_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 25.0", "mir = 25.0\ntail = 10.0")
+    path = edited(tmp_path, "mir      = 40.0", "mir = 25.0\ntail = 10.0")
     with pytest.raises(SpecError, match=r"\[wiring\] has unknown tail"):
         load_spec(path)
 
 
 def test_negative_wiring_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 25.0", "mir = -1.0")
+    path = edited(tmp_path, "mir      = 40.0", "mir = -1.0")
     with pytest.raises(SpecError, match="wiring of mir must not be negative"):
         load_spec(path)
 

@@ -47,13 +47,14 @@ saturation_mv  = 20.0
 window_mv      = 20.0
 pedestal_mv    = 10.0
 residue_mv     = 1.0
-mismatch_sigma = 4.0
-branch_floor   = 0.25
+mismatch_sigma = 3.5
+branch_floor   = 0.15
 
 [wiring]
 IN       = 40.0
-OUT      = 45.0
-core_out = 20.0
-fold_out = 45.0
-fold_ref = 50.0
-mir      = 20.0
+OUT      = 55.0
+core_out = 30.0
+fold_out = 70.0
+fold_ref = 70.0
+mir      = 40.0
+IN_OUT   = 2.5

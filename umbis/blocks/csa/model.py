@@ -337,7 +337,7 @@ def solve_bias(found, ibias, vref, vdd):
 # Small signal of the core
 # ----------------------------------------------------------------------------
 
-WIRED = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir")
+WIRED = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir", "IN_OUT")
 CORE_NODES = ("tail", "fold_out", "fold_ref", "mir", "pm_ref", "pm_out", "core_out")
 
 # (drain, gate, source, bulk) of each core part; other nets are AC ground,
@@ -581,7 +581,8 @@ def branch_spread(sink, tail, vbp1_sink, pbias):
 def predict(sizing, corner, tables, folder=None, wiring=None):
     """Every figure of the specification and the benches that the model gives at one corner.
 
-    wiring holds the routing capacitance of nets in farads; a schematic has none.
+    wiring holds the routing capacitance of nets in farads, IN_OUT the coupling across Cf; a
+    schematic has none.
     """
     wiring = {net: float(wiring.get(net, 0.0)) for net in WIRED} if wiring else dict.fromkeys(WIRED, 0.0)
     found = parts(sizing, tables)
@@ -617,7 +618,7 @@ def predict(sizing, corner, tables, folder=None, wiring=None):
     follower, follower_sink = points["follower"], points["follower_sink"]
     follower_gain = follower.gm / (follower.gm + follower.gmb + follower.gds + follower_sink.gds)
     square = mim_capacitance(corner, sizing.cf.w, sizing.cf.l)
-    feedback = square / 2
+    feedback = square / 2 + wiring["IN_OUT"]
     input_capacitance = pair.cgg + wiring["IN"]
     total = DETECTOR_F + feedback + input_capacitance
     closed, loop = charge_gain(feedback, total, gain, follower_gain)

@@ -537,11 +537,13 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
     bounds = bounds or spec.bounds
     count = len(candidates)
     lo, hi = bounds("charge_gain")
+    # Layout coupling from IN to OUT adds to Cf
+    across = spec.wiring_f().get("IN_OUT", 0.0)
 
     def gains(side):
         values = []
         for result, passive in zip(results, corner_passives):
-            feedback = passive.mim(side) / 2
+            feedback = passive.mim(side) / 2 + across
             total = spec.detector_f + feedback + result.input_cap
             loop = np.abs(result.gain) * result.follower_gain * feedback / total
             values.append(1 / feedback / (1 + 1 / loop))
@@ -562,7 +564,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
     weights = shaper_weights(spec)
     enc, range_fc, supply, dc_gain, saturation, window, pedestal, branch = [], [], [], [], [], [], [], []
     for result, passive, values in zip(results, corner_passives, charge):
-        feedback = passive.mim(cf_side) / 2
+        feedback = passive.mim(cf_side) / 2 + across
         pedestal.append(result.pedestal_charge / feedback * 1e3)
         total = spec.detector_f + feedback + result.input_cap
         enc.append(total * np.sqrt(result.noise @ weights) / 1.602176634e-19)
@@ -584,7 +586,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
     best_low, best_high = np.full(count, -np.inf), np.full(count, -np.inf)
     largest_charge = spec.rows["input_range"].least * 1e-15
     low_bound, high_bound = bounds("phase_margin")[0], bounds("phase_margin_reset")[0]
-    feedbacks = [passive.mim(cf_side) / 2 for passive in corner_passives]
+    feedbacks = [passive.mim(cf_side) / 2 + across for passive in corner_passives]
     totals = [spec.detector_f + feedback + result.input_cap for feedback, result in zip(feedbacks, results)]
 
     # The residue depends on the resistor and Cf only

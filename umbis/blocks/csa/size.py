@@ -82,7 +82,7 @@ class Confirmed:
 
 def residue_mv(spec, prediction, sizing, corner):
     """OUT's residue after the least RST high time, from the largest charge of the input range row."""
-    feedback = model.mim_capacitance(corner, sizing.cf.w, sizing.cf.l) / 2
+    feedback = model.mim_capacitance(corner, sizing.cf.w, sizing.cf.l) / 2 + spec.wiring_f().get("IN_OUT", 0.0)
     resistance = prediction.figures["model.reset_resistance_mohm"].value * 1e6
     charge = spec.rows["input_range"].least * 1e-15
     return charge / feedback * math.exp(-spec.reset_high_s / (resistance * feedback)) * 1e3
@@ -106,6 +106,9 @@ def confirm(sizing_data, context, folder):
     # The model's wiring budget must cover the floorplan's routing
     routed = wiring.estimate(sizing)
     for net, budget in spec.wiring.items():
+        # The coupling across Cf has no floorplan estimate; the extraction holds it
+        if net == "IN_OUT":
+            continue
         checks.append(Check(f"wiring_{net}", "layout", routed.get(net, 0.0), -math.inf, budget, "fF"))
     predictions, errors = {}, {}
     found = search.predict_all(sizing, context, folder)

@@ -16,7 +16,7 @@ class SpecError(UmbisError):
 
 CONDITIONS = ("detector_f", "load_f", "shaper_order", "peaking_s", "vdd_v", "ibias_a", "vref_v", "reset_high_s")
 DESIGN = ("saturation_mv", "window_mv", "pedestal_mv", "residue_mv", "mismatch_sigma", "branch_floor")
-WIRED_NETS = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir")
+WIRED_NETS = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir", "IN_OUT")
 
 
 @dataclass(frozen=True)

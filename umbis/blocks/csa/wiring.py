@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+from umbis import floorplan
 from umbis.blocks.csa import layout
 
 # ----------------------------------------------------------------------------
@@ -34,45 +35,50 @@ def per_um(area, fringe, width):
 # ----------------------------------------------------------------------------
 
 def net_lengths(arrangement):
-    """Stub, trunk and spine lengths in um of every routed net, and each trunk's neighbours."""
-    canvas = layout.PinCanvas()
-    pins = []
+    """Stub, trunk and spine lengths in um of every routed net, and each trunk's run beside its neighbours.
+
+    The routing is taken as floorplan.render draws it.
+    """
+    canvas = floorplan.PinCanvas()
+    band_pins = []
     for (items, _), base in zip(arrangement.placed, arrangement.band_y):
         found = []
         for group, x in items:
             found += group.draw(canvas, arrangement.left + x, base)
-        pins.append(found)
+        band_pins.append(found)
+    column_pins = []
+    if arrangement.column is not None:
+        column_pins = list(zip(arrangement.column.draw(canvas, *arrangement.column_at), arrangement.column_links))
 
     lengths = {}
 
     def add(net, kind, value):
         lengths.setdefault(net, {"stub": 0.0, "trunk": 0.0, "spine": 0.0, "neighbour": 0.0})[kind] += value
 
-    spans = {}
+    nets, spine_x, spans = arrangement.nets, arrangement.spine_x, {}
     for index, channel in enumerate(arrangement.channels):
-        facing = [pin for pin in pins[index] if pin.up] + [pin for pin in pins[index + 1] if not pin.up]
+        pins = [pin for pin in band_pins[channel.band - 1] if pin.up] if channel.band else []
+        pins += [pin for pin in band_pins[channel.band] if not pin.up]
+        pins += [pin for pin, link in column_pins if link == index]
         extents = {}
         for net in channel.order:
             track = channel.track_y(net)
-            xs = [pin.x for pin in facing if pin.net == net]
-            for pin in facing:
+            xs = [pin.x for pin in pins if pin.net == net]
+            for pin in pins:
                 if pin.net == net:
                     add(net, "stub", abs(pin.y - track))
-            if net == layout.SHIELD and "IN" in channel.order:
-                xs += [pin.x for pin in facing if pin.net == "IN"]
-            start = arrangement.spine_x[net] - 0.2 if net in arrangement.spine_x else min(xs) - 0.3
-            end = max(xs) + 0.3
-            extents[net] = (start, end)
-            add(net, "trunk", end - start)
-            if net in arrangement.spine_x:
+            if net == nets.ground and nets.shielded in channel.order:
+                xs += [pin.x for pin in pins if pin.net == nets.shielded]
+            start = spine_x[net] if net in spine_x else min(xs) - 0.3
+            extents[net] = (track, start - 0.2, max(xs) + 0.3)
+            add(net, "trunk", extents[net][2] - extents[net][1])
+            if net in spine_x:
                 spans.setdefault(net, []).append(track)
 
-        # Parallel run with the tracks just above and below
-        for position, net in enumerate(channel.order):
-            start, end = extents[net]
-            for other in channel.order[max(position - 1, 0):position + 2]:
-                if other != net:
-                    low, high = extents[other]
+        # Parallel run with the trunks on the tracks just above and below
+        for net, (track, start, end) in extents.items():
+            for other, (other_track, low, high) in extents.items():
+                if other != net and abs(other_track - track) < 1.5 * floorplan.TRACK_PITCH:
                     add(net, "neighbour", max(0.0, min(end, high) - max(start, low)))
 
     for net, ys in spans.items():
@@ -84,9 +90,9 @@ def capacitance_ff(arrangement):
     """Routing capacitance in fF of every routed net: to the substrate, plus sidewall to its neighbours."""
     found = {}
     for net, length in net_lengths(arrangement).items():
-        ground = (length["stub"] * per_um(M2_AREA, M2_FRINGE, layout.STUB_WIDTH)
-                  + length["spine"] * per_um(M2_AREA, M2_FRINGE, layout.SPINE_WIDTH)
-                  + length["trunk"] * per_um(M3_AREA, M3_FRINGE, layout.TRACK_WIDTH))
+        ground = (length["stub"] * per_um(M2_AREA, M2_FRINGE, floorplan.STUB_WIDTH)
+                  + length["spine"] * per_um(M2_AREA, M2_FRINGE, floorplan.SPINE_WIDTH)
+                  + length["trunk"] * per_um(M3_AREA, M3_FRINGE, floorplan.TRACK_WIDTH))
         found[net] = (ground + length["neighbour"] * M3_SIDEWALL) * 1e-3
     return found
 

@@ -6,16 +6,16 @@ This report was written by `umbis size --spec blocks/csa/spec.toml --out blocks/
 
 ## 1. Area
 
-The floorplan that the layout writer draws for this point is 7149 um2, against 6900 um2 for the first cut (blocks/csa/first_cut.json) by the same code, +3.6%.
+The floorplan that the layout writer draws for this point is 5304 um2, against 6144 um2 for the first cut (blocks/csa/first_cut.json) by the same code, -13.7%.
 
 | Part | um2 | Share |
 |---|---|---|
-| devices | 953 | 13.3% |
-| capacitors | 303 | 4.2% |
-| resistor | 476 | 6.7% |
-| rings | 803 | 11.2% |
-| routing | 4614 | 64.6% |
-| total | 7149 | |
+| devices | 821 | 15.5% |
+| capacitors | 304 | 5.7% |
+| resistor | 476 | 9.0% |
+| rings | 664 | 12.5% |
+| routing | 3039 | 57.3% |
+| total | 5304 | |
 
 ## 2. Predicted figures at each corner
 
@@ -23,32 +23,32 @@ Bounds are the specification's limits moved inward by the margins of blocks/csa/
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Least margin |
 |---|---|---|---|---|---|---|---|---|
-| charge gain | mV/fC | 8.585 to 11.38 | 9.886 | 8.67 | 8.706 | 11.29 | 11.17 | 0.0845 |
-| DC gain | dB | >= 53 | 56.16 | 53.88 | 55.55 | 56.29 | 53.44 | 0.439 |
-| ENC | e- | <= 360 | 300.9 | 277.4 | 357.8 | 254.2 | 335.9 | 2.2 |
-| supply current | uA | <= 19 | 16.5 | 16.06 | 16.73 | 16.29 | 16.9 | 2.1 |
-| input range | fC | >= 33 | 45 | 40 | 45 | 45 | 45 | 7 |
-| nonlinearity | % | <= 1 | 0.04549 | 0.1203 | 0.08124 | 0.02454 | 0.04167 | 0.88 |
-| phase margin, RST low | deg | >= 50 | 60.19 | 63.07 | 60.39 | 60.01 | 59.9 | 9.9 |
-| phase margin, RST high | deg | >= 50 | 53.7 | 58.38 | 55.19 | 51.51 | 50.15 | 0.149 |
-| least VDS above vdsat | mV | >= 20 | 62.71 | 48.96 | 56.27 | 55.94 | 39.2 | 19.2 |
-| core_out window | mV | >= 20 | 190.1 | 284.2 | 141.7 | 222.1 | 84.11 | 64.1 |
-| reset pedestal | mV | <= 10 | 2.648 | 1.379 | 1.835 | 3.699 | 4.2 | 5.8 |
-| residue after RST high | mV | <= 1 | 0.001567 | 0.02538 | 0.02484 | 2.564e-05 | 2.579e-05 | 0.975 |
-| folded branch left under mismatch | of nominal | >= 0.15 | 0.3471 | 0.4143 | 0.4774 | 0.1573 | 0.3065 | 0.00731 |
+| charge gain | mV/fC | 8.585 to 11.38 | 9.853 | 8.669 | 8.687 | 11.25 | 11.11 | 0.0844 |
+| DC gain | dB | >= 53 | 56.4 | 55.24 | 56.22 | 56.37 | 53.08 | 0.0776 |
+| ENC | e- | <= 360 | 302 | 277.8 | 358.6 | 256.3 | 339.8 | 1.43 |
+| supply current | uA | <= 19 | 16.42 | 16 | 16.68 | 16.21 | 16.82 | 2.18 |
+| input range | fC | >= 33 | 40 | 40 | 40 | 45 | 45 | 7 |
+| nonlinearity | % | <= 1 | 0.06739 | 0.1746 | 0.1552 | 0.02913 | 0.04584 | 0.825 |
+| phase margin, RST low | deg | >= 50 | 60.03 | 62.26 | 60.15 | 60.04 | 60.47 | 10 |
+| phase margin, RST high | deg | >= 50 | 53.07 | 57.27 | 54.63 | 50.88 | 50 | 0.00351 |
+| least VDS above vdsat | mV | >= 20 | 60.28 | 51.31 | 64.25 | 50.1 | 63.25 | 30.1 |
+| core_out window | mV | >= 20 | 199.6 | 294 | 153.1 | 230.3 | 94.64 | 74.6 |
+| reset pedestal | mV | <= 10 | 2.638 | 1.374 | 1.829 | 3.685 | 4.183 | 5.82 |
+| residue after RST high | mV | <= 1 | 0.001639 | 0.02622 | 0.02566 | 2.73e-05 | 2.746e-05 | 0.974 |
+| folded branch left under mismatch | of nominal | >= 0.15 | 0.4117 | 0.4561 | 0.5297 | 0.2573 | 0.4097 | 0.107 |
 
-The area bound is <= 1.2e+04 um2 and the point has 7149 um2.
+The area bound is <= 1.2e+04 um2 and the point has 5304 um2.
 
 The model adds the wiring budget of blocks/csa/spec.toml to each net. The routing that the floorplan draws for the point is estimated from its track lengths and the kit's capacitance per length, scaled by the allowance for wiring inside the device cells (umbis/blocks/csa/wiring.py), and must stay inside the budget.
 
 | Net | Wiring estimate (fF) | Budget (fF) |
 |---|---|---|
-| IN | 30.3 | 40 |
-| OUT | 45.3 | 55 |
-| core_out | 9.8 | 25 |
-| fold_out | 64.8 | 65 |
-| fold_ref | 50.1 | 65 |
-| mir | 24.9 | 25 |
+| IN | 28.3 | 40 |
+| OUT | 39.1 | 55 |
+| core_out | 20.6 | 30 |
+| fold_out | 55.2 | 70 |
+| fold_ref | 62.3 | 70 |
+| mir | 10.0 | 40 |
 
 ## 3. Devices
 
@@ -57,27 +57,27 @@ Operating points at tt from the model. gm/ID follows from the width at the branc
 | Part | Model | W (um) | L (um) | nf | count | ID (uA) | gm/ID (1/V) | VDS - vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|
 | nbias | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 2 | 1.000 | 20.3 | 409 |
-| vbp1_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.516 | 20.1 | 580 |
-| pbias | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 0.516 | 11.5 | 421 |
-| vbp2_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.506 | 20.2 | 478 |
-| pcasc_bias | pfet_01v8_lvt | 0.42 | 2 | 2 | 1 | 0.506 | 8.1 | 436 |
-| vbn2_source | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 0.515 | 11.5 | 405 |
-| ncasc_bias | nfet_01v8_lvt | 0.42 | 4 | 1 | 1 | 0.515 | 8.7 | 475 |
-| tail | pfet_01v8_lvt | 2 | 3 | 2 | 15 | 7.715 | 11.5 | 388 |
-| pair_out | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.849 | 16.0 | 475 |
-| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.867 | 16.0 | 472 |
-| fold_sink_out | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.054 | 20.5 | 66 |
-| fold_sink_ref | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.066 | 20.5 | 69 |
-| ncasc_out | nfet_01v8_lvt | 1.5 | 0.7 | 2 | 1 | 1.206 | 21.3 | 190 |
-| ncasc_ref | nfet_01v8_lvt | 1.5 | 0.7 | 2 | 1 | 1.199 | 21.3 | 426 |
-| pcasc_out | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.206 | 14.4 | 505 |
-| pcasc_ref | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.199 | 14.5 | 271 |
-| pmirror_out | pfet_01v8_lvt | 2 | 3 | 4 | 1 | 1.206 | 10.5 | 72 |
-| pmirror_ref | pfet_01v8_lvt | 2 | 3 | 4 | 1 | 1.199 | 10.5 | 63 |
+| vbp1_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.506 | 20.2 | 479 |
+| pbias | pfet_01v8_lvt | 2 | 4 | 1 | 1 | 0.506 | 8.4 | 460 |
+| vbp2_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 1 | 0.498 | 20.3 | 383 |
+| pcasc_bias | pfet_01v8_lvt | 0.42 | 2 | 1 | 1 | 0.498 | 6.3 | 461 |
+| vbn2_source | pfet_01v8_lvt | 2 | 4 | 1 | 1 | 0.504 | 8.4 | 345 |
+| ncasc_bias | nfet_01v8_lvt | 0.42 | 4 | 1 | 1 | 0.504 | 8.8 | 474 |
+| tail | pfet_01v8_lvt | 2 | 4 | 1 | 15 | 7.553 | 8.4 | 328 |
+| pair_out | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.772 | 16.0 | 480 |
+| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 3.781 | 16.0 | 479 |
+| fold_sink_out | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.033 | 20.4 | 60 |
+| fold_sink_ref | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 11 | 5.039 | 20.4 | 62 |
+| ncasc_out | nfet_01v8_lvt | 1.5 | 0.5 | 2 | 1 | 1.261 | 21.8 | 200 |
+| ncasc_ref | nfet_01v8_lvt | 1.5 | 0.5 | 2 | 1 | 1.258 | 21.8 | 322 |
+| pcasc_out | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.261 | 14.4 | 430 |
+| pcasc_ref | pfet_01v8_lvt | 2 | 0.5 | 2 | 1 | 1.258 | 14.5 | 308 |
+| pmirror_out | pfet_01v8_lvt | 2 | 4 | 2 | 1 | 1.261 | 7.4 | 73 |
+| pmirror_ref | pfet_01v8_lvt | 2 | 4 | 2 | 1 | 1.258 | 7.4 | 68 |
 | follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.841 | 14.0 | 829 |
 | follower_sink | nfet_01v8_lvt | 1.5 | 2.5 | 2 | 8 | 3.841 | 20.5 | 202 |
 
-VREF 0.27 V; Cf two 9.79 um squares in series; Cc a 7 um square; reset resistor 9 segments of 50 um of res_xhigh_po_0p35.
+VREF 0.27 V; Cf two 9.81 um squares in series; Cc a 7 um square; reset resistor 9 segments of 50 um of res_xhigh_po_0p35.
 
 ## 4. What binds each variable
 
@@ -85,30 +85,30 @@ Each variable moved one option either way from the point, all else held, in the 
 
 | Variable | One option down | One option up |
 |---|---|---|
-| L of n_unit | misses saturation_mv, branch_floor | misses enc |
-| fingers of n_unit | misses dc_gain, branch_floor | area +683 um2 |
-| L of p_unit | misses branch_floor | area +137 um2 |
-| fingers of p_unit | misses enc, dc_gain | misses branch_floor |
-| L of pair | misses dc_gain, branch_floor | misses enc |
-| fingers of pair | misses enc | misses branch_floor |
-| L of ncasc | misses branch_floor | misses branch_floor |
-| fingers of ncasc | misses dc_gain, saturation_mv, branch_floor | misses dc_gain |
-| L of pcasc | misses saturation_mv | misses dc_gain, saturation_mv |
-| fingers of pcasc | misses dc_gain, saturation_mv | misses saturation_mv |
-| L of pmirror | misses saturation_mv | area +173 um2 |
-| fingers of pmirror | area +0 um2 | misses saturation_mv |
-| L of follower | misses dc_gain, branch_floor | no option |
-| L of ncasc_bias | misses dc_gain, saturation_mv, branch_floor | misses dc_gain |
+| L of n_unit | misses branch_floor | misses enc, dc_gain |
+| fingers of n_unit | misses dc_gain | area +896 um2 |
+| L of p_unit | area +178 um2 | misses enc, dc_gain |
+| fingers of p_unit | no option | area +849 um2 |
+| L of pair | misses dc_gain | misses enc |
+| fingers of pair | misses enc, dc_gain | area +626 um2 |
+| L of ncasc | misses dc_gain | area +14 um2 |
+| fingers of ncasc | misses dc_gain, branch_floor | area +459 um2 |
+| L of pcasc | area +44 um2 | misses dc_gain |
+| fingers of pcasc | misses enc, dc_gain, saturation_mv | area +148 um2 |
+| L of pmirror | misses enc | no option |
+| fingers of pmirror | misses dc_gain, saturation_mv | misses enc |
+| L of follower | misses dc_gain | no option |
+| L of ncasc_bias | misses dc_gain, branch_floor | misses enc, dc_gain |
 | fingers of ncasc_bias | no option | misses dc_gain, saturation_mv, branch_floor |
-| L of pcasc_bias | misses dc_gain, saturation_mv | misses saturation_mv |
-| fingers of pcasc_bias | misses saturation_mv | no option |
-| tail units | misses enc, dc_gain | misses saturation_mv, branch_floor |
-| follower sink units | misses dc_gain, branch_floor | no option |
+| L of pcasc_bias | misses enc, dc_gain, saturation_mv | misses saturation_mv |
+| fingers of pcasc_bias | no option | misses enc, dc_gain, saturation_mv |
+| tail units | misses enc, dc_gain | misses branch_floor |
+| follower sink units | misses dc_gain | no option |
 | fold sink units | misses saturation_mv, branch_floor | misses enc, dc_gain, saturation_mv |
 
 ## 5. Square-law sizing on the same specification
 
-The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3804 um2 on this specification, so the ratio of the square-law area to the search's is 0.532.
+The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3455 um2 on this specification, so the ratio of the square-law area to the search's is 0.651.
 
 It misses charge_gain, dc_gain, enc in ngspice at one corner or more, so its area is not a design that meets the specification and the ratio does not measure a saving.
 
@@ -128,20 +128,14 @@ The least area that the search finds and the model confirms for each ENC limit, 
 
 | ENC limit (e-) | Bound held (e-) | Least area (um2) | Worst ENC (e-) |
 |---|---|---|---|
-| 400 | 360 | 7149 | 358 |
-| 375 | 338 | none met | 334 at the point of least violation |
+| 400 | 360 | 5304 | 359 |
+| 375 | 338 | 5828 | 334 |
+| 350 | 315 | none met | 314 at the point of least violation |
 
 ## 7. The search
 
-Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 42696 points evaluated at every corner. 0 pool points met every check; 7 climbs ended feasible, and the model took 7 of them in area order before one met every bound, at 7149 um2.
+Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 52085 points evaluated at every corner. 0 pool points met every check; 6 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 5304 um2.
 
 Points of the main search that its vectorised stage took as feasible and the model did not:
 
-- point of 5839 um2 missed in the model: wiring_fold_out (layout)
-- point of 5958 um2 missed in the model: wiring_fold_out (layout)
-- point of 5990 um2 missed in the model: wiring_fold_out (layout), ss_cold: the bias did not settle (The iteration is not making good progress, as measured by the 
- improvement from the last five Jacobian evaluations., largest KCL error 0.666 uA), ff_cold: the bias did not settle (The iteration is not making good progress, as measured by the 
- improvement from the last five Jacobian evaluations., largest KCL error 0.451 uA)
-- point of 6919 um2 missed in the model: wiring_fold_out (layout), wiring_mir (layout)
-- point of 7084 um2 missed in the model: saturation_mv (ff_hot), wiring_fold_out (layout), wiring_mir (layout)
-- point of 7113 um2 missed in the model: wiring_fold_out (layout)
+- none
