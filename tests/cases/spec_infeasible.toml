@@ -51,7 +51,7 @@ mismatch_sigma = 3.5
 branch_floor   = 0.15
 
 [wiring]
-IN       = 40.0
+IN       = 55.0
 OUT      = 55.0
 core_out = 30.0
 fold_out = 70.0

@@ -4,8 +4,15 @@
 
 from __future__ import annotations
 
-from umbis import floorplan
+import re
+from pathlib import Path
+
+from umbis import UmbisError, floorplan
 from umbis.blocks.csa import layout
+
+class WiringError(UmbisError):
+    pass
+
 
 # ----------------------------------------------------------------------------
 # Capacitance per length (aF/um)
@@ -20,10 +27,20 @@ M3_AREA, M3_FRINGE = 12.37, 40.99
 M3_SIDEWALL = 74.0
 
 
-# Wiring inside the device cells comes on top of the routing. On the drawing
-# of commit 3ec6eb3 the extracted wiring of the core nets (core_out,
-# fold_out, fold_ref, OUT, mir) was 1.46 to 1.81 times the routing estimate.
-CELL_WIRING = 1.6
+# Wiring inside the device cells comes on top of the routing: the pair's
+# gate fingers and the Cf plate on IN, the mirror gates on mir. The factors
+# are the extracted wiring over the routing estimate on the drawing of
+# blocks/csa/sizing.json at commit 6d677bf (IN 43.5 over 17.7 fF, OUT 40.8
+# over 24.4, core_out 19.5 over 12.9, fold_out 53.0 over 34.5, fold_ref 57.5
+# over 39.0, mir 19.1 over 6.2), rounded up.
+CELL_WIRING = {
+    "IN":       2.5,
+    "OUT":      1.7,
+    "core_out": 1.6,
+    "fold_out": 1.6,
+    "fold_ref": 1.5,
+    "mir":      3.1,
+}
 
 
 def per_um(area, fringe, width):
@@ -100,6 +117,39 @@ def capacitance_ff(arrangement):
 def estimate(sizing):
     """Wiring capacitance in fF of every net in the floorplan that the layout writer draws for the sizing.
 
-    The routing estimate is scaled by CELL_WIRING for the wiring inside the device cells.
+    The routing estimate of each net in CELL_WIRING is scaled for the wiring inside the device cells.
     """
-    return {net: value * CELL_WIRING for net, value in capacitance_ff(layout.chosen_arrangement(sizing)).items()}
+    routed = capacitance_ff(layout.chosen_arrangement(sizing))
+    return {net: routed.get(net, 0.0) * factor for net, factor in CELL_WIRING.items()}
+
+
+# ----------------------------------------------------------------------------
+# Extracted wiring
+# ----------------------------------------------------------------------------
+
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3}
+
+
+def extracted_ff(netlist):
+    """Total parasitic capacitance in fF on every net of an extracted netlist, from its C lines."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise WiringError(f"extracted netlist {path} does not exist")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line[:1] in ("C", "c"):
+            continue
+        found = CAPACITOR.match(line)
+        if not found:
+            raise WiringError(f"{path}, line {number}: not a two-terminal capacitor: {line!r}")
+        text = found[3].lower()
+        try:
+            value = float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text) * 1e15
+        except ValueError:
+            raise WiringError(f"{path}, line {number}: capacitance {found[3]!r} is not a number") from None
+        for net in (found[1], found[2]):
+            totals[net] = totals.get(net, 0.0) + value
+    if not totals:
+        raise WiringError(f"{path} has no parasitic capacitors")
+    return totals

@@ -6,10 +6,10 @@ through schematic, layout, DRC, LVS, extraction and re-simulation. The first
 block is a charge-sensitive amplifier (CSA) for a beam monitor. A photodiode
 transimpedance amplifier and a gm-C shaper follow.
 
-The gm/ID tables and the thesis's hand analysis are built, but the sizing
-search is not. The committed CSA sizing (blocks/csa/sizing.json) is therefore
-still a first pass, made with quick gm/ID runs in ngspice, and the search
-will replace it (umbis:sizing in signoff/pending).
+The committed CSA sizing (blocks/csa/sizing.json) is the point that the
+sizing search returns from blocks/csa/spec.toml, and the block is drawn,
+extracted and signed off from it. blocks/csa/first_cut.json keeps the first
+gm/ID pass, made by hand with quick ngspice runs, for comparison.
 
 ## 1. Set-up and commands
 
@@ -27,8 +27,8 @@ Two commands do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
-| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `signoff run signoff/csa.toml`, then `umbis shielding`. |
-| `make check` | Builds the same, runs the tests (`pytest tests/`), then the sign-off and `umbis shielding`. This is what CI runs, through .ci/run. |
+| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, then `umbis shielding`. |
+| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off and `umbis shielding`. This is what CI runs, through .ci/run. |
 
 The `umbis` command, which the venv holds as .venv/bin/umbis, has the
 subcommands below. Each refuses a bad path or count with a one-line error
@@ -40,10 +40,12 @@ and a non-zero exit.
 | `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
 | `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
-| `umbis predict` | Prints the model's figures at the five corners from the sizing's own gm/ID tables, which it sweeps into build/lut/csa/ where they are missing. `--check` sets them beside ngspice (`make predict`). |
+| `umbis predict` | Prints the model's figures at the five corners from the sizing's own gm/ID tables, which it sweeps into build/lut/csa/ where they are missing. `--check` sets them beside ngspice on the schematic (`make predict`), and `--signoff VALUES` beside the extracted figures of a sign-off run. |
 | `umbis size --out FILE` | Searches the CSA sizing of least floorplan area that meets blocks/csa/spec.toml at the five corners, on the full tables of `umbis lut`, and writes it with blocks/csa/sizing_report.md (`make size`). |
 | `umbis square-law` | Sizes the CSA by the thesis's square-law method on the same specification and runs it in ngspice. |
-| `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. |
+| `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. `--at NAME --samples N` runs N mismatch samples at chosen crossings. |
+| `umbis area` | Holds the outline that the layout writer reports for the sizing to the bounding box of build/csa/csa.gds, to the kit's 0.005 um grid, and prints the drawn area by part (`make area`). `--report` also writes it as a file. |
+| `umbis wiring` | Sets the floorplan's wiring estimate of each net beside the parasitic capacitance of an extracted netlist. |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
 
 ## 2. Results after a run
