@@ -150,7 +150,7 @@ def test_failed_crossing_keeps_its_folder_under_the_given_one(tmp_path, monkeypa
 def test_crossings_command_runs_under_build(monkeypatch, capsys):
     folders = []
 
-    def stop(netlist, workers=None, folder=None):
+    def stop(netlist, workers=None, folder=None, corners=None, samples=0):
         folders.append(Path(folder))
         raise UmbisError("stopped here")
 

@@ -146,14 +146,16 @@ def test_charge_gain_low_and_high_in_both_orders():
 def test_enc_by_hand():
     # ENC = Ctotal sqrt(S sum(w)) / q, with the synthetic density set for 250 e- at 1.6 pF
     verdict = judged([corner()])
-    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    # Cf is two squares in series, with the coupling across it from the wiring budget
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2 + SPEC.wiring_f()["IN_OUT"]
     total = SPEC.detector_f + feedback + 0.5e-12
     assert verdict.figures["enc"][0] == pytest.approx(250 * total / 1.6e-12, rel=1e-9)
 
 
 def test_pedestal_by_hand():
     verdict = judged([corner()])
-    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    # Cf is two squares in series, with the coupling across it from the wiring budget
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2 + SPEC.wiring_f()["IN_OUT"]
     assert verdict.figures["pedestal_mv"][0] == pytest.approx(0.3e-15 / feedback * 1e3, rel=1e-9)
 
 
@@ -247,7 +249,8 @@ def test_phase_margin_just_inside_and_just_past(one_option, check):
 
 def test_residue_by_hand_just_inside_and_just_past(one_option):
     verdict = judged([corner()])
-    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2
+    # Cf is two squares in series, with the coupling across it from the wiring budget
+    feedback = PASSIVES.mim(verdict.cf_side[0]) / 2 + SPEC.wiring_f()["IN_OUT"]
     resistance = 12 * PASSIVES.segment_ohm + 1e4
     residue = SPEC.rows["input_range"].least * 1e-15 / feedback \
         * math.exp(-SPEC.reset_high_s / (resistance * feedback)) * 1e3

@@ -2,6 +2,7 @@
 # test_shielding.py : charge gain without the shielded MIM overlap
 # ----------------------------------------------------------------------------
 
+import json
 import subprocess
 import sys
 
@@ -25,6 +26,7 @@ Cw4 IN OUT 1e-16
 """
 
 # Two Cf outlines of 1 fF shielded overlap each
+SIZING = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
 OUTLINES = [checks.Outline(9.85, 9.85, 11.9007, 0.0)] * 2
 
 
@@ -51,11 +53,13 @@ def test_layout_outlines():
     if not GDS.is_file():
         pytest.fail(f"{GDS} is missing; run make layout first")
     outlines = checks.mim_outlines(GDS)
-    assert sorted((outline.width, outline.length) for outline in outlines) == [(9.85, 9.85), (9.85, 9.85), (10.0, 10.0)]
+    caps = json.loads(SIZING.read_text())["caps"]
+    squares = sorted([(caps["cf"]["w"], caps["cf"]["l"])] * 2 + [(caps["cc"]["w"], caps["cc"]["l"])])
+    assert sorted((outline.width, outline.length) for outline in outlines) == squares
     # Each top plate's metal4 is a 0.41 um strip and a 0.3 um wire, far less
     # than the whole plate
     for outline in outlines:
-        assert 3.0 < outline.area_um2 < 5.0
+        assert 1.0 < outline.area_um2 < 0.1 * outline.width * outline.length
         assert outline.shielded(TERMS) < 2.5e-15
 
 

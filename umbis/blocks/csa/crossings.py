@@ -73,16 +73,16 @@ def _script(script, folder, **variables):
     return parse_figures(done.stdout, f"{script} in {folder}")
 
 
-def run_corner(netlist, corner, folder):
-    """{bench.figure: value} of every bench at one corner."""
+def run_corner(netlist, corner, folder, seed=None):
+    """{bench.figure: value} of every bench at one corner, with the kit's mismatch drawn from seed if given."""
     folder.mkdir(parents=True, exist_ok=True)
     table = {}
     for deck in DECKS:
-        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist, folder / deck).items():
+        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist, folder / deck, seed=seed).items():
             table[f"{deck}.{name}"] = value
 
     run = folder / "linearity"
-    run_deck(BENCHES / "linearity.sp", corner, netlist, run)
+    run_deck(BENCHES / "linearity.sp", corner, netlist, run, seed=seed)
     for name, value in _script("linearity.py", run, SIGNOFF_DIR=str(run)).items():
         table[f"linearity.{name}"] = value
 

@@ -1,11 +1,13 @@
 # CSA first-cut sizing
 
-The sizes in sizing.json come from a first gm/ID pass, made with quick ngspice
-operating-point, ac, noise and transient runs of the schematic at the five
-corners of the specification. The sizing search of the tool will replace them.
-The comparisons quoted in Section 2 come from those design-only runs, whose
-scratch decks are not kept in the repository. Section 3 gives the sign-off
-figures of the committed sizes.
+The sizes in first_cut.json come from a first gm/ID pass, made with quick
+ngspice operating-point, ac, noise and transient runs of the schematic at the
+five corners of the specification. They were the committed CSA until the
+sizing search replaced them; blocks/csa/sizing.json and sizing_report.md are
+now written by `umbis size`. The comparisons quoted in Section 2 come from
+those design-only runs, whose scratch decks are not kept in the repository.
+Section 3 gives the sign-off figures that the first cut had when it was the
+committed block (commit 1b430e2).
 
 ## 1. Operating point
 
