@@ -45,7 +45,7 @@ def tt_spec(tmp_path_factory):
     # The small search of these tests finds larger points than the full one,
     # so the wiring budgets of OUT and mir are raised to fit their floorplans
     text = SPEC.read_text().replace('limits = "signoff/csa.limits.toml"', f'limits = "{limits}"')
-    for old, new in (("OUT      = 55.0", "OUT      = 80.0"), ("mir      = 40.0", "mir      = 80.0")):
+    for old, new in (("OUT      = 70.0", "OUT      = 80.0"), ("mir      = 60.0", "mir      = 80.0")):
         assert old in text, old
         text = text.replace(old, new)
     spec.write_text(text)
@@ -164,7 +164,7 @@ def test_infeasible_spec_fails_with_the_rows_and_the_closest_point(tables, tmp_p
 def test_a_wiring_budget_below_the_floorplan_fails(tables, tt_spec, tmp_path, capsys):
     # The floorplan routes fold_out over tens of um, far more than 1 fF of wire
     spec = tmp_path / "spec.toml"
-    spec.write_text(tt_spec.read_text().replace("fold_out = 70.0", "fold_out = 1.0"))
+    spec.write_text(tt_spec.read_text().replace("fold_out = 90.0", "fold_out = 1.0"))
     out, report = tmp_path / "sizing.json", tmp_path / "report.md"
     code, printed, err = size(["--spec", str(spec), "--out", str(out), "--report", str(report), *SMALL],
                               tables, capsys)

@@ -46,9 +46,9 @@ def test_charge_gain_bounds_by_hand():
 
 def test_absolute_and_one_sided_bounds_by_hand():
     spec = load_spec()
-    # dc_gain: 50 dB + 3 dB, no upper limit
+    # dc_gain: 50 dB + 6 dB, no upper limit
     least, most = spec.bounds("dc_gain")
-    assert least == pytest.approx(53.0) and most == math.inf
+    assert least == pytest.approx(56.0) and most == math.inf
     # enc: 400 e- less 10 %, no lower limit
     least, most = spec.bounds("enc")
     assert least == -math.inf and most == pytest.approx(360.0)
@@ -140,7 +140,7 @@ def test_margin_for_a_row_the_limits_file_lacks(tmp_path):
 
 
 def test_binding_row_without_a_margin(tmp_path):
-    path = edited(tmp_path, "dc_gain            = { absolute = 3.0 }\n", "")
+    path = edited(tmp_path, "dc_gain            = { absolute = 6.0 }\n", "")
     with pytest.raises(SpecError, match="binding row dc_gain has no margin"):
         load_spec(path)
 
@@ -200,19 +200,19 @@ def test_committed_wiring_and_mismatch_read():
 
 
 def test_missing_wiring_net_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 40.0", "")
+    path = edited(tmp_path, "mir      = 60.0", "")
     with pytest.raises(SpecError, match=r"\[wiring\] misses mir"):
         load_spec(path)
 
 
 def test_unknown_wiring_net_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 40.0", "mir = 25.0\ntail = 10.0")
+    path = edited(tmp_path, "mir      = 60.0", "mir = 25.0\ntail = 10.0")
     with pytest.raises(SpecError, match=r"\[wiring\] has unknown tail"):
         load_spec(path)
 
 
 def test_negative_wiring_fails(tmp_path):
-    path = edited(tmp_path, "mir      = 40.0", "mir = -1.0")
+    path = edited(tmp_path, "mir      = 60.0", "mir = -1.0")
     with pytest.raises(SpecError, match="wiring of mir must not be negative"):
         load_spec(path)
 

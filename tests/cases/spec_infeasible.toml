@@ -51,10 +51,10 @@ mismatch_sigma = 3.5
 branch_floor   = 0.15
 
 [wiring]
-IN       = 55.0
-OUT      = 55.0
-core_out = 30.0
-fold_out = 70.0
-fold_ref = 70.0
-mir      = 40.0
+IN       = 60.0
+OUT      = 70.0
+core_out = 35.0
+fold_out = 90.0
+fold_ref = 90.0
+mir      = 60.0
 IN_OUT   = 2.5

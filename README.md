@@ -78,13 +78,14 @@ signoff/pending is the one list of unmet figures and unbuilt parts. Rows under
 are the project's own items, which `signoff` does not judge. No release is
 cut while the list holds a row.
 
-The CSA meets every binding row after extraction, and the sign-off run of
-the CI check on commit 1b430e2 ends in SIGNOFF PASS. It is not released,
-because the planted faults, the views and the sizing search are still open in
-signoff/pending. blocks/csa/sizing.md gives its figures and the reason for
-each size, doc/design_review.rst the review findings and their cover,
-doc/csa_crossings.md the benches at the corner crossings and
+The CSA as sized by `umbis size` meets every binding row after extraction,
+and the sign-off run on commit 6c47986 ends in SIGNOFF PASS at 4,748 um2. It
+is not released, because the planted faults and the views are still open in
+signoff/pending. blocks/csa/sizing_report.md gives the model's figures and
+what binds each size, doc/design_review.rst the review findings and their
+cover, doc/csa_crossings.md the benches at the corner crossings and
 doc/hand_analysis.rst the core in the thesis's hand form.
+blocks/csa/first_cut.md keeps the reasons behind the first cut.
 
 The kit's Magic technology file lets metal4 over a MIM's top plate couple to
 the bottom plate's metal3, which the top plate shields in the device. The
@@ -217,9 +218,11 @@ block's operating conditions (detector and load capacitance, shaper order
 and peaking time, supply range, IBIAS, least RST high time), the margin that
 the search keeps on each binding row, and its own design constraints: 20 mV
 of VDS above vdsat for every device at rest, a 20 mV core_out window, a
-reset pedestal of at most 10 mV and a residue of at most 1 mV after the
-least RST high time. The limits themselves are read from
-signoff/csa.limits.toml.
+reset pedestal of at most 10 mV, a residue of at most 1 mV after the
+least RST high time, and a folded branch that keeps 15 % of its current
+3.5 standard deviations of mirror mismatch below nominal. It also gives the
+wiring capacitance that the model adds to each core net and across Cf. The
+limits themselves are read from signoff/csa.limits.toml.
 
 The variables are the length and finger count of each device group on the
 gm/ID tables' own grid (so gm/ID follows from the width at the branch
@@ -232,34 +235,55 @@ vectorised form of the CSA model of Section 5 (umbis/blocks/csa/search.py):
 the bias node by node, the core's nodal small signal, the noise behind the
 shaper and the loop's pole estimates, for thousands of points at once. The
 cost is the floorplan area that the layout writer's own placement code
-(umbis/blocks/csa/layout.py) gives without Magic. A fixed-seed pool of
+(umbis/floorplan.py and umbis/blocks/csa/layout.py) gives without Magic. A fixed-seed pool of
 points is drawn, and climbs move one option at a time (and, when stuck,
 every pair of moves) first towards meeting every check and then towards less
 area. The scalar model of Section 5 then takes the feasible end points in
 area order, and the first that holds every bound at every corner is the
-answer. An infeasible specification ends with a non-zero exit, the checks
-that no point met and the closest point.
+answer, provided the wiring that the floorplan draws for it
+(umbis/blocks/csa/wiring.py) stays inside the budget. An infeasible
+specification ends with a non-zero exit, the checks that no point met and
+the closest point.
 
-The run writes the sizing (blocks/csa/sizing_search.json) and
-blocks/csa/sizing_report.md, both generated: the predicted figures and
-margins at each corner, the area broken down into devices, capacitors,
-resistor, rings and routing, what stops each variable from moving, the
-thesis's square-law sizing of the same specification (`umbis square-law`)
-with its area and its ngspice figures, and the least area for ENC limits
-below the specification's. blocks/csa/sizing.json stays the first cut until
-the search's point has been drawn and signed off.
+The run writes blocks/csa/sizing.json, from which the block is drawn and
+signed off, and blocks/csa/sizing_report.md, both generated: the predicted
+figures and margins at each corner, the area broken down into devices,
+capacitors, resistor, rings and routing, the wiring estimate of each net
+against its budget, what stops each variable from moving, the thesis's
+square-law sizing of the same specification (`umbis square-law`) with its
+area and its ngspice figures, and the least area for ENC limits below the
+specification's. `umbis area` breaks the drawn GDS down the same way.
 
-The figures below are from `make size` on commit 09dd53b and from
-`umbis predict --check` on the search's point, run on the same commit with
-the point's schematic (`umbis schematic --sizing
-blocks/csa/sizing_search.json`).
+### 6.1 What the first searched point missed
+
+The search's first point (4,473 um2 on the floorplan of that time, commit
+09dd53b) was drawn and signed off on commit 3ec6eb3, and failed. One
+mismatch sample of 40 starved the folded branch (charge gain 1.28 mV/fC, DC
+gain 25 dB), and five fell below 50 dB, because the branch carries the small
+difference between a fold sink and half the tail, and the mirror units were
+short single devices. The RST-high phase margin was 44.9 deg at ff_hot,
+where the model gave 50.5 deg, because the extracted wiring on fold_out
+(38 fF) and the other core nets had no place in the model. The model was
+corrected at both causes: the branch current's spread from the kit's
+threshold mismatch (6.0 mV um for nfet_01v8_lvt and 10.5 mV um for
+pfet_01v8_lvt, fitted to 200-instance runs of the kit's mismatch models and
+checked again in tests/test_mismatch.py), and a wiring budget per net. The
+next point (5,304 um2, commit 6d677bf) met both and missed the charge gain
+at ss_cold (8.47 mV/fC), because the model left out about 2.2 fF of
+extracted coupling across Cf. With that coupling in the model the third
+point is the committed one.
+
+### 6.2 Results
+
+The figures below are from `make size` on commit 6c47986 and from the
+sign-off run on the same commit.
 
 | Figure | Value |
 |---|---|
-| floorplan area of the search's point | 4,473 um2 |
-| first cut (blocks/csa/sizing.json) by the same floorplan code | 6,900 um2 (the search's point is 35 % smaller) |
-| square-law sizing of the same specification | 3,804 um2, a ratio of 0.850 to the search's point |
-| routing share of the search's point | 72 % |
+| floorplan area of the point, and the GDS bounding box | 4,748 um2 (80.03 x 59.33 um) |
+| first cut (blocks/csa/first_cut.json) by the same floorplan code | 6,144 um2, and 6,858 um2 as it was drawn before the compaction |
+| square-law sizing of the same specification | 3,455 um2, a ratio of 0.728 to the point |
+| drawn area by part | devices 693, capacitors 283, resistor 430, rings 567, routing 2,776 um2 (58 %) |
 
 The square-law sizing misses dc_gain and enc at all five corners and
 charge_gain at three in ngspice, so its smaller area is not a design that
@@ -268,28 +292,18 @@ saves.
 
 The area front, each ENC limit held with the enc row's 10 % margin:
 
-| ENC limit (e-) | Least area (um2) | Worst ENC (e-) |
+| ENC limit (e-) | Least area (um2) | Worst ENC in the model (e-) |
 |---|---|---|
-| 400 | 4,473 | 356 |
-| 375, 350, 325 | 4,750 | 284 |
-| 300 | 5,389 | 269 |
-| 275 | none met | |
+| 400 | 4,748 | 358 |
+| 375 | 5,890 | 337 |
+| 350 | none met | |
 
-The prediction check of the search's point against ngspice on its
-schematic at the five corners gave no difference above 20 %:
-
-| Kind | Median | Worst |
-|---|---|---|
-| gm of 20 devices | 0.19 % | -1.79 % (pcasc_ref at ff_cold) |
-| supply current | 0.19 % | -0.21 % (ss_cold) |
-| DC gain | 2.37 % | -5.64 %, that is -0.25 dB (ff_hot) |
-| ENC | 0.82 % | +0.99 % (ss_cold) |
-
-In ngspice the point's DC gain runs from 53.96 dB (ff_hot) to 56.67 dB
-(ff_cold) and its ENC up to 353 e- (ss_hot). Its tightest model margins are
-the RST-high phase margin (0.5 deg above the 50 deg bound at ff_hot), the
-charge gain (0.08 mV/fC at ss_cold) and the ENC (3.8 e- at ss_hot). The
-point has not been drawn, extracted or signed off yet.
+The layout was compacted before this run (commits 87705cb to ca559a8): the
+floorplan code moved to umbis/floorplan.py, the reset resistor may stand as
+a column at the right edge, nets whose trunks lie apart share a channel
+track, and the spacing of parts, groups and channels came down to the
+kit's rules. The same code draws the first search point in 3,637 um2
+against 4,473 um2 before.
 
 ## 7. CSA operating conditions
 
@@ -320,7 +334,7 @@ The table lists the folders.
 |---|---|
 | umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, the floorplan parts and band placement that every block uses, command line |
 | umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs, hand-form figures, model, sizing search and square-law sizing |
-| blocks/csa/ | sizing.json (the first cut) and the note on how each size was chosen, spec.toml, and the search's sizing_search.json and sizing_report.md, which `umbis size` generates |
+| blocks/csa/ | spec.toml, and sizing.json and sizing_report.md, which `umbis size` generates; first_cut.json and first_cut.md, the first gm/ID pass and the reasons for its sizes |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
 | benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |

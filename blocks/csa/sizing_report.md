@@ -6,16 +6,16 @@ This report was written by `umbis size --spec blocks/csa/spec.toml --out blocks/
 
 ## 1. Area
 
-The floorplan that the layout writer draws for this point is 4748 um2, against 6144 um2 for the first cut (blocks/csa/first_cut.json) by the same code, -22.7%.
+The floorplan that the layout writer draws for this point is 6188 um2, against 6144 um2 for the first cut (blocks/csa/first_cut.json) by the same code, +0.7%.
 
 | Part | um2 | Share |
 |---|---|---|
-| devices | 693 | 14.6% |
-| capacitors | 283 | 6.0% |
-| resistor | 430 | 9.0% |
-| rings | 567 | 11.9% |
-| routing | 2776 | 58.5% |
-| total | 4748 | |
+| devices | 1063 | 17.2% |
+| capacitors | 299 | 4.8% |
+| resistor | 430 | 6.9% |
+| rings | 870 | 14.1% |
+| routing | 3526 | 57.0% |
+| total | 6188 | |
 
 ## 2. Predicted figures at each corner
 
@@ -23,32 +23,32 @@ Bounds are the specification's limits moved inward by the margins of blocks/csa/
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Least margin |
 |---|---|---|---|---|---|---|---|---|
-| charge gain | mV/fC | 8.585 to 11.38 | 9.876 | 8.718 | 8.748 | 11.21 | 11.12 | 0.133 |
-| DC gain | dB | >= 53 | 56.37 | 55.43 | 57.05 | 55.34 | 53.52 | 0.523 |
-| ENC | e- | <= 360 | 299.8 | 275.7 | 357.9 | 255.2 | 339.1 | 2.14 |
-| supply current | uA | <= 19 | 17.29 | 16.94 | 17.57 | 17.12 | 17.65 | 1.35 |
-| input range | fC | >= 33 | 45 | 45 | 45 | 45 | 50 | 12 |
-| nonlinearity | % | <= 1 | 0.0418 | 0.1049 | 0.0762 | 0.02855 | 0.03278 | 0.895 |
-| phase margin, RST low | deg | >= 50 | 57.66 | 59.78 | 57.5 | 58.12 | 59.79 | 7.5 |
-| phase margin, RST high | deg | >= 50 | 51.62 | 55.5 | 52.64 | 50.24 | 50.13 | 0.129 |
-| least VDS above vdsat | mV | >= 20 | 42.33 | 40.3 | 50.22 | 34.04 | 35.44 | 14 |
-| core_out window | mV | >= 20 | 201.9 | 292.6 | 159.8 | 230.5 | 100.6 | 80.6 |
-| reset pedestal | mV | <= 10 | 2.644 | 1.381 | 1.838 | 3.681 | 4.179 | 5.82 |
-| residue after RST high | mV | <= 1 | 0.0003492 | 0.007946 | 0.007732 | 3.587e-06 | 3.614e-06 | 0.992 |
-| folded branch left under mismatch | of nominal | >= 0.15 | 0.3279 | 0.3816 | 0.4557 | 0.1732 | 0.3162 | 0.0232 |
+| charge gain | mV/fC | 8.585 to 11.38 | 9.879 | 8.704 | 8.733 | 11.24 | 11.16 | 0.119 |
+| DC gain | dB | >= 56 | 59.2 | 57.34 | 59.24 | 58.54 | 56.25 | 0.254 |
+| ENC | e- | <= 360 | 298.6 | 279.5 | 356.7 | 252.2 | 330.8 | 3.33 |
+| supply current | uA | <= 19 | 17.55 | 17.14 | 17.76 | 17.35 | 17.93 | 1.07 |
+| input range | fC | >= 33 | 45 | 40 | 45 | 45 | 50 | 7 |
+| nonlinearity | % | <= 1 | 0.05205 | 0.1279 | 0.08521 | 0.0348 | 0.02361 | 0.872 |
+| phase margin, RST low | deg | >= 50 | 60.45 | 63.18 | 61.16 | 59.88 | 62.14 | 9.88 |
+| phase margin, RST high | deg | >= 50 | 53.36 | 58.03 | 55.32 | 50.72 | 50.66 | 0.664 |
+| least VDS above vdsat | mV | >= 20 | 38.6 | 38.86 | 50.05 | 29.62 | 36.1 | 9.62 |
+| core_out window | mV | >= 20 | 186.7 | 280.1 | 142.5 | 216 | 81.04 | 61 |
+| reset pedestal | mV | <= 10 | 2.629 | 1.372 | 1.827 | 3.659 | 4.156 | 5.84 |
+| residue after RST high | mV | <= 1 | 0.0003765 | 0.0084 | 0.008175 | 3.979e-06 | 4.008e-06 | 0.992 |
+| folded branch left under mismatch | of nominal | >= 0.15 | 0.3622 | 0.4438 | 0.4726 | 0.1969 | 0.2789 | 0.0469 |
 
-The area bound is <= 1.2e+04 um2 and the point has 4748 um2.
+The area bound is <= 1.2e+04 um2 and the point has 6188 um2.
 
 The model adds the wiring budget of blocks/csa/spec.toml to each net. The routing that the floorplan draws for the point is estimated from its track lengths and the kit's capacitance per length, scaled by the allowance for wiring inside the device cells (umbis/blocks/csa/wiring.py), and must stay inside the budget.
 
 | Net | Wiring estimate (fF) | Budget (fF) |
 |---|---|---|
-| IN | 48.7 | 55 |
-| OUT | 45.7 | 55 |
-| core_out | 22.4 | 30 |
-| fold_out | 50.6 | 70 |
-| fold_ref | 54.9 | 70 |
-| mir | 35.8 | 40 |
+| IN | 50.9 | 60 |
+| OUT | 48.2 | 70 |
+| core_out | 23.4 | 35 |
+| fold_out | 68.0 | 90 |
+| fold_ref | 84.9 | 90 |
+| mir | 38.4 | 60 |
 
 ## 3. Devices
 
@@ -56,28 +56,28 @@ Operating points at tt from the model. gm/ID follows from the width at the branc
 
 | Part | Model | W (um) | L (um) | nf | count | ID (uA) | gm/ID (1/V) | VDS - vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|
-| nbias | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 2 | 1.000 | 17.5 | 427 |
-| vbp1_sink | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 1 | 0.505 | 17.5 | 497 |
-| pbias | pfet_01v8_lvt | 2 | 3 | 1 | 1 | 0.505 | 9.3 | 444 |
-| vbp2_sink | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 1 | 0.501 | 17.5 | 436 |
-| pcasc_bias | pfet_01v8_lvt | 0.42 | 1.5 | 1 | 1 | 0.501 | 7.4 | 435 |
-| vbn2_source | pfet_01v8_lvt | 2 | 3 | 1 | 1 | 0.504 | 9.3 | 416 |
-| ncasc_bias | nfet_01v8_lvt | 0.42 | 5 | 2 | 1 | 0.504 | 10.9 | 459 |
-| tail | pfet_01v8_lvt | 2 | 3 | 1 | 16 | 8.035 | 9.3 | 344 |
-| pair_out | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 4.007 | 15.9 | 482 |
-| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 20 | 1 | 4.028 | 15.9 | 480 |
-| fold_sink_out | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 12 | 5.463 | 17.4 | 42 |
-| fold_sink_ref | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 12 | 5.476 | 17.4 | 45 |
-| ncasc_out | nfet_01v8_lvt | 1.5 | 2 | 8 | 1 | 1.456 | 22.0 | 202 |
-| ncasc_ref | nfet_01v8_lvt | 1.5 | 2 | 8 | 1 | 1.449 | 22.0 | 435 |
-| pcasc_out | pfet_01v8_lvt | 2 | 0.85 | 6 | 1 | 1.456 | 15.8 | 529 |
-| pcasc_ref | pfet_01v8_lvt | 2 | 0.85 | 6 | 1 | 1.449 | 15.9 | 297 |
-| pmirror_out | pfet_01v8_lvt | 2 | 2 | 3 | 1 | 1.456 | 10.1 | 52 |
-| pmirror_ref | pfet_01v8_lvt | 2 | 2 | 3 | 1 | 1.449 | 10.1 | 47 |
-| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.845 | 14.0 | 829 |
-| follower_sink | nfet_01v8_lvt | 1.5 | 2.5 | 1 | 8 | 3.845 | 17.7 | 184 |
+| nbias | nfet_01v8_lvt | 1.5 | 3 | 2 | 2 | 1.000 | 19.6 | 410 |
+| vbp1_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 1 | 0.516 | 19.4 | 615 |
+| pbias | pfet_01v8_lvt | 2 | 2 | 2 | 1 | 0.516 | 12.9 | 399 |
+| vbp2_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 1 | 0.503 | 19.6 | 449 |
+| pcasc_bias | pfet_01v8_lvt | 0.42 | 1.5 | 1 | 1 | 0.503 | 7.4 | 435 |
+| vbn2_source | pfet_01v8_lvt | 2 | 2 | 2 | 1 | 0.519 | 12.9 | 456 |
+| ncasc_bias | nfet_01v8_lvt | 0.42 | 6 | 2 | 1 | 0.519 | 9.9 | 463 |
+| tail | pfet_01v8_lvt | 2 | 2 | 2 | 16 | 8.269 | 12.9 | 412 |
+| pair_out | pfet_01v8_lvt | 2 | 0.85 | 24 | 1 | 4.125 | 16.2 | 466 |
+| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 24 | 1 | 4.144 | 16.2 | 463 |
+| fold_sink_out | nfet_01v8_lvt | 1.5 | 3 | 2 | 12 | 5.572 | 19.7 | 67 |
+| fold_sink_ref | nfet_01v8_lvt | 1.5 | 3 | 2 | 12 | 5.583 | 19.8 | 69 |
+| ncasc_out | nfet_01v8_lvt | 1.5 | 2.5 | 8 | 1 | 1.447 | 21.5 | 187 |
+| ncasc_ref | nfet_01v8_lvt | 1.5 | 2.5 | 8 | 1 | 1.438 | 21.4 | 469 |
+| pcasc_out | pfet_01v8_lvt | 2 | 1 | 4 | 1 | 1.447 | 14.5 | 549 |
+| pcasc_ref | pfet_01v8_lvt | 2 | 1 | 4 | 1 | 1.438 | 14.5 | 267 |
+| pmirror_out | pfet_01v8_lvt | 2 | 1.2 | 3 | 1 | 1.447 | 11.8 | 42 |
+| pmirror_ref | pfet_01v8_lvt | 2 | 1.2 | 3 | 1 | 1.438 | 11.8 | 39 |
+| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.857 | 14.0 | 829 |
+| follower_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 8 | 3.857 | 19.8 | 197 |
 
-VREF 0.27 V; Cf two 9.67 um squares in series; Cc a 6 um square; reset resistor 8 segments of 50 um of res_xhigh_po_0p35.
+VREF 0.27 V; Cf two 9.7 um squares in series; Cc a 7 um square; reset resistor 8 segments of 50 um of res_xhigh_po_0p35.
 
 ## 4. What binds each variable
 
@@ -86,29 +86,29 @@ Each variable moved one option either way from the point, all else held, in the 
 | Variable | One option down | One option up |
 |---|---|---|
 | L of n_unit | misses branch_floor | misses dc_gain |
-| fingers of n_unit | no option | misses enc |
-| L of p_unit | misses branch_floor | area +475 um2 |
-| fingers of p_unit | no option | area +773 um2 |
+| fingers of n_unit | misses dc_gain, branch_floor | area +1026 um2 |
+| L of p_unit | misses saturation_mv, branch_floor | misses dc_gain |
+| fingers of p_unit | misses enc, dc_gain | area +1353 um2 |
 | L of pair | misses dc_gain | misses enc |
-| fingers of pair | misses enc | area +79 um2 |
-| L of ncasc | area +54 um2 | area +782 um2 |
-| fingers of ncasc | misses dc_gain, branch_floor | no option |
-| L of pcasc | area +0 um2 | area +77 um2 |
-| fingers of pcasc | misses saturation_mv | area +228 um2 |
-| L of pmirror | area +521 um2 | area +276 um2 |
-| fingers of pmirror | misses saturation_mv | area +1213 um2 |
+| fingers of pair | misses enc | no option |
+| L of ncasc | misses dc_gain | area +451 um2 |
+| fingers of ncasc | misses dc_gain | no option |
+| L of pcasc | misses saturation_mv | misses saturation_mv |
+| fingers of pcasc | misses dc_gain, saturation_mv | misses saturation_mv |
+| L of pmirror | misses saturation_mv | area +187 um2 |
+| fingers of pmirror | misses dc_gain, saturation_mv | misses saturation_mv |
 | L of follower | misses dc_gain | no option |
-| L of ncasc_bias | misses dc_gain, branch_floor | area +2 um2 |
-| fingers of ncasc_bias | misses enc, dc_gain | no option |
+| L of ncasc_bias | area +57 um2 | misses dc_gain |
+| fingers of ncasc_bias | misses enc, dc_gain, saturation_mv, window_mv | no option |
 | L of pcasc_bias | misses dc_gain, saturation_mv | misses saturation_mv |
 | fingers of pcasc_bias | no option | misses dc_gain, saturation_mv |
-| tail units | misses enc, dc_gain | misses branch_floor |
+| tail units | misses enc, dc_gain, saturation_mv | misses saturation_mv, branch_floor |
 | follower sink units | misses dc_gain | no option |
-| fold sink units | misses branch_floor | misses enc, dc_gain, saturation_mv |
+| fold sink units | misses dc_gain, saturation_mv, branch_floor | misses enc, dc_gain, saturation_mv |
 
 ## 5. Square-law sizing on the same specification
 
-The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3455 um2 on this specification, so the ratio of the square-law area to the search's is 0.728.
+The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3455 um2 on this specification, so the ratio of the square-law area to the search's is 0.558.
 
 It misses charge_gain, dc_gain, enc in ngspice at one corner or more, so its area is not a design that meets the specification and the ratio does not measure a saving.
 
@@ -128,13 +128,13 @@ The least area that the search finds and the model confirms for each ENC limit, 
 
 | ENC limit (e-) | Bound held (e-) | Least area (um2) | Worst ENC (e-) |
 |---|---|---|---|
-| 400 | 360 | 4748 | 358 |
-| 375 | 338 | 5890 | 337 |
+| 400 | 360 | 6188 | 357 |
+| 375 | 338 | 8250 | 331 |
 | 350 | 315 | none met | 315 at the point of least violation |
 
 ## 7. The search
 
-Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 55156 points evaluated at every corner. 0 pool points met every check; 6 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 4748 um2.
+Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 56703 points evaluated at every corner. 0 pool points met every check; 5 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 6188 um2.
 
 Points of the main search that its vectorised stage took as feasible and the model did not:
 
