@@ -79,7 +79,7 @@ are the project's own items, which `signoff` does not judge. No release is
 cut while the list holds a row.
 
 The CSA as sized by `umbis size` meets every binding row after extraction,
-and the sign-off run on commit 6c47986 ends in SIGNOFF PASS at 4,748 um2. It
+and the sign-off run on commit 6e6a267 ends in SIGNOFF PASS at 6,188 um2. It
 is not released, because the planted faults and the views are still open in
 signoff/pending. blocks/csa/sizing_report.md gives the model's figures and
 what binds each size, doc/design_review.rst the review findings and their
@@ -271,19 +271,24 @@ checked again in tests/test_mismatch.py), and a wiring budget per net. The
 next point (5,304 um2, commit 6d677bf) met both and missed the charge gain
 at ss_cold (8.47 mV/fC), because the model left out about 2.2 fF of
 extracted coupling across Cf. With that coupling in the model the third
-point is the committed one.
+point (4,748 um2, commit 6c47986) signed off, but at the crossing of sf,
+1.14 V and 85 C its open-loop gain fell to 48.2 dB in the worst of 40
+mismatch samples (10 of 40 under 50 dB, 51.6 dB nominal). The dc_gain row
+is now held with 6 dB in the search in place of 3 dB, which costs 30 % of
+area, and the fourth point is the committed one.
 
 ### 6.2 Results
 
-The figures below are from `make size` on commit 6c47986 and from the
+The figures below are from `make size` on commit 6e6a267 and from the
 sign-off run on the same commit.
 
 | Figure | Value |
 |---|---|
-| floorplan area of the point, and the GDS bounding box | 4,748 um2 (80.03 x 59.33 um) |
+| floorplan area of the point, and the GDS bounding box | 6,188 um2 (87.13 x 71.02 um) |
 | first cut (blocks/csa/first_cut.json) by the same floorplan code | 6,144 um2, and 6,858 um2 as it was drawn before the compaction |
-| square-law sizing of the same specification | 3,455 um2, a ratio of 0.728 to the point |
-| drawn area by part | devices 693, capacitors 283, resistor 430, rings 567, routing 2,776 um2 (58 %) |
+| the same search with dc_gain held by 3 dB (commit 6c47986) | 4,748 um2 |
+| square-law sizing of the same specification | 3,455 um2, a ratio of 0.558 to the point |
+| drawn area by part | devices 1,063, capacitors 299, resistor 430, rings 870, routing 3,526 um2 (57 %) |
 
 The square-law sizing misses dc_gain and enc at all five corners and
 charge_gain at three in ngspice, so its smaller area is not a design that
@@ -294,9 +299,55 @@ The area front, each ENC limit held with the enc row's 10 % margin:
 
 | ENC limit (e-) | Least area (um2) | Worst ENC in the model (e-) |
 |---|---|---|
-| 400 | 4,748 | 358 |
-| 375 | 5,890 | 337 |
+| 400 | 6,188 | 357 |
+| 375 | 8,250 | 331 |
 | 350 | none met | |
+
+The least margin of each binding row after extraction, from the sign-off
+run on commit 6e6a267, is given below, with the corner where it falls.
+
+| Row | Least margin | Where (value) |
+|---|---|---|
+| charge_gain | 0.15 mV/fC | ff_hot (11.35 mV/fC) |
+| charge_gain_mismatch | 1.37 mV/fC | tt sample 27 (9.87 mV/fC) |
+| dc_gain | 7.2 dB | ff_hot (57.2 dB) |
+| dc_gain_mismatch | 5.5 dB | tt sample 27 (55.5 dB) |
+| enc | 52 e- | ss_hot (348 e-) |
+| supply_current | 2.1 uA | ff_hot (17.9 uA) |
+| input_range | 15 fC | ss_cold (45 fC) |
+| input_range_mismatch | 20 fC | every sample (50 fC) |
+| nonlinearity | 1.87 % | ss_cold (0.13 %) |
+| phase_margin | 16.2 deg | ff_cold (61.2 deg) |
+| phase_margin_reset | 7.5 deg | ff_hot (52.5 deg) |
+| area | 5,812 um2 | 6,188 um2 |
+
+The stretch rows enc_low (348 e- at ss_hot against 250 e-) and psrr
+(24.1 dB at ff_hot against 40 dB) are missed, and gain_spread is met
+(0.0035). The PSRR of the first cut was 39 to 41 dB; the searched point
+has no PSRR in its model, and the row gates nothing. doc/csa_crossings.md
+holds the crossings, where every binding row is met, also over 40 mismatch
+samples at the two tightest.
+
+`umbis predict --check --signoff` on the same commit sets the model beside
+ngspice on the schematic and beside the extracted sign-off figures at the
+five corners. No figure differs by more than 20 %.
+
+| Kind | Schematic: median, worst | Extracted: median, worst |
+|---|---|---|
+| gm of 20 devices | 0.29 %, -2.07 % (ncasc_ref, ff_cold) | |
+| supply current | 0.20 %, -0.30 % (ss_cold) | 0.20 %, -0.31 % (ss_cold) |
+| DC gain | 4.23 %, -6.83 % (ff_hot) | 3.90 %, -10.42 %, that is -0.96 dB (ff_hot) |
+| ENC | 1.17 %, +2.05 % (ss_hot) | 1.59 %, +2.47 % (ss_hot) |
+| charge gain | | 0.79 %, -1.65 % (ff_hot) |
+| phase margin, RST low and high | | 1.37 % and 3.23 %, worst -3.97 % (RST high, ff_cold) |
+| input range | | 10 %, -11.1 % (ss_cold, the model's 40 fC against 45 fC) |
+| nonlinearity | | 6.6 %, +18.3 % (ff_hot) |
+
+The floorplan's wiring estimate (`umbis wiring`), whose cell-wiring
+factors were fitted on the drawing of commit 6d677bf, came within 4 % of
+the extracted wiring of this drawing on IN, OUT, core_out, fold_out and
+fold_ref, and 63 % above it on mir. Every net's extracted wiring is inside
+its budget (fold_ref 82.2 fF against 90 fF is the closest).
 
 The layout was compacted before this run (commits 87705cb to ca559a8): the
 floorplan code moved to umbis/floorplan.py, the reset resistor may stand as
