@@ -383,3 +383,323 @@ def area_check(reported, gds, grid=GRID_UM):
             raise CheckError(f"the tool's outline is {tool:.3f} um in {name} and the GDS {drawn:.3f} um, "
                              f"more than half a grid step of {grid:g} um apart")
     return AreaCheck(reported[0] * reported[1], width, height)
+
+
+# ----------------------------------------------------------------------------
+# Guard ring of the input pair
+# ----------------------------------------------------------------------------
+#
+# The pair and its ring are found in the GDS alone. The cell is flattened and
+# extracted with KLayout, and net names come from the cell's text labels.
+
+PAIR_GATES  = ("IN", "VREF")
+BODY_LABEL  = "tail"
+CONTACT_GAP = 1.2
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li1":     (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "capm":    (89, 44),
+}
+LABELS = {
+    "li1":  (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
+
+@dataclass(frozen=True)
+class GuardRingReport:
+    cell:        str
+    ring_um:     tuple
+    gates:       dict
+    dummies:     int
+    body_net:    str
+    licon_reach: float
+    mcon_reach:  float
+
+    def lines(self):
+        x0, y0, x1, y1 = self.ring_um
+        gates = ", ".join(f"{count} gated by {net}" for net, count in self.gates.items())
+        return [
+            f"cell {self.cell}: n-tap ring from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) um "
+            f"round the input pair ({gates}) and {self.dummies} dummies",
+            f"tap, li1 and met1 closed all round, on the pair's body and source net ({self.body_net})",
+            f"farthest point of the ring from a licon {self.licon_reach:.3f} um, from an mcon "
+            f"{self.mcon_reach:.3f} um, limit {CONTACT_GAP / 2:g} um",
+        ]
+
+
+@dataclass
+class Extraction:
+    l2n:     object
+    circuit: object
+    layers:  dict
+    labels:  dict
+
+    def names(self, net):
+        return self.labels.get(net.cluster_id, set()) if net is not None else set()
+
+    def named(self, net):
+        if net is None:
+            return "no net"
+        return ", ".join(sorted(self.names(net))) or f"unlabelled net {net.expanded_name()}"
+
+
+def _derived(drawn):
+    """Device and tap layers from the drawn ones, for deep and flat regions alike."""
+    poly = drawn["poly"] - drawn["polyres"]
+    gate = poly & drawn["diff"]
+    return {
+        "wire":  poly,
+        "pgate": gate & drawn["nwell"] & drawn["psdm"],
+        "ngate": gate - drawn["nwell"],
+        "pdiff": (drawn["diff"] & drawn["nwell"] & drawn["psdm"]) - gate,
+        "ndiff": (drawn["diff"] & drawn["nsdm"]) - drawn["nwell"] - gate,
+        "ntap":  drawn["tap"] & drawn["nwell"] & drawn["nsdm"],
+        "ptap":  (drawn["tap"] & drawn["psdm"]) - drawn["nwell"],
+        "via3_m3": drawn["via3"] - drawn["capm"],
+    }
+
+
+def _extract(layout, top):
+    """Devices and nets of a flat cell, with the label texts of each net."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: l2n.make_polygon_layer(layout.layer(*number), name) for name, number in LAYERS.items()}
+    texts = {name: l2n.make_text_layer(layout.layer(*number), f"{name}_label") for name, number in LABELS.items()}
+    derived = _derived(drawn)
+    for name, region in derived.items():
+        l2n.register(region, name)
+
+    # The NMOS bulk is given the n-well layer, where it finds nothing, because
+    # the substrate is one unlabelled net that the check never asks for.
+    for name, gate, diffusion in (("PMOS", "pgate", "pdiff"), ("NMOS", "ngate", "ndiff")):
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor(name),
+                            {"SD": derived[diffusion], "G": derived[gate], "P": derived["wire"], "W": drawn["nwell"]})
+
+    # Connectivity
+    for layer in (derived["pdiff"], derived["ndiff"], derived["ntap"], derived["ptap"], derived["wire"]):
+        l2n.connect(layer)
+        l2n.connect(layer, drawn["licon"])
+    chain = [drawn["licon"], drawn["li1"], drawn["mcon"], drawn["met1"], drawn["via"], drawn["met2"],
+             drawn["via2"], drawn["met3"], derived["via3_m3"], drawn["met4"]]
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(drawn["met4"])
+    l2n.connect(drawn["nwell"])
+    l2n.connect(drawn["nwell"], derived["ntap"])
+
+    # A via3 over capm lands on the MIM's top plate, not on the met3 below it
+    l2n.connect(drawn["capm"])
+    l2n.connect(drawn["capm"], drawn["via3"])
+    l2n.connect(drawn["via3"], drawn["met4"])
+
+    for name, text in texts.items():
+        l2n.connect(drawn[name], text)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"the extraction of cell {top.name} holds no circuit")
+    labels = {}
+    for name, number in LABELS.items():
+        for shape in top.shapes(layout.layer(*number)).each():
+            if shape.is_text():
+                net = l2n.probe_net(drawn[name], shape.text_dpos)
+                if net is not None:
+                    labels.setdefault(net.cluster_id, set()).add(shape.text_string)
+    return Extraction(l2n, circuit, {**drawn, **derived}, labels)
+
+
+def _holes(loop):
+    import klayout.db as db
+
+    return [db.Region(db.Polygon(list(loop.each_point_hole(index)))) for index in range(loop.holes())]
+
+
+def _enclosing_hole(loop, region):
+    """The hole of the polygon that holds every shape of the region, or None."""
+    return next((hole for hole in _holes(loop) if (region - hole).is_empty()), None)
+
+
+def _reach(ring, contacts, limit):
+    """Farthest distance in dbu from a point of the ring to a contact, or None past the limit."""
+    if not (ring - contacts.sized(limit)).is_empty():
+        return None
+    low, high = -1, limit
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (ring - contacts.sized(middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def guard_ring(gds, cell="csa"):
+    """Holds the input pair's n-tap guard ring in a GDS to its rules; returns a GuardRingReport.
+
+    Read from the GDS: the cell, flattened, on the layers of LAYERS and the text
+    labels of LABELS. PMOS gates are poly over diff in nwell and psdm. The pair
+    is every PMOS whose gate net carries the IN or VREF label, and both must
+    be there. Nets run from diff and tap through licon, li1, mcon, met1 and the
+    vias up to met4, and the n-well joins its n-taps.
+
+    The ring is the smallest hole of an n-tap polygon (tap and nsdm in nwell)
+    that holds every pair gate. Its li1 and met1 over the tap must each close
+    round the same gates. Every point of the tap must lie within half of
+    CONTACT_GAP (square measure) of a licon under li1 and of an mcon between
+    li1 and met1, so a straight run has no gap wider than CONTACT_GAP between
+    contacts. Inside the hole the only gates allowed are those of the pair and
+    of dummies, whose gate, source and drain are on the ring's net. The ring's
+    net must be the n-well of every pair device and their common source, and
+    carry no label but tail, where tail is labelled.
+    """
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise CheckError("the klayout module is missing, so the guard ring cannot be checked") from None
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"layout {gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"layout {gds} has no cell {cell}")
+    top.flatten(-1, True)
+    unit = layout.dbu
+
+    def corners(box):
+        return tuple(round(value * unit, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+    def um(box):
+        return "(" + ", ".join(f"{value:.3f}" for value in corners(box)) + ")"
+
+    extraction = _extract(layout, top)
+    flat = {name: db.Region(top.begin_shapes_rec(layout.layer(*number))) for name, number in LAYERS.items()}
+    flat.update(_derived(flat))
+    every_gate = flat["pgate"] + flat["ngate"]
+
+    def gate_of(device):
+        centre = device.trans.disp
+        x, y = round(centre.x / unit), round(centre.y / unit)
+        return every_gate.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+
+    def gated_by(device):
+        return extraction.names(device.net_for_terminal("G")) & set(PAIR_GATES)
+
+    # Input pair
+    pair = [device for device in extraction.circuit.each_device()
+            if device.device_class().name == "PMOS" and gated_by(device)]
+    counts = {name: sum(1 for device in pair if name in gated_by(device)) for name in PAIR_GATES}
+    missing = [name for name, count in counts.items() if not count]
+    if missing:
+        raise CheckError(f"cell {cell} has no PMOS gated by {' or '.join(missing)}, so no input pair was found")
+    pair_gates = db.Region()
+    for device in pair:
+        pair_gates += gate_of(device)
+
+    # Closed n-tap round every pair gate
+    loops = list(flat["ntap"].merged().each())
+    enclosing = [(loop, hole) for loop in loops for hole in [_enclosing_hole(loop, pair_gates)] if hole is not None]
+    if not enclosing:
+        holes = [(loop, hole) for loop in loops for hole in _holes(loop) if not (pair_gates & hole).is_empty()]
+        if holes:
+            loop, hole = max(holes, key=lambda item: (pair_gates & item[1]).area())
+            outside = sorted({name for device in pair if not (gate_of(device) - hole).is_empty()
+                              for name in gated_by(device)})
+            raise CheckError(f"the n-tap ring at {um(loop.bbox())} um holds only part of the input pair, "
+                             f"with gates on {' and '.join(outside)} outside it")
+        raise CheckError(f"no closed n-tap ring (tap and nsdm in nwell) encloses the input pair's "
+                         f"{pair_gates.count()} gates")
+    loop, hole = min(enclosing, key=lambda item: item[1].area())
+    ring = db.Region(loop)
+    where = um(loop.bbox())
+
+    # li1 and met1 closed over it
+    for name in ("li1", "met1"):
+        pieces = (flat[name] & ring).merged()
+        if not any(_enclosing_hole(piece, pair_gates) is not None for piece in pieces.each()):
+            bare = (ring - flat[name]).merged()
+            at = f", bare at {um(bare.bbox())} um" if not bare.is_empty() else ""
+            raise CheckError(f"the {name} of the pair's guard ring at {where} um does not close round the pair{at}")
+
+    # Contacts along it
+    limit = round(CONTACT_GAP / 2 / unit)
+    landed = flat["li1"] & ring
+    contacts = {"licon": flat["licon"] & landed, "mcon": flat["mcon"] & landed & flat["met1"]}
+    reach = {}
+    for name, cuts in contacts.items():
+        found = _reach(ring, cuts, limit)
+        if found is None:
+            bare = (ring - cuts.sized(limit)).merged()
+            raise CheckError(f"the pair's guard ring at {where} um has a stretch at {um(bare.bbox())} um farther "
+                             f"than {CONTACT_GAP / 2:g} um from any {name}, so its contacts lie more than "
+                             f"{CONTACT_GAP:g} um apart")
+        reach[name] = found * unit
+
+    # Ring net against the pair's body and source
+    centre = next(contacts["licon"].each()).bbox().center()
+    ring_net = extraction.l2n.probe_net(extraction.layers["licon"], db.DPoint(centre.x * unit, centre.y * unit))
+    if ring_net is None:
+        raise CheckError(f"the pair's guard ring at {where} um has no net in the extraction")
+    bodies = {device.net_for_terminal("B").cluster_id for device in pair if device.net_for_terminal("B")}
+    if bodies != {ring_net.cluster_id}:
+        raise CheckError(f"the pair's guard ring at {where} um is on {extraction.named(ring_net)}, "
+                         f"not on the n-well of the pair")
+    sources = None
+    for device in pair:
+        sides = {device.net_for_terminal(terminal).cluster_id for terminal in ("S", "D")
+                 if device.net_for_terminal(terminal) is not None}
+        sources = sides if sources is None else sources & sides
+    if ring_net.cluster_id not in sources:
+        raise CheckError(f"the pair's guard ring at {where} um is on {extraction.named(ring_net)}, "
+                         f"which is not the pair's common source")
+    others = extraction.names(ring_net) - {BODY_LABEL}
+    if others:
+        raise CheckError(f"the pair's body net is shorted to {', '.join(sorted(others))}")
+    tails = [key for key, names in extraction.labels.items() if BODY_LABEL in names]
+    if tails and tails != [ring_net.cluster_id]:
+        raise CheckError(f"the pair's guard ring at {where} um is not on the net labelled {BODY_LABEL}")
+
+    # Only the pair and its dummies inside
+    members = {device.id() for device in pair}
+    dummies = 0
+    for device in extraction.circuit.each_device():
+        if device.id() in members or (gate_of(device) & hole).is_empty():
+            continue
+        nets = [device.net_for_terminal(terminal) for terminal in ("G", "S", "D")]
+        if {net.cluster_id if net is not None else None for net in nets} == {ring_net.cluster_id}:
+            dummies += 1
+            continue
+        box = gate_of(device).bbox()
+        raise CheckError(f"the pair's guard ring at {where} um also holds a {device.device_class().name} gated by "
+                         f"{extraction.named(device.net_for_terminal('G'))} at {um(box)} um")
+
+    return GuardRingReport(cell, corners(loop.bbox()), counts, dummies, extraction.named(ring_net),
+                           reach["licon"], reach["mcon"])

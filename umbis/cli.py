@@ -381,6 +381,15 @@ def area(arguments):
         print(f"umbis area: wrote {arguments.report}")
 
 
+def guard_ring(arguments):
+    from umbis import checks
+
+    found = checks.guard_ring(arguments.gds, arguments.cell)
+    for line in found.lines():
+        print(line)
+    print(f"umbis guard-ring: {arguments.gds} passes")
+
+
 def square_law(arguments):
     from umbis.blocks.csa import square_law as method
 
@@ -458,6 +467,11 @@ def parser():
     command.add_argument("--gds", type=Path, default=BUILD / "csa.gds", help="the layout Magic wrote from it")
     command.add_argument("--report", type=Path, default=None, help="also write the area report here")
     command.set_defaults(run=area)
+
+    command = commands.add_parser("guard-ring", help="check the input pair's own n-tap guard ring in the GDS")
+    command.add_argument("--gds", type=Path, default=BUILD / "csa.gds", help="the CSA layout")
+    command.add_argument("--cell", default="csa", help="cell that holds the pair (default csa)")
+    command.set_defaults(run=guard_ring)
 
     command = commands.add_parser("crossings", help="run the CSA benches at the corner crossings")
     command.add_argument("--netlist", type=Path, required=True, help="csa netlist, such as an extracted one")
