@@ -2,6 +2,12 @@
 # test_guard_ring.py : input pair's own n-tap guard ring
 # ----------------------------------------------------------------------------
 
+import os
+import shutil
+import subprocess
+import sys
+import sysconfig
+
 import klayout.db as db
 import pytest
 
@@ -11,6 +17,7 @@ from umbis.blocks.csa.layout import write_layout
 from umbis.magic import RING_WIDTH
 
 SIZING = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
+PATCH  = PROJECT_ROOT / "tests" / "faults" / "no_guard_ring.patch"
 
 # One step of the kit's manufacturing grid (um)
 STEP = 0.005
@@ -315,3 +322,28 @@ def test_wrong_cell_fails(built):
     with pytest.raises(CheckError, match="has no cell amp"):
         guard_ring(built, cell="amp")
 
+
+# ----------------------------------------------------------------------------
+# Deliberate bug
+# ----------------------------------------------------------------------------
+
+def test_layout_without_the_pair_ring_fails(tmp_path):
+    assert PATCH.read_text().startswith("Deliberate test bug")
+    root = tmp_path / "faulty"
+    for folder in ("umbis", "blocks"):
+        shutil.copytree(PROJECT_ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-d", str(root), "-i", str(PATCH)], check=True, capture_output=True)
+
+    # The copy runs without site processing, so that the editable install's
+    # import hook cannot stand in for it. The venv's packages come in by path.
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(root), sysconfig.get_paths()["purelib"]]))
+    run = subprocess.run(
+        [sys.executable, "-S", "-c",
+         "import sys, umbis; from umbis.cli import main; print(umbis.__file__); sys.exit(main(sys.argv[1:]))",
+         "layout", "--sizing", "blocks/csa/sizing.json", "--out-dir", "out"],
+        env=environment, cwd=root, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.splitlines()[0] == str(root / "umbis" / "__init__.py")
+
+    with pytest.raises(CheckError, match="no closed n-tap ring"):
+        guard_ring(root / "out" / "csa.gds")
