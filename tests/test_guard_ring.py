@@ -2,6 +2,7 @@
 # test_guard_ring.py : input pair's own n-tap guard ring
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -21,6 +22,9 @@ PATCH  = PROJECT_ROOT / "tests" / "faults" / "no_guard_ring.patch"
 
 # One step of the kit's manufacturing grid (um)
 STEP = 0.005
+
+# Each side of the pair has as many gate fingers as the sizing gives the pair
+PAIR_FINGERS = json.loads((PROJECT_ROOT / "blocks" / "csa" / "sizing.json").read_text())["devices"]["pair"]["nf"]
 
 
 @pytest.fixture(scope="module")
@@ -161,7 +165,8 @@ def synthetic(folder, gates, ringed):
 # ----------------------------------------------------------------------------
 
 def test_committed_design_passes(report):
-    assert report.gates == {"IN": 20, "VREF": 20}
+    fingers = PAIR_FINGERS
+    assert report.gates == {"IN": fingers, "VREF": fingers}
     assert report.dummies == 2
     assert max(report.licon_reach, report.mcon_reach) <= CONTACT_GAP / 2
     assert "IN" not in report.body_net and "VSS" not in report.body_net
@@ -170,7 +175,7 @@ def test_committed_design_passes(report):
 def test_command_line_prints_the_report(built, capsys):
     assert cli.main(["guard-ring", "--gds", str(built)]) == 0
     printed = capsys.readouterr().out
-    assert "20 gated by IN, 20 gated by VREF" in printed
+    assert f"{PAIR_FINGERS} gated by IN, {PAIR_FINGERS} gated by VREF" in printed
     assert "passes" in printed
 
 
