@@ -55,7 +55,9 @@ def test_layout_outlines():
     outlines = checks.mim_outlines(GDS)
     caps = json.loads(SIZING.read_text())["caps"]
     squares = sorted([(caps["cf"]["w"], caps["cf"]["l"])] * 2 + [(caps["cc"]["w"], caps["cc"]["l"])])
-    assert sorted((outline.width, outline.length) for outline in outlines) == squares
+    found = sorted((outline.width, outline.length) for outline in outlines)
+    assert [side for pair in found for side in pair] == pytest.approx([side for pair in squares for side in pair],
+                                                                     abs=1e-9)
     # Each top plate's metal4 is a 0.41 um strip and a 0.3 um wire, far less
     # than the whole plate
     for outline in outlines:

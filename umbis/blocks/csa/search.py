@@ -558,7 +558,7 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         low, high = np.where(excess > 0, middle, low), np.where(excess > 0, high, middle)
     # The kit's generator centres the plate on the cell origin, so a side on a
     # 0.01 um step puts both edges on the 0.005 um grid.
-    cf_side = np.round((low + high) / 2 / 0.01) * 0.01
+    cf_side = np.round(np.round((low + high) / 2 / 0.01) * 0.01, 2)
     charge = gains(cf_side) * 1e-12
 
     weights = shaper_weights(spec)
