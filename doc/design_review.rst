@@ -311,3 +311,49 @@ the CI check on commit 1b430e2 and the runs named in each row.
      - The linearity bench in the sign-off run (range 40 to 50 fC at the
        corners, 45 to 55 fC over 40 samples, never capped), and the crossing
        runs (35 to 65 fC).
+
+6. Planted faults
+=================
+
+The four faults of the specification are planted by the patches in
+tests/faults/ and run by the sign-off's fault check (signoff/csa.toml). The
+figures come from `signoff run signoff/csa.toml --only faults` on the
+working tree of commit c064c51 with the fault entries added, whose design
+is the one of commit 6e6a267.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 20 30
+
+   * - Fault
+     - What the patch does
+     - Must fail
+     - Result
+   * - doubled_cf
+     - The layout writer draws each Cf square with sides 1.41 times the
+       sizing's.
+     - spec:charge_gain, and lvs
+     - Caught by both: the charge gain reads 4.51 to 5.79 mV/fC over the
+       corners, and LVS reports 188.24 um2 in the layout against 94.09 um2
+       in the schematic for each square.
+   * - short_cascode
+     - The cascodes take the shortest length that the kit and the floorplan
+       allow: 0.35 um for pcasc, the kit's minimum, and 0.26 um for ncasc,
+       because the floorplan draws no multi-finger nfet_01v8_lvt shorter
+       than that (the kit's minimum is 0.15 um).
+     - spec:dc_gain
+     - Not caught, and listed as csa:faults:short_cascode. The extracted
+       open-loop gain falls from 57.2 dB to 50.27 dB at ff_hot but stays
+       above 50 dB, because the search holds dc_gain with 6 dB. On the
+       schematic the gain with 0.15 um ncasc (drawn by no floorplan) falls
+       to 38.7 dB at ss_cold. The model does not settle on that design. The
+       design is not weakened to catch the fault.
+   * - half_tail
+     - The step from sizing.json to devices halves the tail's units.
+     - spec:enc
+     - Caught: ENC 424.9 to 595.2 e- over the corners, against 400 e-. The
+       model, without its wiring budget, predicts 412.8 to 599.9 e-.
+   * - no_guard_ring
+     - The layout writer places the input pair without its n-tap ring.
+     - `umbis guard-ring`
+     - Caught: no closed n-tap ring encloses the pair's 48 gates.

@@ -45,6 +45,7 @@ and a non-zero exit.
 | `umbis square-law` | Sizes the CSA by the thesis's square-law method on the same specification and runs it in ngspice. |
 | `umbis crossings --netlist NETLIST` | Runs every bench at the corner crossings that CI leaves out. `--at NAME --samples N` runs N mismatch samples at chosen crossings. |
 | `umbis area` | Holds the outline that the layout writer reports for the sizing to the bounding box of build/csa/csa.gds, to the kit's 0.005 um grid, and prints the drawn area by part (`make area`). `--report` also writes it as a file. |
+| `umbis guard-ring` | Holds the input pair of build/csa/csa.gds to a closed n-tap ring of its own, tied to the pair's body net, read from the layout with KLayout. |
 | `umbis wiring` | Sets the floorplan's wiring estimate of each net beside the parasitic capacitance of an extracted netlist. |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
 
@@ -80,12 +81,22 @@ cut while the list holds a row.
 
 The CSA as sized by `umbis size` meets every binding row after extraction,
 and the sign-off run on commit 6e6a267 ends in SIGNOFF PASS at 6,188 um2. It
-is not released, because the planted faults and the views are still open in
-signoff/pending. blocks/csa/sizing_report.md gives the model's figures and
+is not released, because the planted fault short_cascode is not caught and
+the views are still open in signoff/pending. blocks/csa/sizing_report.md gives the model's figures and
 what binds each size, doc/design_review.rst the review findings and their
 cover, doc/csa_crossings.md the benches at the corner crossings and
 doc/hand_analysis.rst the core in the thesis's hand form.
 blocks/csa/first_cut.md keeps the reasons behind the first cut.
+
+The sign-off's fault check plants the four faults of the specification from
+the patches in tests/faults/ in a copy of the project and expects each to
+fail its item: doubled_cf (spec:charge_gain and lvs), short_cascode
+(spec:dc_gain), half_tail (spec:enc) and no_guard_ring (`umbis
+guard-ring`). short_cascode is not caught, because the searched point holds
+the open-loop gain 6 dB above its limit and the floorplan cannot shorten
+ncasc below 0.26 um; it stays in signoff/pending as csa:faults:short_cascode
+with its figure, so the sign-off ends in SIGNOFF OPEN. doc/design_review.rst,
+Section 6, gives each fault's figure.
 
 The kit's Magic technology file lets metal4 over a MIM's top plate couple to
 the bottom plate's metal3, which the top plate shields in the device. The
