@@ -415,8 +415,14 @@ The restricted run was pinned with `taskset -c 0,1`.
 | 5d0b362 | 2 | 324 s (10.8 core-minutes at most) | 50 s | 239 s |
 | 1b430e2 | 8 | 422 s (30 core-minutes of CPU) | 152 s | 205 s |
 | c451696 | 2 | 802 s (23 core-minutes of CPU) | 136 s | 606 s |
+| c064c51 | 2 | 2,074 s | 709 s | 1,292 s |
+| bd0c086, with the five faults | 2 | 2,069 s | 712 s | 1,253 s, and 34 s for the faults |
 
 DRC, LVS, extraction and the LEF check take under 10 s together. The
+searched point of commit c064c51 is a larger circuit than the first cut (it
+has longer mirrors and more units), so its benches take longer, and the
+fault check adds one run for each fault, of the rows it names, which took
+34 s in all on two cores. CI with the faults was not timed on 8 cores. The
 linearity bench grew from 10 to 28 reset cycles on commit 1b430e2, and takes
 24 to 28 s a run at tt in place of 9 to 10 s. The crossing runs of
 doc/csa_crossings.md took 59 s on 8 workers on commit 1b430e2.
