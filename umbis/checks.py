@@ -102,9 +102,12 @@ def overlap_terms(tech=None):
     return tuple(terms)
 
 
-def mim_outlines(gds):
-    """Every MIM outline of the GDS's one top cell, with its metal4 inside."""
-    import klayout.db as db
+def read_gds(gds):
+    """The layout of a GDS file, refused when the file is missing or unreadable."""
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise CheckError("the klayout module is missing, so no layout can be read") from None
 
     gds = Path(gds)
     if not gds.is_file():
@@ -114,12 +117,25 @@ def mim_outlines(gds):
         layout.read(str(gds))
     except RuntimeError as error:
         raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
+    return layout
+
+
+def one_top_cell(layout, gds):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"layout {gds} has {len(tops)} top cells, not one")
+    return tops[0]
+
+
+def mim_outlines(gds):
+    """Every MIM outline of the GDS's one top cell, with its metal4 inside."""
+    import klayout.db as db
+
+    layout = read_gds(gds)
+    top = one_top_cell(layout, gds)
 
     def region(layer):
-        return db.Region(tops[0].begin_shapes_rec(layout.layer(*layer))).merged()
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
     unit = layout.dbu
     capm, metal3, metal4 = region(CAPM), region(METAL3), region(METAL4)
@@ -348,22 +364,12 @@ class AreaCheck:
 
 def gds_box(gds):
     """Width and height in um of the bounding box of the GDS's one top cell."""
-    import klayout.db as db
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"layout {gds} has {len(tops)} top cells, not one")
-    box = tops[0].dbbox()
+    # The cell lives only as long as its layout, so the layout is kept by name
+    layout = read_gds(gds)
+    top = one_top_cell(layout, gds)
+    box = top.dbbox()
     if box.empty():
-        raise CheckError(f"layout {gds}: top cell {tops[0].name} draws nothing")
+        raise CheckError(f"layout {gds}: top cell {top.name} draws nothing")
     return box.width(), box.height()
 
 
@@ -575,19 +581,9 @@ def guard_ring(gds, cell="csa"):
     net must be the n-well of every pair device and their common source, and
     carry no label but tail, where tail is labelled.
     """
-    try:
-        import klayout.db as db
-    except ImportError:
-        raise CheckError("the klayout module is missing, so the guard ring cannot be checked") from None
+    import klayout.db as db
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"layout {gds} is not a readable GDS ({error})") from None
+    layout = read_gds(gds)
     top = layout.cell(cell)
     if top is None:
         raise CheckError(f"layout {gds} has no cell {cell}")

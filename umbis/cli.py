@@ -254,6 +254,18 @@ def shielding(arguments):
         raise UmbisError(f"{len(misses)} charge gains are outside the charge_gain row")
 
 
+def summarise(comparisons, prefix, what):
+    """Median and worst difference of each kind, and the count past the miss bound."""
+    from umbis import checks
+
+    print()
+    for kind, (median, worst) in checks.error_summary(comparisons).items():
+        print(f"{prefix}{kind:<20} median {median:.2%}, worst {worst.error:+.2%} ({worst.item} at {worst.corner})")
+    misses = [item for item in comparisons if item.missed]
+    print(f"umbis predict: {len(misses)} of {len(comparisons)} {what} by more than {checks.PREDICTION_MISS:.0%}; "
+          "these go on the pending list and do not fail the run")
+
+
 def predict(arguments):
     from umbis import checks
     from umbis import kit as kit_module
@@ -317,12 +329,7 @@ def predict(arguments):
             flag = "  MISS" if item.missed else ""
             print(f"{item.corner:<8} {item.kind:<8} {item.item:<24} {item.predicted:>10.4g} "
                   f"{item.simulated:>10.4g} {item.error:>+8.1%}{flag}")
-        print()
-        for kind, (median, worst) in checks.error_summary(comparisons).items():
-            print(f"{kind:<8} median {median:.2%}, worst {worst.error:+.2%} ({worst.item} at {worst.corner})")
-        misses = [item for item in comparisons if item.missed]
-        print(f"umbis predict: {len(misses)} of {len(comparisons)} figures differ from ngspice by more than "
-              f"{checks.PREDICTION_MISS:.0%}; these go on the pending list and do not fail the run")
+        summarise(comparisons, "", "figures differ from ngspice")
     if extracted:
         # The schematic's figure sits beside the extracted one where the schematic check ran
         schematic = {(item.corner, item.item): item for item in comparisons}
@@ -334,12 +341,7 @@ def predict(arguments):
             flag = "  MISS" if item.missed else ""
             print(f"{item.corner:<8} {item.item:<32} {item.predicted:>10.4g} {item.simulated:>10.4g} "
                   f"{item.error:>+8.1%} {beside.simulated if beside else float('nan'):>10.4g}{flag}")
-        print()
-        for kind, (median, worst) in checks.error_summary(extracted).items():
-            print(f"extracted {kind:<20} median {median:.2%}, worst {worst.error:+.2%} at {worst.corner}")
-        misses = [item for item in extracted if item.missed]
-        print(f"umbis predict: {len(misses)} of {len(extracted)} extracted figures differ from the model by more "
-              f"than {checks.PREDICTION_MISS:.0%}")
+        summarise(extracted, "extracted ", "extracted figures differ from the model")
 
 
 def area(arguments):

@@ -78,6 +78,16 @@ class Spec:
         return self.margins[name].apply(self.rows[name])
 
 
+def _exact(table, keys, where):
+    """The table, refused unless it holds exactly the given keys."""
+    missing = [key for key in keys if key not in table]
+    unknown = sorted(set(table) - set(keys))
+    if missing or unknown:
+        raise SpecError(f"{where} " + (f"misses {', '.join(missing)}" if missing
+                                       else f"has unknown {', '.join(unknown)}"))
+    return table
+
+
 def _table(value, where):
     if not isinstance(value, dict):
         raise SpecError(f"{where} must be a table")
@@ -181,21 +191,11 @@ def load_spec(path=None):
     if bare:
         raise SpecError(f"{path}: binding row {', '.join(bare)} has no margin")
 
-    design = _table(data.get("design"), f"{path}: [design]")
-    missing = [key for key in DESIGN if key not in design]
-    unknown = sorted(set(design) - set(DESIGN))
-    if missing or unknown:
-        raise SpecError(f"{path}: [design] " + (f"misses {', '.join(missing)}" if missing
-                                                 else f"has unknown {', '.join(unknown)}"))
+    design = _exact(_table(data.get("design"), f"{path}: [design]"), DESIGN, f"{path}: [design]")
     if _number(design["branch_floor"], f"{path}: branch_floor") >= 1.0:
         raise SpecError(f"{path}: branch_floor must lie between 0 and 1, not {design['branch_floor']!r}")
 
-    wiring = _table(data.get("wiring"), f"{path}: [wiring]")
-    missing = [net for net in WIRED_NETS if net not in wiring]
-    unknown = sorted(set(wiring) - set(WIRED_NETS))
-    if missing or unknown:
-        raise SpecError(f"{path}: [wiring] " + (f"misses {', '.join(missing)}" if missing
-                                                 else f"has unknown {', '.join(unknown)}"))
+    wiring = _exact(_table(data.get("wiring"), f"{path}: [wiring]"), WIRED_NETS, f"{path}: [wiring]")
     for net in WIRED_NETS:
         if _number(wiring[net], f"{path}: wiring of {net}", positive=False) < 0:
             raise SpecError(f"{path}: wiring of {net} must not be negative")
