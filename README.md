@@ -417,12 +417,14 @@ The restricted run was pinned with `taskset -c 0,1`.
 | c451696 | 2 | 802 s (23 core-minutes of CPU) | 136 s | 606 s |
 | c064c51 | 2 | 2,074 s | 709 s | 1,292 s |
 | bd0c086, with the five faults | 2 | 2,069 s | 712 s | 1,253 s, and 34 s for the faults |
+| a35e0a9, with the five faults | 8 | 1,015 s | 601 s | 323 s, and 29 s for the faults |
+| c91ea63, with the five faults | 8 | 997 s | 569 s | 345 s, and 29 s for the faults |
 
 DRC, LVS, extraction and the LEF check take under 10 s together. The
 searched point of commit c064c51 is a larger circuit than the first cut (it
 has longer mirrors and more units), so its benches take longer, and the
 fault check adds one run for each fault, of the rows it names, which took
-34 s in all on two cores. CI with the faults was not timed on 8 cores. The
+34 s in all on two cores and 29 s on eight. The
 linearity bench grew from 10 to 28 reset cycles on commit 1b430e2, and takes
 24 to 28 s a run at tt in place of 9 to 10 s. The crossing runs of
 doc/csa_crossings.md took 59 s on 8 workers on commit 1b430e2.
