@@ -68,6 +68,13 @@ def schematic(arguments):
     print(f"umbis schematic: wrote {path}")
 
 
+def symbol(arguments):
+    from umbis.blocks.csa.symbol import write_symbol
+
+    path = write_symbol(arguments.out)
+    print(f"umbis symbol: wrote {path}")
+
+
 def layout(arguments):
     # The layout writer is imported only here, so the schematic can be built
     # without Magic's side of the tool.
@@ -481,6 +488,11 @@ def parser():
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
     command.add_argument("--out", type=Path, default=BUILD / "csa.spice", help="netlist to write")
     command.set_defaults(run=schematic)
+
+    command = commands.add_parser("symbol", help="write the CSA's xschem symbol from its pin table")
+    command.add_argument("--out", type=Path, default=BUILD / "csa.sym",
+                         help=f"symbol to write (default {BUILD / 'csa.sym'})")
+    command.set_defaults(run=symbol)
 
     command = commands.add_parser("layout", help="write the CSA layout views from its sizing file")
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
