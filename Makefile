@@ -60,6 +60,12 @@ schematic: $(CSA_DIR)/csa.spice
 $(CSA_DIR)/csa.spice: $(SIZING) $(SOURCES) $(VENV)/.installed
 	$(UMBIS) schematic --sizing $(SIZING) --out $@
 
+.PHONY: symbol
+symbol: $(CSA_DIR)/csa.sym
+
+$(CSA_DIR)/csa.sym: $(SOURCES) $(VENV)/.installed
+	$(UMBIS) symbol --out $@
+
 layout: $(CSA_DIR)/csa.gds
 
 $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $(SIZING) $(SOURCES) $(VENV)/.installed
