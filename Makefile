@@ -23,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut size predict area schematic layout csa check clean
+.PHONY: venv lut size predict area schematic symbol layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -60,7 +60,6 @@ schematic: $(CSA_DIR)/csa.spice
 $(CSA_DIR)/csa.spice: $(SIZING) $(SOURCES) $(VENV)/.installed
 	$(UMBIS) schematic --sizing $(SIZING) --out $@
 
-.PHONY: symbol
 symbol: $(CSA_DIR)/csa.sym
 
 $(CSA_DIR)/csa.sym: $(SOURCES) $(VENV)/.installed
@@ -107,13 +106,13 @@ predict: venv schematic
 # ----------------------------------------------------------------------------
 
 # The shielding check reads the sign-off's extracted netlist, so it runs after it.
-csa: venv schematic layout
+csa: venv schematic symbol layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
-check: venv schematic layout
+check: venv schematic symbol layout
 	@$(PY) -m pytest tests/; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
