@@ -97,6 +97,20 @@ predict: venv schematic
 	$(UMBIS) predict --check --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+# The datasheet of the last sign-off run, re-plotted from the data committed
+# under doc/figures/. SIGNOFF_RUN names the commit of that run, and
+# `umbis datasheet --measure` reruns the ngspice part.
+SIGNOFF_VALUES ?= build/signoff/csa/spec/values.csv
+SIGNOFF_RUN    ?= $(shell git rev-parse --short=7 HEAD)
+
+.PHONY: datasheet
+datasheet: venv layout
+	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 

@@ -473,6 +473,25 @@ def size(arguments):
     print(f"umbis size: wrote {arguments.out} and {arguments.report}")
 
 
+def datasheet(arguments):
+    from umbis.blocks.csa import datasheet as sheet
+
+    run = sheet.run_name(arguments.commit, arguments.values)
+    check_output_file(arguments.out, "--out")
+    check_output_folder(arguments.figures, "--figures")
+    sheet.read_run(arguments.values)
+    if arguments.measure:
+        if arguments.workers < 1:
+            raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+        check_output_folder(arguments.data, "--data")
+        for path in sheet.measure(arguments.values.parent.parent, run, arguments.netlist, data=arguments.data,
+                                  workers=arguments.workers):
+            print(f"umbis datasheet: wrote {path}")
+    for path in sheet.generate(arguments.values, run, arguments.out, arguments.figures, arguments.gds,
+                               data=arguments.data):
+        print(f"umbis datasheet: wrote {path}")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -580,6 +599,23 @@ def parser():
     command.add_argument("--build", type=Path, default=Path("build/size"),
                          help="folder of the narrow tables and ngspice runs (default build/size)")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("datasheet", help="write the CSA datasheet from a sign-off run")
+    command.add_argument("--values", type=Path, default=Path("build/signoff/csa/spec/values.csv"),
+                         help="the run's values.csv (default build/signoff/csa/spec/values.csv)")
+    command.add_argument("--run", dest="commit", default=None,
+                         help="commit of the run (default: from its report.json)")
+    command.add_argument("--gds", type=Path, default=BUILD / "csa.gds", help="the layout the run signed off")
+    command.add_argument("--out", type=Path, default=Path("doc/csa_datasheet.rst"), help="datasheet to write")
+    command.add_argument("--figures", type=Path, default=Path("doc/figures"), help="folder for the pictures")
+    command.add_argument("--data", type=Path, default=Path("doc/figures"),
+                         help="folder of the measured data files (default doc/figures)")
+    command.add_argument("--measure", action="store_true",
+                         help="rerun the peaking sweep, noise spectrum and reset sweep on the run's extracted netlist")
+    command.add_argument("--netlist", type=Path, default=None,
+                         help="extracted netlist for --measure (default: netlists/csa.spice of the run)")
+    command.add_argument("--workers", type=int, default=2, help="ngspice runs at once for --measure (default 2)")
+    command.set_defaults(run=datasheet)
 
     return root
 
