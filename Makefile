@@ -105,15 +105,16 @@ predict: venv schematic
 # Datasheet
 # ----------------------------------------------------------------------------
 
-# The datasheet of the last sign-off run, re-plotted from the data committed
-# under doc/figures/. SIGNOFF_RUN names the commit of that run, and
-# `umbis datasheet --measure` reruns the ngspice part.
+# The datasheet of the last sign-off run (make csa), with the peaking sweep,
+# noise spectrum and reset sweep rerun on its extracted netlist. SIGNOFF_RUN
+# names the commit that run was made on. `umbis datasheet` without
+# --measure only re-plots the data committed under doc/figures/.
 SIGNOFF_VALUES ?= build/signoff/csa/spec/values.csv
 SIGNOFF_RUN    ?= $(shell git rev-parse --short=7 HEAD)
 
 .PHONY: datasheet
 datasheet: venv layout
-	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN)
+	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN) --measure --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -37,6 +37,7 @@ and a non-zero exit.
 | Subcommand | What it does |
 |---|---|
 | `umbis schematic` | Writes the CSA netlist build/csa/csa.spice from the sizing file. |
+| `umbis symbol` | Writes the xschem symbol build/csa/csa.sym from the pin table (`make symbol`). |
 | `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
 | `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
@@ -396,7 +397,7 @@ The table lists the folders.
 |---|---|
 | umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, the floorplan parts and band placement that every block uses, command line |
 | umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs, hand-form figures, model, sizing search and square-law sizing |
-| blocks/csa/ | spec.toml, and sizing.json and sizing_report.md, which `umbis size` generates; first_cut.json and first_cut.md, the first gm/ID pass and the reasons for its sizes |
+| blocks/csa/ | spec.toml, and sizing.json and sizing_report.md, which `umbis size` generates; first_cut.json and first_cut.md, the first gm/ID pass and the reasons for its sizes; the views csa.sym and csa.lef |
 | benches/csa/ | ngspice testbenches of the specification, the linearity post script and the loop command |
 | benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
