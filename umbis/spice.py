@@ -82,11 +82,11 @@ def fet_header(process, temp, kit_name=DEFAULT_KIT):
 # One run
 # ----------------------------------------------------------------------------
 
-def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None):
+def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None, osdi=None):
     """Runs a bench deck at one corner and returns its printed figures.
 
     With a seed, the corner's mismatch section is taken and ngspice draws its
-    mismatch from that seed.
+    mismatch from that seed. osdi names a compiled Verilog-A model to load.
     """
     deck = Path(deck)
     netlist = Path(netlist)
@@ -101,21 +101,29 @@ def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None):
     text = "\n".join([title, header, f".include {netlist.resolve()}", rest])
     text = text.replace("{vdd}", f"{corner.vdd:g}")
     output = run_text(text, f"{deck.name} at {corner.name}", folder,
-                      prefix=f"umbis_{deck.stem}_{corner.name}_", seconds_limit=seconds_limit)
+                      prefix=f"umbis_{deck.stem}_{corner.name}_", seconds_limit=seconds_limit, osdi=osdi)
     return parse_figures(output, f"{deck.name} at {corner.name}")
 
 
-def run_text(text, where, folder=None, prefix="umbis_", seconds_limit=600):
+def run_text(text, where, folder=None, prefix="umbis_", seconds_limit=600, osdi=None):
     """Runs one deck in its own folder on one thread and returns ngspice's output."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
+    if osdi is not None and not Path(osdi).is_file():
+        raise SpiceError(f"compiled model {osdi} does not exist")
 
     # A run folder made here is removed after a clean run and kept after a
     # failed one, so its log can be read.
     own_folder = folder is None
     folder = Path(folder or tempfile.mkdtemp(prefix=prefix))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    # ngspice 45 loads a compiled model from the start-up file with osdi,
+    # before the deck is read. It refuses pre_osdi there, which works only
+    # inside a control block.
+    init = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    if osdi is not None:
+        init += f"osdi {Path(osdi).resolve()}\n"
+    (folder / ".spiceinit").write_text(init)
     (folder / "deck.sp").write_text(text)
 
     try:
