@@ -473,6 +473,19 @@ def size(arguments):
     print(f"umbis size: wrote {arguments.out} and {arguments.report}")
 
 
+def veriloga(arguments):
+    from umbis.blocks.csa import veriloga as method
+
+    check_output_file(arguments.out, "--out")
+    run = method.run_name(arguments.commit, arguments.values)
+    found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist)
+    write_text_atomically(arguments.out, method.model_text(found, sources, run))
+    print(f"umbis veriloga: Cf {found.cf * 1e15:.2f} fF, poles {found.f1 / 1e3:.1f} kHz and "
+          f"{found.f2 / 1e6:.2f} MHz, knees {found.swing_rise:.3f} and {found.swing_fall:.3f} V, "
+          f"noise fit {sources.fitted_enc:.1f} e- against {sources.spectrum_enc:.1f} e- of the spectrum")
+    print(f"umbis veriloga: wrote {arguments.out} from the run of {run}")
+
+
 def parser():
     root = argparse.ArgumentParser(prog="umbis", description="Area-first sizing of SKY130 analog front ends.")
     commands = root.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -580,6 +593,20 @@ def parser():
     command.add_argument("--build", type=Path, default=Path("build/size"),
                          help="folder of the narrow tables and ngspice runs (default build/size)")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("veriloga", help="write the CSA's Verilog-A model from a sign-off run's tt figures")
+    command.add_argument("--values", type=Path, default=Path("build/signoff/csa/spec/values.csv"),
+                         help="the run's values.csv, with its bench folders beside it "
+                              "(default build/signoff/csa/spec/values.csv)")
+    command.add_argument("--run", dest="commit", default=None, help="commit of the run (default: from its report.json)")
+    command.add_argument("--spectrum", type=Path, default=None,
+                         help="tt noise spectrum of the extracted netlist (default: run the noise bench's "
+                              ".noise on the run's netlists/csa.spice)")
+    command.add_argument("--netlist", type=Path, default=None,
+                         help="extracted netlist for the spectrum (default: the run's netlists/csa.spice)")
+    command.add_argument("--out", type=Path, default=Path("blocks/csa/csa.va"),
+                         help="model to write (default blocks/csa/csa.va)")
+    command.set_defaults(run=veriloga)
 
     return root
 
