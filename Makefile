@@ -97,6 +97,29 @@ predict: venv schematic
 	$(UMBIS) predict --check --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+# The model is written from the tt figures of the sign-off run in
+# build/signoff/csa, which must be a run of RUN (default: the checked-out
+# commit). model-compare runs the committed model beside that run's
+# extracted netlist.
+.PHONY: veriloga model-compare
+RUN ?= $(shell git rev-parse --short HEAD 2>/dev/null)
+
+veriloga: venv
+	$(UMBIS) veriloga --values build/signoff/csa/spec/values.csv --run $(RUN) --out blocks/csa/csa.va
+	@mkdir -p $(CSA_DIR)
+	openvaf blocks/csa/csa.va -o $(CSA_DIR)/csa.osdi
+
+$(CSA_DIR)/csa.osdi: blocks/csa/csa.va
+	@mkdir -p $(CSA_DIR)
+	openvaf $< -o $@
+
+model-compare: venv $(CSA_DIR)/csa.osdi
+	$(PY) benches/csa/model_compare.py --osdi $(CSA_DIR)/csa.osdi --netlist build/signoff/csa/netlists/csa.spice
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
