@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import functools
 import importlib.util
 import json
 import math
@@ -37,11 +38,11 @@ ROWS = {
 CHARGE_BENCH_FC = 10
 IBIAS_A         = 1e-6
 RANGE_TOLERANCE = 0.02
-SHARPNESS       = (1.0, 30.0)
 
-# Frequency bands of the fits
+# Ranges of the fits
 NOISE_FIT_HZ = (NOISE_BAND[0], 1e7)
 RESET_FIT_HZ = (1e3, 1e7)
+SHARPNESS    = (1.0, 30.0)
 
 # Model constants, which no sign-off figure sets
 RST_THRESHOLD_V = 0.6
@@ -58,6 +59,7 @@ class VerilogAError(UmbisError):
     pass
 
 
+@functools.cache
 def bench_module(name):
     """One of the Python benches of benches/csa, loaded from its file."""
     path = BENCHES / f"{name}.py"
@@ -198,9 +200,9 @@ def read_spectrum(path):
         raise VerilogAError(f"{path}: the frequencies must rise from above zero over at least 10 points")
     if np.any(density <= 0):
         raise VerilogAError(f"{path}: a noise density is not above zero")
-    low, high = NOISE_FIT_HZ
+    low, high = NOISE_BAND
     if frequencies[0] > low * 1.001 or frequencies[-1] < high * 0.999:
-        raise VerilogAError(f"{path} does not span {low:g} to {high:g} Hz")
+        raise VerilogAError(f"{path} does not span the noise bench's {low:g} to {high:g} Hz")
     return frequencies, density
 
 
@@ -268,11 +270,17 @@ def soft_limit(step, swing, sharpness):
     return step / (1 + (abs(step) / swing) ** sharpness) ** (1 / sharpness)
 
 
-def knee_at(peaks, slope, sharpness, target):
+def limited_peaks(charges, slope, swing, sharpness, start):
+    """The model's rises for each charge from a baseline start volts from the limit's centre."""
+    rest = soft_limit(start, swing, sharpness)
+    return {charge: soft_limit(start + slope * charge, swing, sharpness) - rest for charge in charges}
+
+
+def knee_at(peaks, slope, sharpness, target, start=0.0):
     """Knee swing in volts whose peaks cross the bench's 2 % at the target charge."""
 
     def excess(swing):
-        model = {charge: soft_limit(slope * charge, swing, sharpness) for charge in peaks}
+        model = limited_peaks(peaks, slope, swing, sharpness, start)
         return min(crossing(model), 10 * max(peaks)) - target
 
     # A fully saturated sweep is flat and so lies on its own line, which
@@ -288,16 +296,17 @@ def knee_at(peaks, slope, sharpness, target):
     return None
 
 
-def knee(peaks, slope, sign):
+def knee(peaks, slope, sign, start=0.0):
     """Knee swing, sharpness, crossing and deviation of one charge sign.
 
     The knee puts the model's 2 % crossing at the run's, and the sharpness
-    gives the run's deviation from 1 to 30 fC.
+    gives the run's deviation from 1 to 30 fC. start is the baseline after
+    reset, in volts towards this sign's limit.
     """
     linearity = bench_module("linearity")
     target = crossing(peaks)
     if not math.isfinite(target):
-        raise VerilogAError(f"the {sign} peaks stay within {RANGE_TOLERANCE:.0%} of their line up to "
+        raise VerilogAError(f"the {sign} peaks stay within {RANGE_TOLERANCE * 100:g} % of their line up to "
                             f"{max(peaks)} fC, so no knee can be set from them")
     try:
         deviation = linearity.deviation(peaks)
@@ -307,26 +316,27 @@ def knee(peaks, slope, sign):
         raise VerilogAError(f"the {sign} peaks lie exactly on their line up to 30 fC")
 
     def excess(sharpness):
-        swing = knee_at(peaks, slope, sharpness, target)
+        swing = knee_at(peaks, slope, sharpness, target, start)
         if swing is None:
             raise VerilogAError(f"no knee between 1 mV and 100 V gives the {sign} crossing at {target:.2f} fC")
-        model = {charge: soft_limit(slope * charge, swing, sharpness) for charge in peaks}
+        model = limited_peaks(peaks, slope, swing, sharpness, start)
         return math.log(linearity.deviation(model) / deviation)
 
     low, high = SHARPNESS
     if excess(low) * excess(high) > 0:
         raise VerilogAError(f"no sharpness from {low:g} to {high:g} gives the {sign} deviation of {deviation:.3g} %")
     sharpness = brentq(excess, low, high, xtol=1e-6, rtol=1e-8)
-    return knee_at(peaks, slope, sharpness, target), sharpness, target, deviation
+    return knee_at(peaks, slope, sharpness, target, start), sharpness, target, deviation
 
 
-def effective_capacitance(gain, swing, sharpness):
+def effective_capacitance(gain, swing, sharpness, start=0.0):
     """C of the step Q/C that the rising limit compresses to the charge bench's gain."""
     charge = CHARGE_BENCH_FC * 1e-15
     target = gain * 1e12
 
     def excess(capacitance):
-        return soft_limit(charge / capacitance, swing, sharpness) / charge - target
+        rise = limited_peaks([charge], 1 / capacitance, swing, sharpness, start)[charge]
+        return rise / charge - target
 
     return brentq(excess, 0.5 / target, 2 / target, xtol=1e-24, rtol=1e-12)
 
@@ -441,13 +451,15 @@ def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, sp
 
     # The knees and the effective capacitance depend on each other only
     # through the small compression at the charge bench's 10 fC, so a few
-    # rounds settle them.
+    # rounds settle them. Every charge starts from the baseline after reset,
+    # which the pedestal has moved towards the electrons' limit.
+    start = pedestal_mv * 1e-3
     capacitance = 1e-15 / (gain * 1e-3)
     for _ in range(2):
         slope = 1e-15 / capacitance
-        swing_rise, sharp_rise, range_rise, _ = knee(peaks, slope, "electron")
-        swing_fall, sharp_fall, range_fall, hole_deviation = knee(hole_peaks, slope, "hole")
-        capacitance = effective_capacitance(gain, swing_rise, sharp_rise)
+        swing_rise, sharp_rise, range_rise, _ = knee(peaks, slope, "electron", start)
+        swing_fall, sharp_fall, range_fall, hole_deviation = knee(hole_peaks, slope, "hole", -start)
+        capacitance = effective_capacitance(gain, swing_rise, sharp_rise, start)
 
     # With a loop of DC gain a0, OUT steps by Q / (Cf + (Cf + Cdet) / a0).
     cf = (capacitance - DETECTOR_F / a0) / (1 + 1 / a0)
@@ -657,7 +669,7 @@ def model_text(found, sources, run):
 # Model file parameters, read back
 # ----------------------------------------------------------------------------
 
-PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*(\S+)")
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)")
 
 
 def model_parameters(path):
