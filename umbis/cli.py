@@ -477,8 +477,8 @@ def veriloga(arguments):
     from umbis.blocks.csa import veriloga as method
 
     check_output_file(arguments.out, "--out")
-    run = method.run_name(arguments.commit, arguments.values)
     found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist)
+    run = method.run_name(arguments.commit, arguments.values)
     write_text_atomically(arguments.out, method.model_text(found, sources, run))
     print(f"umbis veriloga: Cf {found.cf * 1e15:.2f} fF, poles {found.f1 / 1e3:.1f} kHz and "
           f"{found.f2 / 1e6:.2f} MHz, knees {found.swing_rise:.3f} and {found.swing_fall:.3f} V, "
