@@ -111,14 +111,14 @@ def main():
                 note = f"{share:+11.2%}"
                 if abs(share) > LIMIT:
                     failed.append(label)
-                    note += "  over 5 %"
+                    note += f"  over {LIMIT * 100:g} %"
             else:
                 note = f"{'':>11}  not judged"
             print(f"{label:<16} {unit:<6} {extracted:>11.5g} {model:>11.5g} {note}")
 
     if failed:
-        sys.exit(f"model_compare.py: {', '.join(failed)} differ by more than {LIMIT:.0%}")
-    print(f"model_compare.py: every judged figure within {LIMIT:.0%}")
+        sys.exit(f"model_compare.py: {', '.join(failed)} differ by more than {LIMIT * 100:g} %")
+    print(f"model_compare.py: every judged figure within {LIMIT * 100:g} %")
 
 
 if __name__ == "__main__":
