@@ -117,6 +117,27 @@ datasheet: venv layout
 	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN) --measure --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+# The model is written from the tt figures of the same sign-off run as the
+# datasheet. model-compare runs the committed model beside that run's
+# extracted netlist.
+.PHONY: veriloga model-compare
+
+veriloga: venv
+	$(UMBIS) veriloga --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN) --out blocks/csa/csa.va
+	@mkdir -p $(CSA_DIR)
+	openvaf blocks/csa/csa.va -o $(CSA_DIR)/csa.osdi
+
+$(CSA_DIR)/csa.osdi: blocks/csa/csa.va
+	@mkdir -p $(CSA_DIR)
+	openvaf $< -o $@
+
+model-compare: venv $(CSA_DIR)/csa.osdi
+	$(PY) benches/csa/model_compare.py --osdi $(CSA_DIR)/csa.osdi --netlist build/signoff/csa/netlists/csa.spice
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
