@@ -42,7 +42,7 @@ def run_folder(tmp_path, values=None):
         target = spec / place
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, target)
-    (spec / "values.csv").write_text(values if values is not None else (CASES / "csa_values.csv").read_text())
+    (spec / "values.csv").write_text(values if values is not None else (CASES / "csa_values_c91ea63.csv").read_text())
     return spec / "values.csv"
 
 
@@ -66,7 +66,7 @@ def test_model_names_its_generator_and_run():
 
 
 def values_text(drop=None, replace=None):
-    lines = (CASES / "csa_values.csv").read_text().splitlines(keepends=True)
+    lines = (CASES / "csa_values_c91ea63.csv").read_text().splitlines(keepends=True)
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     if replace:
@@ -277,7 +277,7 @@ def test_ranges_match_the_run(typical, compiled, tmp_path):
     linearity = veriloga.bench_module("linearity")
     run_model("linearity", typical, compiled, tmp_path)
     figures = linearity.figures(tmp_path)
-    values = veriloga.read_values(CASES / "csa_values.csv")
+    values = veriloga.read_values(CASES / "csa_values_c91ea63.csv")
     electrons, holes = veriloga.read_peaks(CASES / "csa_linearity_tt_run.txt")
     assert figures["range_fc"] == values["input_range"] == linearity.input_range(electrons)
     assert figures["range_holes_fc"] == linearity.input_range(holes)
