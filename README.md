@@ -470,13 +470,15 @@ sweeps the sizing's 8 device kinds at the five corners and checks all five.
 | CI check, `pytest tests/test_model.py` | 2 | 57 s | 1.3 core-minutes |
 | `make predict` with the tables swept afresh | 8 | 28 s | 1.2 core-minutes |
 
-`make size` was timed three times on commit 09dd53b, pinned to six cores
-with `taskset -c 0-5` (the search's five worker processes and the main
+`make size` was timed three times on commit 73fb050, pinned to six cores
+with `taskset -c 2-7` (the search's five worker processes and the main
 one), each run from blocks/csa/spec.toml to the sizing and its report,
-with the area front and the square-law comparison. The three runs wrote the
-same sizing, and the same report but for the file names in it. The full
-tables of `make lut` were there already.
+with the area front and the square-law comparison, in a fresh clone after
+`make lut`. All three runs wrote exactly the committed blocks/csa/sizing.json
+and blocks/csa/sizing_report.md. Commit 09dd53b, before the model's
+mismatch and wiring terms, took a median of 583 s and 28.6 core-minutes on
+the same six cores.
 
-| Run | Cores | Wall time (median of 3) | CPU time (median of 3) | Peak memory of the main process |
+| Run | Cores | Wall time (median of 3) | CPU time (median of 3) | Peak memory of the largest process |
 |---|---|---|---|---|
-| `umbis size` | 6 | 583 s (553 to 629 s) | 28.6 core-minutes | 0.77 GB |
+| `umbis size` | 6 | 511 s (479 to 531 s) | 23.9 core-minutes | 0.70 GB |
