@@ -164,11 +164,6 @@ def test_finger_pitch_follows_length():
     assert long.columns[-1] - long.columns[0] == pytest.approx(4 * 2.29)
 
 
-def test_interleaved_gates_are_refused():
-    with pytest.raises(ValueError, match="interleaved"):
-        Mos("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15, 2)
-
-
 def test_unknown_model_is_refused():
     with pytest.raises(ValueError, match="nokit"):
         Mos("nokit_nfet", 1.0, 1.0, 1)

@@ -32,6 +32,8 @@ SPINE_WIDTH    = 0.4
 STUB_WIDTH     = 0.2
 FINGER_VIA_L   = 0.45
 GATE_ASIDE     = 0.8
+TIE_OFFSET     = 0.27
+TIE_WIDTH      = 0.23
 STUB_CLEARANCE = 0.62
 M3_SPACE       = 0.3
 EMPTY_CHANNEL  = 1.3
@@ -123,6 +125,29 @@ class MosPart(Part):
         if any(gate.via[0] == "aside" for gate in gates):
             self.extent = self.extent.union(Box(mos.columns[0] - GATE_ASIDE - 0.16, mos.core.y0,
                                                 mos.core.x0, mos.core.y1))
+        if mos.interleaved:
+            self._check_interleaved()
+            self.extent = self.extent.union(Box(self.tie_x - TIE_WIDTH / 2, mos.core.y0, mos.core.x0, mos.core.y1))
+
+    def _check_interleaved(self):
+        mos, where = self.mos, f"{self.name}: L = {self.mos.l:g} um with {self.mos.nf} fingers"
+        if any(mode.startswith("strap") for mode in self.modes):
+            raise LayoutError(f"{where} has gate rails on both sides, so no column can be strapped to the ring")
+        if len(self.gates) != 1 or (self.gates[0].first, self.gates[0].last) != (0, mos.nf - 1):
+            raise LayoutError(f"{where} takes one gate net over every finger")
+        if self.gates[0].via[0] == "aside":
+            raise LayoutError(f"{where} keeps the place beside the first column for the rail tie")
+
+    @property
+    def tie_x(self) -> float:
+        """Centre of the m1 tie that joins the two gate rails, clear of the first column's via pad."""
+        return self.mos.columns[0] - TIE_OFFSET - TIE_WIDTH / 2
+
+    def _rail(self, canvas: Canvas, gy: float, side: str, left: float, right: float):
+        if side == "top":
+            canvas.paint("m1", Box(left, gy - 0.115, right, gy + 0.215))
+        else:
+            canvas.paint("m1", Box(left, gy - 0.215, right, gy + 0.115))
 
     def draw(self, canvas: Canvas, x: float, y: float, ring: Box | None) -> list[Pin]:
         mos = self.mos
@@ -160,18 +185,33 @@ class MosPart(Part):
                 via_x = columns[index] - GATE_ASIDE
             else:
                 via_x = columns[index]
-            left = min(fingers[gate.first] - mos.gate_pad_half, via_x - 0.16)
-            right = max(fingers[gate.last] + mos.gate_pad_half, via_x + 0.16)
-            if outward > 0:
-                canvas.paint("m1", Box(left, gy - 0.115, right, gy + 0.215))
+            if mos.interleaved:
+                self._tie(canvas, x, y, fingers, gate.side)
+                contacted = [index for index in range(mos.nf) if gate.side in mos.contact_sides(index)]
+                first, last = contacted[0], contacted[-1]
             else:
-                canvas.paint("m1", Box(left, gy - 0.215, right, gy + 0.115))
+                first, last = gate.first, gate.last
+            left = min(fingers[first] - mos.gate_pad_half, via_x - 0.16)
+            right = max(fingers[last] + mos.gate_pad_half, via_x + 0.16)
+            if mos.interleaved:
+                left = x + self.tie_x - TIE_WIDTH / 2
+            self._rail(canvas, gy, gate.side, left, right)
             # The via pad lines up with the inner edge of the strip to leave no notch in m1
             centre = gy + 0.045 * outward
             canvas.via("via1", via_x, centre, lower=(0.32, 0.32))
             if kind != "join":
                 pins.append(Pin(gate.net, via_x, centre, outward > 0))
         return pins
+
+    def _tie(self, canvas: Canvas, x: float, y: float, fingers: list[float], side: str):
+        """The rail of the fingers contacted away from the gate via, and the tie from it to the via's rail."""
+        mos = self.mos
+        other = "bottom" if side == "top" else "top"
+        contacted = [index for index in range(mos.nf) if other in mos.contact_sides(index)]
+        left = x + self.tie_x - TIE_WIDTH / 2
+        self._rail(canvas, y + mos.gate_y(other), other, left, fingers[contacted[-1]] + mos.gate_pad_half)
+        low, high = y + mos.gate_y("bottom") - 0.215, y + mos.gate_y("top") + 0.215
+        canvas.paint("m1", Box(left, low, left + TIE_WIDTH, high))
 
 
 class FollowerPart(Part):

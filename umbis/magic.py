@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from umbis.kit import MIM_CAP, NFET_LVT, NFET_NATIVE, PFET_LVT
@@ -218,19 +219,40 @@ class Mos:
     def __post_init__(self):
         if self.model not in GATE_TO_POLYCONT:
             raise ValueError(f"no generator geometry for {self.model}")
+        if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
+            raise ValueError(f"{self.model}: {self.nf!r} fingers; the generator takes a whole number from 1")
         if self.w < 0.42 - 1e-9:
             raise ValueError(f"{self.model}: finger width {self.w} um is below 0.42 um")
-        if self.nf > 1 and self.l < MIN_INTERLEAVE_L:
-            raise ValueError(f"{self.model}: L = {self.l} um with {self.nf} fingers needs interleaved gate contacts")
 
     @property
     def generator(self) -> str:
         return self.model
 
+    @property
+    def interleaved(self) -> bool:
+        """Below MIN_INTERLEAVE_L the generator contacts the fingers in turn at the bottom and the top."""
+        return self.nf > 1 and self.l < MIN_INTERLEAVE_L
+
+    @property
+    def top_contact(self) -> bool:
+        return self.topc or self.interleaved
+
+    @property
+    def bottom_contact(self) -> bool:
+        return self.botc or self.interleaved
+
+    def contact_sides(self, finger: int) -> tuple[str, ...]:
+        """Sides on which one finger's gate has a poly contact; interleaving starts at the bottom."""
+        if not 0 <= finger < self.nf:
+            raise ValueError(f"{self.model}: no finger {finger} in {self.nf}")
+        if self.interleaved:
+            return ("bottom",) if finger % 2 == 0 else ("top",)
+        return tuple(side for side, drawn in (("top", self.topc), ("bottom", self.botc)) if drawn)
+
     def params(self, **extra) -> dict:
         values = {
             "w": f"{self.w:g}", "l": f"{self.l:g}", "nf": self.nf, "m": 1,
-            "guard": int(self.guard), "topc": int(self.topc), "botc": int(self.botc),
+            "guard": int(self.guard), "topc": int(self.top_contact), "botc": int(self.bottom_contact),
             "diffcov": 100, "polycov": 100, "viasrc": 100, "viadrn": 100, "viagate": 100,
             "full_metal": 1,
         }
@@ -241,7 +263,9 @@ class Mos:
     def half_gate(self) -> float:
         half = self.l / 2
         if self.nf > 1:
-            half = max(half, MIN_EFFECTIVE_L[self.model] / 2)
+            # Magic rounds the stretched half length of 0.0925 um up to 0.095 um
+            stretched = math.ceil(MIN_EFFECTIVE_L[self.model] / 2 / GRID - 1e-6) * GRID
+            half = max(half, stretched)
         return half
 
     @property
@@ -264,7 +288,7 @@ class Mos:
     @property
     def diff_y(self) -> float:
         """Centre of the diffusion in cell coordinates."""
-        return -(self._top(self.topc) - self._top(self.botc)) / 2
+        return -(self._top(self.top_contact) - self._top(self.bottom_contact)) / 2
 
     @property
     def columns(self) -> list[float]:
@@ -287,7 +311,8 @@ class Mos:
     @property
     def core(self) -> Box:
         half = self.core_width / 2
-        return Box(-half, self.diff_y - self._top(self.botc), half, self.diff_y + self._top(self.topc))
+        return Box(-half, self.diff_y - self._top(self.bottom_contact), half,
+                   self.diff_y + self._top(self.top_contact))
 
     @property
     def diffusion(self) -> Box:

@@ -16,7 +16,7 @@ from umbis.floorplan import (
     capacities, check_spill, clear_views, fill, render, two_sided, units, write_views,
 )
 from umbis.kit import NFET_LVT, NFET_NATIVE, PFET_LVT, XHIGH_0P35
-from umbis.magic import Box, Canvas, MimCap, Mos, PolyResistor, area_um2, snap
+from umbis.magic import MIN_INTERLEAVE_L, Box, Canvas, MimCap, Mos, PolyResistor, area_um2, snap
 
 CELL = "csa"
 PINS = ("IN", "OUT", "VREF", "IBIAS", "RST", "VDD", "VSS")
@@ -37,6 +37,9 @@ ROLE_MODELS = {
 }
 RESISTOR_MODEL = XHIGH_0P35
 
+# Roles drawn without straps to the ring, so both gate rails fit
+INTERLEAVED_ROLES = ("ncasc", "pcasc")
+
 # Capacitor row spacing (um)
 CAP_GAP   = 3.4
 CAP_STRIP = 0.4
@@ -53,6 +56,9 @@ def floorplan_devices(sizing: CsaSizing) -> dict[str, Transistor]:
     for role, device in devices.items():
         if device.model != ROLE_MODELS[role]:
             raise LayoutError(f"devices.{role}: the floorplan draws {role} as {ROLE_MODELS[role]}, not {device.model}")
+        if role not in INTERLEAVED_ROLES and device.nf * device.count > 1 and device.l < MIN_INTERLEAVE_L:
+            raise LayoutError(f"devices.{role}: L = {device.l:g} um needs interleaved gate contacts, which the "
+                              f"floorplan draws only for {' and '.join(INTERLEAVED_ROLES)}")
     resistor = sizing.reset_resistor
     if resistor is None:
         raise LayoutError("the floorplan needs a reset resistor, and the sizing chose none")
