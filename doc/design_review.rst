@@ -103,7 +103,7 @@ by its row in signoff/pending.
      - Breaks CI, since an uncaught fault fails the run.
      - Both patches act on the step from sizing.json to devices, and a fault
        predicted or found not to be caught is listed with its figure.
-     - Pending until the faults are built (umbis:csa-faults).
+     - Section 6 gives each fault's result. Both are caught.
    * - 9
      - A long NMOS switch of 0.42 by 8 um injects about 7 fC, a 70 mV
        pedestal in the direction of the signal.
@@ -319,7 +319,9 @@ The four faults of the specification are planted by the patches in
 tests/faults/ and run by the sign-off's fault check (signoff/csa.toml). The
 figures come from `signoff run signoff/csa.toml --only faults` on the
 working tree of commit c064c51 with the fault entries added, whose design
-is the one of commit 6e6a267.
+is the one of commit 6e6a267, and for short_cascode from the same run on
+commit 2969078, after the floorplan learned to draw short multi-finger
+gates.
 
 .. list-table::
    :header-rows: 1
@@ -337,17 +339,16 @@ is the one of commit 6e6a267.
        corners, and LVS reports 188.24 um2 in the layout against 94.09 um2
        in the schematic for each square.
    * - short_cascode
-     - The cascodes take the shortest length that the kit and the floorplan
-       allow: 0.35 um for pcasc, the kit's minimum, and 0.26 um for ncasc,
-       because the floorplan draws no multi-finger nfet_01v8_lvt shorter
-       than that (the kit's minimum is 0.15 um).
+     - The cascodes take the kit's minimum length, 0.15 um for ncasc and
+       0.35 um for pcasc. The floorplan draws the eight fingers of ncasc
+       with gate contacts alternating top and bottom and both gate rails
+       tied on metal1.
      - spec:dc_gain
-     - Not caught, and listed as csa:faults:short_cascode. The extracted
-       open-loop gain falls from 57.2 dB to 50.27 dB at ff_hot but stays
-       above 50 dB, because the search holds dc_gain with 6 dB. On the
-       schematic the gain with 0.15 um ncasc (drawn by no floorplan) falls
-       to 38.7 dB at ss_cold. The model does not settle on that design. The
-       design is not weakened to catch the fault.
+     - Caught: the extracted open-loop gain falls from 57.2 to 59.6 dB to
+       37.56 to 46.21 dB over the corners (37.56 dB at ss_cold, 43.06 dB at
+       ff_hot). The patched layout passes DRC and LVS. The model does not
+       settle on that design at tt, ss_cold and ff_cold, and gives 46.41 dB
+       at ss_hot and 42.49 dB at ff_hot.
    * - half_tail
      - The step from sizing.json to devices halves the tail's units.
      - spec:enc

@@ -83,8 +83,7 @@ are the project's own items, which `signoff` does not judge. No release is
 cut while the list holds a row.
 
 The CSA as sized by `umbis size` meets every binding row after extraction,
-and the sign-off run on commit 6e6a267 ends in SIGNOFF PASS at 6,188 um2. It
-is not released, because the planted fault short_cascode is not caught.
+and the sign-off run on commit 6e6a267 ends in SIGNOFF PASS at 6,188 um2.
 blocks/csa/sizing_report.md gives the model's figures and what binds each
 size, doc/design_review.rst the review findings and their
 cover, doc/csa_crossings.md the benches at the corner crossings and
@@ -95,11 +94,9 @@ The sign-off's fault check plants the four faults of the specification from
 the patches in tests/faults/ in a copy of the project and expects each to
 fail its item: doubled_cf (spec:charge_gain and lvs), short_cascode
 (spec:dc_gain), half_tail (spec:enc) and no_guard_ring (`umbis
-guard-ring`). short_cascode is not caught, because the searched point holds
-the open-loop gain 6 dB above its limit and the floorplan cannot shorten
-ncasc below 0.26 um; it stays in signoff/pending as csa:faults:short_cascode
-with its figure, so the sign-off ends in SIGNOFF OPEN. doc/design_review.rst,
-Section 6, gives each fault's figure.
+guard-ring`). Every one is caught. short_cascode needs ncasc at the kit's
+0.15 um with eight fingers, which the floorplan draws with interleaved gate
+contacts. doc/design_review.rst, Section 6, gives each fault's figure.
 
 The kit's Magic technology file lets metal4 over a MIM's top plate couple to
 the bottom plate's metal3, which the top plate shields in the device. The
