@@ -135,17 +135,19 @@ $(CSA_DIR)/csa.osdi: blocks/csa/csa.va
 	openvaf $< -o $@
 
 model-compare: venv $(CSA_DIR)/csa.osdi
-	$(PY) benches/csa/model_compare.py --osdi $(CSA_DIR)/csa.osdi --netlist build/signoff/csa/netlists/csa.spice
+	$(PY) benches/csa/model_compare.py --osdi $(CSA_DIR)/csa.osdi --netlist build/signoff/csa/netlists/csa.spice --workers $(WORKERS)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-# The shielding check reads the sign-off's extracted netlist, so it runs after it.
+# The shielding check and the model comparison read the sign-off's extracted
+# netlist, so they run after it.
 csa: venv schematic symbol layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
+	$(MAKE) --no-print-directory model-compare
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
 check: venv schematic symbol layout
@@ -155,6 +157,7 @@ check: venv schematic symbol layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
+	$(MAKE) --no-print-directory model-compare
 
 clean:
 	rm -rf build

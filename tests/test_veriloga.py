@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from umbis import PROJECT_ROOT
+from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa import veriloga
 from umbis.blocks.csa.model import DETECTOR_F, PEAKING_S, SHAPER_ORDER
 from umbis.cli import main
@@ -297,3 +297,65 @@ def test_spectrum_run_reads_back(tmp_path):
 def test_spectrum_run_needs_its_netlist(tmp_path):
     with pytest.raises(veriloga.VerilogAError, match="does not exist"):
         veriloga.simulate_spectrum(tmp_path / "none.spice", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Comparison bench
+# ----------------------------------------------------------------------------
+
+def compare_module():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("model_compare", PROJECT_ROOT / "benches" / "csa" / "model_compare.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def compare_results(module, scale=None):
+    results = {}
+    for _, bench, name, _ in module.JUDGED + module.SHOWN:
+        results.setdefault((bench, "extracted"), {})[name] = 10.0
+        results.setdefault((bench, "model"), {})[name] = 10.0
+    if scale is not None:
+        bench, name, factor = scale
+        results[(bench, "model")][name] *= factor
+    return results
+
+
+def over_limit(module, rows):
+    return [label for label, _, _, _, share in rows if share is not None and abs(share) > module.LIMIT]
+
+
+@pytest.mark.parametrize("factor", [1.051, 0.949])
+def test_comparison_fails_just_past_five_percent_either_side(factor):
+    module = compare_module()
+    rows = module.judge(compare_results(module, ("noise", "enc_e", factor)))
+    assert over_limit(module, rows) == ["ENC"]
+
+
+@pytest.mark.parametrize("factor", [1.049, 0.951])
+def test_comparison_passes_just_inside_five_percent(factor):
+    module = compare_module()
+    rows = module.judge(compare_results(module, ("charge", "gain_mv_fc", factor)))
+    assert over_limit(module, rows) == []
+
+
+def test_comparison_sign_follows_the_model():
+    module = compare_module()
+    rows = {row[0]: row for row in module.judge(compare_results(module, ("supply", "idd_ua", 1.2)))}
+    assert rows["supply current"][4] == pytest.approx(0.2)
+
+
+def test_comparison_judges_no_shown_figure():
+    module = compare_module()
+    rows = module.judge(compare_results(module, ("linearity", "range_holes_fc", 3.0)))
+    assert over_limit(module, rows) == []
+
+
+def test_comparison_fails_on_a_missing_figure():
+    module = compare_module()
+    results = compare_results(module)
+    del results[("linearity", "model")]["range_fc"]
+    with pytest.raises(UmbisError, match="printed no range_fc"):
+        module.judge(results)

@@ -62,6 +62,19 @@ def difference(model, extracted):
     return (model - extracted) / abs(extracted)
 
 
+def judge(results):
+    """Rows of (label, unit, extracted, model, difference), the difference None where not judged."""
+    rows = []
+    for figures, judged in ((JUDGED, True), (SHOWN, False)):
+        for label, bench, name, unit in figures:
+            extracted = results.get((bench, "extracted"), {}).get(name)
+            model = results.get((bench, "model"), {}).get(name)
+            if extracted is None or model is None:
+                raise UmbisError(f"the {bench} bench printed no {name}")
+            rows.append((label, unit, extracted, model, difference(model, extracted) if judged else None))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="The CSA's Verilog-A model beside its extracted netlist at tt.")
     parser.add_argument("--osdi", type=Path, default=ROOT / "build" / "csa" / "csa.osdi",
@@ -96,25 +109,24 @@ def main():
     except UmbisError as error:
         sys.exit(f"model_compare.py: {error}")
 
+    try:
+        rows = judge(results)
+    except UmbisError as error:
+        sys.exit(f"model_compare.py: {error}")
+
     # Table
     print(f"model_compare.py: {arguments.osdi} against {arguments.netlist} at {CORNER}")
     print(f"{'figure':<16} {'unit':<6} {'extracted':>11} {'model':>11} {'difference':>11}")
     failed = []
-    for rows, judged in ((JUDGED, True), (SHOWN, False)):
-        for label, bench, name, unit in rows:
-            extracted = results[(bench, "extracted")].get(name)
-            model = results[(bench, "model")].get(name)
-            if extracted is None or model is None:
-                sys.exit(f"model_compare.py: the {bench} bench printed no {name}")
-            if judged:
-                share = difference(model, extracted)
-                note = f"{share:+11.2%}"
-                if abs(share) > LIMIT:
-                    failed.append(label)
-                    note += f"  over {LIMIT * 100:g} %"
-            else:
-                note = f"{'':>11}  not judged"
-            print(f"{label:<16} {unit:<6} {extracted:>11.5g} {model:>11.5g} {note}")
+    for label, unit, extracted, model, share in rows:
+        if share is None:
+            note = f"{'':>11}  not judged"
+        else:
+            note = f"{share:+11.2%}"
+            if abs(share) > LIMIT:
+                failed.append(label)
+                note += f"  over {LIMIT * 100:g} %"
+        print(f"{label:<16} {unit:<6} {extracted:>11.5g} {model:>11.5g} {note}")
 
     if failed:
         sys.exit(f"model_compare.py: {', '.join(failed)} differ by more than {LIMIT * 100:g} %")

@@ -27,8 +27,8 @@ Two commands do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
-| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, then `umbis shielding`. |
-| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off and `umbis shielding`. This is what CI runs, through .ci/run. |
+| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, `umbis shielding`, then `make model-compare`. |
+| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off, `umbis shielding` and `make model-compare`. This is what CI runs, through .ci/run. |
 
 The `umbis` command, which the venv holds as .venv/bin/umbis, has the
 subcommands below. Each refuses a bad path or count with a one-line error
@@ -384,7 +384,7 @@ A user places the block through the views below, each in blocks/csa/.
 |---|---|---|
 | csa.sym | `umbis symbol`, from the pin table | a [[rebuilt]] entry of signoff/csa.toml, and tests/test_symbol.py, which netlists a schematic that places it with xschem |
 | csa.lef | Magic's `lef write` in `umbis layout` | a [[rebuilt]] entry of signoff/csa.toml |
-| csa.va | `umbis veriloga`, from the tt figures of the sign-off run of c91ea63 | tests/test_veriloga.py, which compiles it with OpenVAF, and `make model-compare` |
+| csa.va | `umbis veriloga`, from the tt figures of the sign-off run of c91ea63 | tests/test_veriloga.py, which compiles it with OpenVAF, and `make model-compare`, which `make check` runs after the sign-off |
 
 The symbol is a spice_primitive, so xschem writes only the instance line
 and the netlist of the block (build/csa/csa.spice or an extracted one) must
