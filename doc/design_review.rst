@@ -317,11 +317,10 @@ the CI check on commit 1b430e2 and the runs named in each row.
 
 The four faults of the specification are planted by the patches in
 tests/faults/ and run by the sign-off's fault check (signoff/csa.toml). The
-figures come from `signoff run signoff/csa.toml --only faults` on the
-working tree of commit c064c51 with the fault entries added, whose design
-is the one of commit 6e6a267, and for short_cascode from the same run on
-commit 2969078, after the floorplan learned to draw short multi-finger
-gates.
+figures come from the sign-off run of .ci/run on commit 017a3a9, whose
+design is the one of commit 6e6a267. The runs of `signoff run
+signoff/csa.toml --only faults` on commit c064c51 (four faults) and
+2969078 (short_cascode at the kit's minimum) gave the same figures.
 
 .. list-table::
    :header-rows: 1

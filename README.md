@@ -84,6 +84,9 @@ cut while the list holds a row.
 
 The CSA as sized by `umbis size` meets every binding row after extraction,
 and the sign-off run on commit 6e6a267 ends in SIGNOFF PASS at 6,188 um2.
+With the planted faults and the committed views added, the sign-off run of
+.ci/run on commit 017a3a9 ends in SIGNOFF PASS as well. The block is not
+released while signoff/pending holds the rows of the later blocks.
 blocks/csa/sizing_report.md gives the model's figures and what binds each
 size, doc/design_review.rst the review findings and their
 cover, doc/csa_crossings.md the benches at the corner crossings and
@@ -438,6 +441,7 @@ The restricted run was pinned with `taskset -c 0,1`.
 | bd0c086, with the five faults | 2 | 2,069 s | 712 s | 1,253 s, and 34 s for the faults |
 | a35e0a9, with the five faults | 8 | 1,015 s | 601 s | 323 s, and 29 s for the faults |
 | c91ea63, with the five faults | 8 | 997 s | 569 s | 345 s, and 29 s for the faults |
+| 017a3a9, with the five faults, views and model comparison | 8 | 996 s | 580 s | 296 s, and 24 s for the faults |
 
 DRC, LVS, extraction and the LEF check take under 10 s together. The
 searched point of commit c064c51 is a larger circuit than the first cut (it
