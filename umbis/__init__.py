@@ -11,3 +11,16 @@ PROJECT_ROOT = Path(__file__).resolve().parents[1]
 
 class UmbisError(Exception):
     """A fault in the project's inputs that the command reports and exits on."""
+
+
+def write_text_atomically(path, text):
+    """Writes through a temporary beside the file, so a failure leaves nothing half-written."""
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        partial.replace(path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise UmbisError(f"cannot write {path} ({error.strerror})") from None

@@ -8,7 +8,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from umbis import UmbisError
+from umbis import UmbisError, write_text_atomically
 
 SIZING = Path("blocks/csa/sizing.json")
 BUILD  = Path("build/csa")
@@ -38,18 +38,6 @@ def check_output_folder(path, option):
         raise UmbisError(f"cannot write into {option} {path}, because {reason}")
 
 
-def write_text_atomically(path, text):
-    """Writes through a temporary beside the file, so a failure leaves nothing half-written."""
-    partial = path.with_name(f".{path.name}.partial")
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        partial.replace(path)
-    except OSError as error:
-        partial.unlink(missing_ok=True)
-        raise UmbisError(f"cannot write {path} ({error.strerror})") from None
-
-
 def check_output_file(path, option):
     path = Path(path)
     reason = "it is a folder" if path.is_dir() else _blocked(path.parent)
@@ -71,6 +59,7 @@ def schematic(arguments):
 def symbol(arguments):
     from umbis.blocks.csa.symbol import write_symbol
 
+    check_output_file(arguments.out, "--out")
     path = write_symbol(arguments.out)
     print(f"umbis symbol: wrote {path}")
 

@@ -8,15 +8,15 @@ import re
 import shutil
 import statistics
 import textwrap
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from umbis import PROJECT_ROOT, UmbisError, kit
 from umbis.blocks.csa.crossings import FIGURES as CROSSING_FIGURES
-from umbis.blocks.csa.prediction import SIGNOFF_COLUMNS
-from umbis.blocks.csa.spec import load_spec
+from umbis.blocks.csa.prediction import run_name as signoff_run
+from umbis.blocks.csa.prediction import signoff_lines
+from umbis.blocks.csa.spec import Row, load_spec
 from umbis.enc import ELECTRON_CHARGE, step_peak
 
 BENCHES   = PROJECT_ROOT / "benches" / "csa"
@@ -73,15 +73,7 @@ class DatasheetError(UmbisError):
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Limit:
-    name:      str
-    figure:    str
-    least:     float
-    most:      float
-    unit:      str
-    stretch:   bool
-    samples:   int
-    statistic: str
+class Limit(Row):
 
     @property
     def layout(self):
@@ -111,11 +103,7 @@ class Limit:
 
 def limits():
     """Every row of signoff/csa.limits.toml, in the file's order."""
-    spec = load_spec()
-    with open(spec.limits, "rb") as stream:
-        entries = {entry["name"]: entry for entry in tomllib.load(stream)["spec"]}
-    return [Limit(row.name, row.figure, row.least, row.most, row.unit, row.stretch, row.samples,
-                  str(entries[row.name].get("statistic", ""))) for row in spec.rows.values()]
+    return [Limit(**vars(row)) for row in load_spec().rows.values()]
 
 
 def number(value):
@@ -145,33 +133,13 @@ class Values:
 
 def read_values(path, rows, corner_names):
     """The sign-off's values.csv, refused unless every row of the limits file is whole."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"sign-off values {path} do not exist; run signoff run signoff/csa.toml first")
     known = {row.name: row for row in rows}
     found = Values({}, {}, {})
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"sign-off values {path} cannot be read ({error})") from None
-
-    lines = csv.reader(text.splitlines())
-    if next(lines, None) != SIGNOFF_COLUMNS:
-        raise DatasheetError(f"{path} does not start with the columns {', '.join(SIGNOFF_COLUMNS)}")
-    for line_number, line in enumerate(lines, start=2):
+    for line_number, name, where, value, unit in signoff_lines(path, DatasheetError):
         where_text = f"{path}, line {line_number}"
-        if len(line) != len(SIGNOFF_COLUMNS):
-            raise DatasheetError(f"{where_text}: {len(line)} fields, not {len(SIGNOFF_COLUMNS)}")
-        name, where, value_text, unit, _ = line
         if name not in known:
             raise DatasheetError(f"{where_text}: {name!r} is not a row of signoff/csa.limits.toml")
         row = known[name]
-        try:
-            value = float(value_text)
-        except ValueError:
-            raise DatasheetError(f"{where_text}: {name} at {where} is not a number: {value_text!r}") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{where_text}: {name} at {where} is {value_text}")
         if unit != row.unit:
             raise DatasheetError(f"{where_text}: {name} is in {unit!r}, not {row.unit!r}")
 
@@ -211,22 +179,7 @@ def read_values(path, rows, corner_names):
 
 
 def run_name(run, values_path):
-    """The run's commit, from --run or from the report.json beside the values."""
-    if run:
-        if not re.fullmatch(r"[0-9a-f]{7,40}", run):
-            raise DatasheetError(f"--run must name a commit by its hash, not {run!r}")
-        return run[:7]
-    report = Path(values_path).parent.parent / "report.json"
-    if report.is_file():
-        import json
-
-        try:
-            commit = json.loads(report.read_text()).get("commit")
-        except (OSError, ValueError) as error:
-            raise DatasheetError(f"{report} cannot be read ({error})") from None
-        if isinstance(commit, str) and re.fullmatch(r"[0-9a-f]{7,40}", commit):
-            return commit[:7]
-    raise DatasheetError(f"no commit of the run is known; {report} names none, so give it with --run")
+    return signoff_run(run, values_path, DatasheetError)
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -106,33 +108,64 @@ def check(sizing, corner, tables, netlist, folder):
 SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
-def signoff_values(path, corners, limits_path=None):
-    """{corner: {figure: (value, unit)}} of the corner rows in a sign-off's values.csv."""
+RUN = re.compile(r"^[0-9a-f]{7,40}$")
+
+
+def signoff_lines(path, error=PredictionError):
+    """(line number, row, where, value, unit) of every line of a sign-off's values.csv."""
     path = Path(path)
     if not path.is_file():
-        raise PredictionError(f"sign-off values {path} do not exist; run signoff run signoff/csa.toml first")
+        raise error(f"sign-off values {path} do not exist; run signoff run signoff/csa.toml first")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"sign-off values {path} cannot be read ({reason})") from None
+
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != SIGNOFF_COLUMNS:
+        raise error(f"{path} does not start with the columns {', '.join(SIGNOFF_COLUMNS)}")
+    lines = []
+    for number, line in enumerate(reader, start=2):
+        if len(line) != len(SIGNOFF_COLUMNS):
+            raise error(f"{path}, line {number}: {len(line)} fields, not {len(SIGNOFF_COLUMNS)}")
+        row, where, value, unit, _ = line
+        try:
+            figure = float(value)
+        except ValueError:
+            raise error(f"{path}, line {number}: {row} at {where} is not a number: {value!r}") from None
+        if not math.isfinite(figure):
+            raise error(f"{path}, line {number}: {row} at {where} is {value}")
+        lines.append((number, row, where, figure, unit))
+    return lines
+
+
+def run_name(run, values_path, error=PredictionError):
+    """The run's commit, from --run or from the report.json beside the values, cut to 7 digits."""
+    if run is None:
+        report = Path(values_path).parent.parent / "report.json"
+        if report.is_file():
+            try:
+                run = json.loads(report.read_text()).get("commit")
+            except (OSError, UnicodeDecodeError, ValueError, AttributeError):
+                run = None
+        if run is None:
+            raise error(f"{report} names no commit, so the run must be given with --run")
+    run = str(run).strip().lower()
+    if not RUN.match(run):
+        raise error(f"--run must be a commit of 7 to 40 hex digits, not {run!r}")
+    return run[:7]
+
+
+def signoff_values(path, corners, limits_path=None):
+    """{corner: {figure: (value, unit)}} of the corner rows in a sign-off's values.csv."""
     figure_of = {}
     for figure, rows in limits(limits_path).items():
         for name, *_ in rows:
             figure_of[name] = figure
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        if next(reader, None) != SIGNOFF_COLUMNS:
-            raise PredictionError(f"{path} does not start with the columns {', '.join(SIGNOFF_COLUMNS)}")
-        found = {corner: {} for corner in corners}
-        for number, line in enumerate(reader, start=2):
-            if len(line) != len(SIGNOFF_COLUMNS):
-                raise PredictionError(f"{path}, line {number}: {len(line)} fields, not {len(SIGNOFF_COLUMNS)}")
-            row, where, value, unit, _ = line
-            if row not in figure_of or where not in found:
-                continue
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise PredictionError(f"{path}, line {number}: {row} at {where} is not a number: {value!r}") from None
-            if not math.isfinite(number_value):
-                raise PredictionError(f"{path}, line {number}: {row} at {where} is {value}")
-            found[where][figure_of[row]] = (number_value, unit)
+    found = {corner: {} for corner in corners}
+    for _, row, where, value, unit in signoff_lines(path):
+        if row in figure_of and where in found:
+            found[where][figure_of[row]] = (value, unit)
     empty = [corner for corner, figures in found.items() if not figures]
     if empty:
         raise PredictionError(f"{path} holds no corner row at {', '.join(empty)}")

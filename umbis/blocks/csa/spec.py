@@ -22,13 +22,14 @@ WIRED_NETS = ("IN", "OUT", "core_out", "fold_out", "fold_ref", "mir", "IN_OUT")
 @dataclass(frozen=True)
 class Row:
     """A row of the locked specification."""
-    name:    str
-    figure:  str
-    least:   float
-    most:    float
-    unit:    str
-    stretch: bool
-    samples: int
+    name:      str
+    figure:    str
+    least:     float
+    most:      float
+    unit:      str
+    stretch:   bool
+    samples:   int
+    statistic: str = ""
 
 
 @dataclass(frozen=True)
@@ -135,7 +136,7 @@ def _rows(path):
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
             raise SpecError(f"{where}: samples must be a whole number, not {samples!r}")
         rows[entry["name"]] = Row(entry["name"], entry["figure"], least, most, str(entry.get("unit", "")),
-                                  bool(entry.get("stretch", False)), samples)
+                                  bool(entry.get("stretch", False)), samples, str(entry.get("statistic", "")))
     return rows
 
 

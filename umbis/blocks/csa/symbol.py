@@ -2,10 +2,9 @@
 # symbol.py : xschem symbol of the CSA
 # ----------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
-from umbis import UmbisError
+from umbis import UmbisError, write_text_atomically
 from umbis.blocks.csa.devices import PORTS
 from umbis.blocks.csa.schematic import CELL
 
@@ -159,27 +158,13 @@ def symbol_text(pins=PINS):
 # ----------------------------------------------------------------------------
 
 def write_symbol(out_path, pins=PINS):
-    """Writes through a temporary beside the file, so a bad table or a failed
-    write leaves no symbol behind, not even an older one."""
+    """A bad table leaves no symbol behind, not even an older one."""
     out_path = Path(out_path)
-    if out_path.is_dir():
-        raise SymbolError(f"cannot write the symbol {out_path}, because it is a folder")
-    place = next(path for path in out_path.parents if path.exists())
-    if not place.is_dir():
-        raise SymbolError(f"cannot write the symbol {out_path}, because {place} is a file, not a folder")
-
     try:
         text = symbol_text(pins)
     except SymbolError:
-        out_path.unlink(missing_ok=True)
+        if out_path.is_file():
+            out_path.unlink()
         raise
-
-    temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}")
-    try:
-        out_path.parent.mkdir(parents=True, exist_ok=True)
-        temporary.write_text(text)
-        os.replace(temporary, out_path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise SymbolError(f"cannot write the symbol {out_path} ({error.strerror})") from None
+    write_text_atomically(out_path, text)
     return out_path

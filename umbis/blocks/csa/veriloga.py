@@ -2,10 +2,8 @@
 # veriloga.py : CSA Verilog-A model from the sign-off figures
 # ----------------------------------------------------------------------------
 
-import csv
 import functools
 import importlib.util
-import json
 import math
 import re
 from dataclasses import dataclass
@@ -16,6 +14,8 @@ from scipy.optimize import brentq, least_squares
 
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa.model import DETECTOR_F, NOISE_BAND, PEAKING_S, SHAPER_ORDER
+from umbis.blocks.csa.prediction import run_name as signoff_run
+from umbis.blocks.csa.prediction import signoff_lines
 from umbis.enc import EncError, enc_closed_form, enc_from_spectrum
 from umbis.kit import corners
 from umbis.spice import SpiceError, run_deck
@@ -23,7 +23,6 @@ from umbis.spice import SpiceError, run_deck
 BENCHES = PROJECT_ROOT / "benches" / "csa"
 CORNER  = "tt"
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 ROWS = {
     "charge_gain":    "mV/fC",
     "dc_gain":        "dB",
@@ -52,7 +51,6 @@ LEAK_OHM        = 1e15
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NODE   = re.compile(r"^([A-Za-z_][\w.#]*)\s+(\S+)\s*$")
-RUN    = re.compile(r"^[0-9a-f]{7,40}$")
 
 
 class VerilogAError(UmbisError):
@@ -75,30 +73,15 @@ def bench_module(name):
 
 def read_values(path):
     """{row: value} of the tt column of a sign-off values.csv, for the rows the model needs."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogAError(f"sign-off values {path} do not exist")
     found = {}
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        if next(reader, None) != COLUMNS:
-            raise VerilogAError(f"{path} does not start with the columns {', '.join(COLUMNS)}")
-        for number, line in enumerate(reader, start=2):
-            if len(line) != len(COLUMNS):
-                raise VerilogAError(f"{path}, line {number}: {len(line)} fields, not {len(COLUMNS)}")
-            row, where, value, unit, _ = line
-            if row not in ROWS or where != CORNER:
-                continue
-            if unit != ROWS[row]:
-                raise VerilogAError(f"{path}, line {number}: {row} is in {unit!r}, not {ROWS[row]}")
-            if row in found:
-                raise VerilogAError(f"{path}, line {number}: {row} at {CORNER} is given twice")
-            try:
-                found[row] = float(value)
-            except ValueError:
-                raise VerilogAError(f"{path}, line {number}: {row} at {CORNER} is not a number: {value!r}") from None
-            if not math.isfinite(found[row]):
-                raise VerilogAError(f"{path}, line {number}: {row} at {CORNER} is {value}")
+    for number, row, where, value, unit in signoff_lines(path, VerilogAError):
+        if row not in ROWS or where != CORNER:
+            continue
+        if unit != ROWS[row]:
+            raise VerilogAError(f"{path}, line {number}: {row} is in {unit!r}, not {ROWS[row]}")
+        if row in found:
+            raise VerilogAError(f"{path}, line {number}: {row} at {CORNER} is given twice")
+        found[row] = value
     missing = [row for row in ROWS if row not in found]
     if missing:
         raise VerilogAError(f"{path} has no {CORNER} figure for {', '.join(missing)}")
@@ -521,20 +504,7 @@ def read_run(values_path, spectrum_path=None, netlist=None, folder=None):
 
 
 def run_name(run, values_path):
-    """The run's commit, from --run or from the report.json beside the values."""
-    if run is None:
-        report = Path(values_path).parent.parent / "report.json"
-        if report.is_file():
-            try:
-                run = json.loads(report.read_text()).get("commit")
-            except (ValueError, AttributeError):
-                run = None
-        if run is None:
-            raise VerilogAError(f"{report} names no commit, so the run must be given with --run")
-    run = str(run).strip().lower()
-    if not RUN.match(run):
-        raise VerilogAError(f"--run must be a commit of 7 to 40 hex digits, not {run!r}")
-    return run
+    return signoff_run(run, values_path, VerilogAError)
 
 
 # ----------------------------------------------------------------------------
