@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import importlib.util
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from umbis import UmbisError
+from umbis.blocks.csa.model import bench_module
 from umbis.kit import corners
 from umbis.spice import run_deck
 
@@ -37,18 +37,11 @@ SHOWN = (
 )
 
 
-def linearity_post():
-    spec = importlib.util.spec_from_file_location("linearity", BENCHES / "linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def run_bench(bench, netlist, folder, osdi=None):
     corner = next(corner for corner in corners() if corner.name == CORNER)
     figures = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder, osdi=osdi)
     if bench == "linearity":
-        post = linearity_post()
+        post = bench_module("linearity")
         try:
             figures.update(post.figures(folder))
         except post.LinearityError as error:

@@ -504,12 +504,12 @@ def _spectrum(path):
 
 def linearity_points(run_folder):
     """Electron and hole peaks of the sign-off's linearity run at tt."""
-    from umbis.blocks.csa.model import _linearity_script
+    from umbis.blocks.csa.model import bench_module
 
     log = Path(run_folder) / "spec" / "linearity" / TYPICAL / "run.log"
     if not log.is_file():
         raise DatasheetError(f"the sign-off run has no linearity log {log}")
-    rules = _linearity_script()
+    rules = bench_module("linearity")
     try:
         found = rules.read_figures(log.read_text(errors="replace"))
     except rules.LinearityError as error:
@@ -1115,9 +1115,9 @@ def _off(value, reference):
 
 
 def _linearity_range(points, column):
-    from umbis.blocks.csa.model import _linearity_script
+    from umbis.blocks.csa.model import bench_module
 
-    rules = _linearity_script()
+    rules = bench_module("linearity")
     try:
         return rules.input_range({point["charge_fc"]: point[column] for point in points})
     except rules.LinearityError as error:

@@ -2,6 +2,7 @@
 # model.py : CSA figures predicted from the gm/ID tables
 # ----------------------------------------------------------------------------
 
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -482,12 +483,14 @@ def input_noise(points, transfer, gain, frequencies, temperature, thermal=None):
 SWING_STEP = 0.01
 
 
-def _linearity_script():
-    """The linearity bench's post script, whose range and deviation rules the model applies."""
+@functools.cache
+def bench_module(name):
+    """One of the Python benches of benches/csa, loaded once from its file, such as the
+    linearity post script whose range and deviation rules the model applies."""
     import importlib.util
 
-    path = PROJECT_ROOT / "benches" / "csa" / "linearity.py"
-    loader = importlib.util.spec_from_file_location("csa_linearity", path)
+    path = PROJECT_ROOT / "benches" / "csa" / f"{name}.py"
+    loader = importlib.util.spec_from_file_location(f"csa_bench_{name}", path)
     module = importlib.util.module_from_spec(loader)
     loader.loader.exec_module(module)
     return module
@@ -555,7 +558,7 @@ def output_swing(found, nodes, points, vdd, feedback, total):
 
 def linearity(charges, rises, largest):
     """The bench's input range and nonlinearity, applied to the model's OUT steps."""
-    script = _linearity_script()
+    script = bench_module("linearity")
     usable = [charge for charge in script.CHARGES_FC if charge * 1e-15 <= charges[-1]]
     if len(usable) < script.FEWEST_CHARGES or script.DEVIATION_TOP_FC not in usable:
         raise ModelError(f"the output swings only {charges[-1] * 1e15:.1f} fC before the branch leaves saturation")

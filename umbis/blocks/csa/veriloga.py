@@ -2,8 +2,6 @@
 # veriloga.py : CSA Verilog-A model from the sign-off figures
 # ----------------------------------------------------------------------------
 
-import functools
-import importlib.util
 import math
 import re
 from dataclasses import dataclass
@@ -13,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from umbis import PROJECT_ROOT, UmbisError
-from umbis.blocks.csa.model import DETECTOR_F, NOISE_BAND, PEAKING_S, SHAPER_ORDER
+from umbis.blocks.csa.model import DETECTOR_F, NOISE_BAND, PEAKING_S, SHAPER_ORDER, bench_module
 from umbis.blocks.csa.prediction import run_name as signoff_run
 from umbis.blocks.csa.prediction import signoff_lines
 from umbis.enc import EncError, enc_closed_form, enc_from_spectrum
@@ -55,16 +53,6 @@ NODE   = re.compile(r"^([A-Za-z_][\w.#]*)\s+(\S+)\s*$")
 
 class VerilogAError(UmbisError):
     pass
-
-
-@functools.cache
-def bench_module(name):
-    """One of the Python benches of benches/csa, loaded from its file."""
-    path = BENCHES / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"csa_bench_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ----------------------------------------------------------------------------
