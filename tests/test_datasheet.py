@@ -412,3 +412,38 @@ def test_layout_picture_of_a_missing_gds_fails(tmp_path):
 def test_number_keeps_four_digits(value, text):
     assert sheet.number(value) == text
     assert math.isclose(float(text), value, rel_tol=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Spectrum files of --measure
+# ----------------------------------------------------------------------------
+
+SPECTRUM_LINES = [f" {100.0 * 10 ** (index / 10):.8e}  {2e-6:.8e} " for index in range(12)]
+
+
+def test_spectrum_file_reads_every_line(tmp_path):
+    path = tmp_path / "out_spectrum.txt"
+    path.write_text("\n".join(SPECTRUM_LINES) + "\n\n")
+    points = sheet._spectrum(path)
+    assert len(points) == 12 and points[0] == (100.0, 2e-6)
+
+
+@pytest.mark.parametrize("bad, message", [
+    (" 1.0e+02  2.0e-06  3.0e-06", "cannot read"),
+    (" 1.0e+02  abc", "cannot read"),
+    (" 1.0e+02  nan", "not finite"),
+], ids=["three columns", "word", "nan"])
+def test_spectrum_file_with_an_unread_line_fails(tmp_path, bad, message):
+    path = tmp_path / "out_spectrum.txt"
+    path.write_text("\n".join(SPECTRUM_LINES[:5] + [bad] + SPECTRUM_LINES[5:]) + "\n")
+    with pytest.raises(sheet.DatasheetError, match=f"line 6: .*{message}"):
+        sheet._spectrum(path)
+
+
+def test_spectrum_file_too_short_or_missing_fails(tmp_path):
+    path = tmp_path / "out_spectrum.txt"
+    path.write_text("\n".join(SPECTRUM_LINES[:9]) + "\n")
+    with pytest.raises(sheet.DatasheetError, match="9 points"):
+        sheet._spectrum(path)
+    with pytest.raises(sheet.DatasheetError, match="wrote no"):
+        sheet._spectrum(tmp_path / "none.txt")

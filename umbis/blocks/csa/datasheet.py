@@ -489,14 +489,16 @@ def _spectrum(path):
     if not path.is_file():
         raise DatasheetError(f"the spectrum run wrote no {path}")
     points = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) != 2:
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
             continue
         try:
-            points.append((float(words[0]), float(words[1])))
+            frequency, density = (float(word) for word in line.split())
         except ValueError:
-            continue
+            raise DatasheetError(f"{path}, line {number}: cannot read {line.strip()!r}") from None
+        if not (math.isfinite(frequency) and math.isfinite(density)):
+            raise DatasheetError(f"{path}, line {number}: {line.strip()!r} is not finite")
+        points.append((frequency, density))
     if len(points) < 10:
         raise DatasheetError(f"{path} holds {len(points)} points of a spectrum")
     return points
