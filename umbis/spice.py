@@ -82,11 +82,24 @@ def fet_header(process, temp, kit_name=DEFAULT_KIT):
 # One run
 # ----------------------------------------------------------------------------
 
-def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None, osdi=None):
+def bench_text(source, corner, netlist, seed=None, conditions=""):
+    """A bench deck's text made ready to run: the corner, the bench conditions and the netlist
+    after its title line, and {vdd} set as signoff sets it."""
+    title, _, rest = source.partition("\n")
+    header = corner_header(corner, mismatch=seed is not None)
+    if seed is not None:
+        header += f".option seed={int(seed)}\n"
+    text = "\n".join([title, header, conditions, f".include {Path(netlist).resolve()}", rest])
+    return text.replace("{vdd}", f"{corner.vdd:g}")
+
+
+def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None, osdi=None, conditions=""):
     """Runs a bench deck at one corner and returns its printed figures.
 
     With a seed, the corner's mismatch section is taken and ngspice draws its
     mismatch from that seed. osdi names a compiled Verilog-A model to load.
+    conditions is the text of the bench conditions include (.param lines and
+    the shaper), which signoff gives through its [spice] include.
     """
     deck = Path(deck)
     netlist = Path(netlist)
@@ -94,12 +107,7 @@ def run_deck(deck, corner, netlist, folder=None, seconds_limit=600, seed=None, o
         if not path.is_file():
             raise SpiceError(f"{path} does not exist")
 
-    title, _, rest = deck.read_text().partition("\n")
-    header = corner_header(corner, mismatch=seed is not None)
-    if seed is not None:
-        header += f".option seed={int(seed)}\n"
-    text = "\n".join([title, header, f".include {netlist.resolve()}", rest])
-    text = text.replace("{vdd}", f"{corner.vdd:g}")
+    text = bench_text(deck.read_text(), corner, netlist, seed, conditions)
     output = run_text(text, f"{deck.name} at {corner.name}", folder,
                       prefix=f"umbis_{deck.stem}_{corner.name}_", seconds_limit=seconds_limit, osdi=osdi)
     return parse_figures(output, f"{deck.name} at {corner.name}")
