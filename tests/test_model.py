@@ -12,11 +12,13 @@ from umbis import PROJECT_ROOT, checks, kit, lut
 from umbis.blocks.csa import model
 from umbis.blocks.csa import prediction as predictions
 from umbis.blocks.csa.devices import SizingError, load_sizing
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.spice import cores
 
 SIZING_PATH = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
 SIZING = load_sizing(SIZING_PATH)
 NETLIST = PROJECT_ROOT / "build" / "csa" / "csa.spice"
+CONDITIONS = csa_conditions()
 CORNERS = {corner.name: corner for corner in kit.corners()}
 BOLTZMANN = 1.380649e-23
 
@@ -232,7 +234,8 @@ def test_predictions_against_ngspice(sizing_tables, tmp_path, summary):
     comparisons = []
     for corner in CORNERS.values():
         tables = model.load_tables(SIZING, corner, sizing_tables)
-        prediction, found = predictions.check(SIZING, corner, tables, NETLIST, tmp_path / corner.name)
+        prediction, found = predictions.check(SIZING, corner, tables, NETLIST, tmp_path / corner.name,
+                                             CONDITIONS)
         comparisons += found
         for item in found:
             if item.kind != "gm" or item.missed:
@@ -254,7 +257,7 @@ def test_linear_rise_that_clips_at_40_fc_gives_a_range_of_40_fc():
     charges = np.linspace(0, 80e-15, 801)
     gain = 10e-3 / 1e-15
     rises = np.minimum(charges, 40e-15) * gain
-    range_fc, deviation_pct, capped = model.linearity(charges, rises, largest=True)
+    range_fc, deviation_pct, capped = model.linearity(charges, rises, largest=True, top_fc=30)
     # Up to 40 fC every peak lies on the line; at 45 fC the peak is 11 % low
     assert range_fc == 40
     assert deviation_pct == pytest.approx(0.0, abs=1e-9)
@@ -264,18 +267,18 @@ def test_linear_rise_that_clips_at_40_fc_gives_a_range_of_40_fc():
 def test_clipping_moved_down_moves_the_range_down():
     charges = np.linspace(0, 80e-15, 801)
     rises = np.minimum(charges, 35e-15) * 1e13
-    assert model.linearity(charges, rises, largest=True)[0] == 35
+    assert model.linearity(charges, rises, largest=True, top_fc=30)[0] == 35
 
 
 def test_a_swing_that_ends_below_30_fc_is_refused():
     charges = np.linspace(0, 25e-15, 251)
     with pytest.raises(model.ModelError, match="swings only 25.0 fC"):
-        model.linearity(charges, charges * 1e13, largest=False)
+        model.linearity(charges, charges * 1e13, largest=False, top_fc=30)
 
 
 def test_a_rise_that_stays_linear_to_80_fc_is_capped():
     charges = np.linspace(0, 90e-15, 901)
-    range_fc, _, capped = model.linearity(charges, charges * 1e13, largest=True)
+    range_fc, _, capped = model.linearity(charges, charges * 1e13, largest=True, top_fc=30)
     assert range_fc == 80 and capped
 
 

@@ -85,7 +85,8 @@ def test_search_figures_against_the_scalar_model(tables, summary):
     passive = search.passives(TT, tables / "resistor")
     verdict = search.judge(point, [result], spec, [passive])
     sizing = devices.parse_sizing(search.to_sizing(point, verdict, 0, spec))
-    scalar = model.predict(sizing, TT, table, tables / "predict", spec.wiring_f())
+    scalar = model.predict(sizing, TT, table, tables / "predict", spec.wiring_f(),
+                           conditions=spec.conditions)
     figures = scalar.figures
 
     nodes = {"tail": "tail", "fold": "fold_out", "pm": "pm_out", "mir": "mir", "core_out": "core_out",

@@ -11,12 +11,13 @@ import pytest
 
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa import veriloga
-from umbis.blocks.csa.model import DETECTOR_F, PEAKING_S, SHAPER_ORDER
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.cli import main
 from umbis.enc import enc_closed_form
 from umbis.kit import corners
 from umbis.spice import SpiceError, run_deck
 
+CONDITIONS = csa_conditions()
 CASES   = PROJECT_ROOT / "tests" / "cases"
 MODEL   = PROJECT_ROOT / "blocks" / "csa" / "csa.va"
 BENCHES = PROJECT_ROOT / "benches" / "csa"
@@ -249,7 +250,7 @@ def test_charge_gain_matches_cf_and_the_loop_gain(typical, compiled, parameters,
     # 1/Cf less the error of a loop of gain a0 Cf / (Cf + Cdet), and the limit
     # of the rising side at the bench's 10 fC
     cf, a0 = parameters["cf"], parameters["a0"]
-    capacitance = cf + (cf + DETECTOR_F) / a0
+    capacitance = cf + (cf + CONDITIONS.detector_f) / a0
     charge = veriloga.CHARGE_BENCH_FC * 1e-15
     hand = veriloga.soft_limit(charge / capacitance, parameters["swing_rise"], parameters["sharp_rise"]) / charge
     figures = run_model("charge", typical, compiled, tmp_path)
@@ -267,7 +268,8 @@ def test_supply_current_matches_the_parameters(typical, compiled, parameters, tm
 
 def test_enc_matches_the_closed_form(typical, compiled, parameters, tmp_path, summary):
     hand = enc_closed_form(parameters["white"], parameters["flicker"], parameters["flicker_exp"],
-                           DETECTOR_F + parameters["cf"], PEAKING_S, SHAPER_ORDER).total
+                           CONDITIONS.detector_f + parameters["cf"], CONDITIONS.peaking_s,
+                           CONDITIONS.shaper_order).total
     figures = run_model("noise", typical, compiled, tmp_path)
     summary.append(f"model ENC {figures['enc_e']:.1f} e-, closed form {hand:.1f} e-")
     assert figures["enc_e"] == pytest.approx(hand, rel=0.05)

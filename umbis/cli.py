@@ -268,44 +268,54 @@ def predict(arguments):
     from umbis.blocks.csa import model
     from umbis.blocks.csa import prediction as predictions
     from umbis.blocks.csa.devices import load_sizing
+    from umbis.blocks.csa.spec import load_spec
     from umbis.spice import cores
 
-    corners = kit_module.corners()
+    spec = load_spec(arguments.spec)
+    corners = kit_module.corners(spec.limits)
     if arguments.corner:
         known = {corner.name: corner for corner in corners}
         unknown = [name for name in arguments.corner if name not in known]
         if unknown:
-            raise UmbisError(f"unknown corner {', '.join(unknown)}; signoff/csa.limits.toml has {', '.join(known)}")
+            raise UmbisError(f"unknown corner {', '.join(unknown)}; {spec.limits} has {', '.join(known)}")
         corners = [known[name] for name in arguments.corner]
     if arguments.workers is not None and arguments.workers < 1:
         raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
     check_output_folder(arguments.tables, "--tables")
     sizing = load_sizing(arguments.sizing)
+    conditions = spec.conditions
+    for name, sized, given in (("VREF", sizing.vref_v, conditions.vref_v),
+                               ("IBIAS", sizing.ibias_ua * 1e-6, conditions.ibias_a)):
+        if abs(sized - given) > 1e-9 * abs(given):
+            raise UmbisError(f"{arguments.sizing} was sized for {name} = {sized:g} and {arguments.spec} "
+                             f"sets {given:g}")
     tables = predictions.tables_for(sizing, corners, arguments.tables, arguments.workers or cores())
-    runs = Path("build") / "predict"
+    runs = Path("build") / "predict" / spec.path.stem
 
     extracted = []
     if arguments.signoff is not None:
-        from umbis.blocks.csa.spec import load_spec
-
-        wiring = load_spec().wiring_f()
-        values = predictions.signoff_values(arguments.signoff, [corner.name for corner in corners])
+        values = predictions.signoff_values(arguments.signoff, [corner.name for corner in corners], spec.limits)
         for corner in corners:
             extracted += predictions.check_extracted(sizing, corner, tables[corner.name], values[corner.name],
-                                                     wiring, runs / corner.name)[1]
+                                                     spec.wiring_f(), runs / corner.name, conditions)[1]
 
     results, comparisons = {}, []
     for corner in corners:
         folder = runs / corner.name
         if arguments.check:
             results[corner.name], found = predictions.check(sizing, corner, tables[corner.name],
-                                                            arguments.netlist, folder)
+                                                            arguments.netlist, folder, conditions)
             comparisons += found
         else:
-            results[corner.name] = model.predict(sizing, corner, tables[corner.name], folder / "model")
+            results[corner.name] = model.predict(sizing, corner, tables[corner.name], folder / "model",
+                                                 conditions=conditions)
 
     # Figures at every corner, with the thesis's form beside them
-    bounds = predictions.limits()
+    print(f"Conditions of {arguments.spec}: detector {conditions.detector_f * 1e12:g} pF, load "
+          f"{conditions.load_f * 1e12:g} pF, CR-RC{conditions.shaper_order} of {conditions.peaking_s * 1e6:g} us, "
+          f"VREF {conditions.vref_v:g} V, IBIAS {conditions.ibias_a * 1e6:g} uA, RST high "
+          f"{conditions.reset_high_s * 1e6:g} us; limits {spec.limits}")
+    bounds = predictions.limits(spec.limits)
     names = [corner.name for corner in corners]
     print(f"{'figure':<32} {'unit':<8}" + "".join(f"{name:>10}" for name in names) + "  least margin")
     for key, figure in results[names[0]].figures.items():
@@ -329,7 +339,7 @@ def predict(arguments):
     if extracted:
         # The schematic's figure sits beside the extracted one where the schematic check ran
         schematic = {(item.corner, item.item): item for item in comparisons}
-        print(f"\nModel with the wiring budget of blocks/csa/spec.toml against the extracted figures of "
+        print(f"\nModel with the wiring budget of {arguments.spec} against the extracted figures of "
               f"{arguments.signoff}")
         print(f"{'corner':<8} {'figure':<32} {'model':>10} {'extracted':>10} {'error':>8} {'schematic':>10}")
         for item in extracted:
@@ -415,7 +425,7 @@ def square_law(arguments):
     from umbis.blocks.csa import square_law as method
 
     check_output_file(arguments.out, "--out")
-    result = method.run(out=arguments.out, folder=Path("build") / "square_law")
+    result = method.run(spec=arguments.spec, out=arguments.out, folder=Path("build") / "square_law")
     print("\n".join(method.report(result)))
     print(f"umbis square-law: wrote {result.sizing_path} and {result.netlist}")
     missing = [verdict for verdict in result.verdicts if verdict.status == "no figure"]
@@ -576,7 +586,10 @@ def parser():
 
     command = commands.add_parser("predict", help="predict the CSA's figures from the gm/ID tables")
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
-    command.add_argument("--corner", action="append", help="corner of signoff/csa.limits.toml (default: all); repeatable")
+    command.add_argument("--spec", type=Path, default=Path("blocks/csa/spec.toml"),
+                         help="specification whose conditions, corners and limits the figures are taken at "
+                              "(default blocks/csa/spec.toml)")
+    command.add_argument("--corner", action="append", help="corner of the specification's limits (default: all); repeatable")
     command.add_argument("--tables", type=Path, default=Path("build/lut/csa"),
                          help="folder of the sizing's tables, swept where missing (default build/lut/csa)")
     command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
@@ -588,6 +601,8 @@ def parser():
     command.set_defaults(run=predict)
 
     command = commands.add_parser("square-law", help="size the CSA by the thesis's square law and run it in ngspice")
+    command.add_argument("--spec", type=Path, default=Path("blocks/csa/spec.toml"),
+                         help="specification (default blocks/csa/spec.toml)")
     command.add_argument("--out", type=Path, default=Path("build/square_law/sizing.json"),
                          help="sizing file to write (default build/square_law/sizing.json)")
     command.set_defaults(run=square_law)

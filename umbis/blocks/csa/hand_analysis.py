@@ -11,6 +11,7 @@ import numpy as np
 
 from umbis import PROJECT_ROOT, UmbisError, hand, kit
 from umbis.blocks.csa.devices import load_sizing
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.enc import enc_from_spectrum
 from umbis.spice import corner_header, parse_figures, run_deck, run_text
 
@@ -35,11 +36,6 @@ NOISE_POINTS = {1e3: 10, 1e4: 20, 1e5: 30, 1e6: 40, 1e7: 50}
 # MIM capacitance of the kit's typical corner: C = ca (w + dw)(l + dw)
 MIM_AREA_F_PER_UM2 = 2.0e-15
 MIM_EDGE_UM = 0.15
-
-# Detector capacitance and shaper of the noise bench
-DETECTOR_F   = 1e-12
-PEAKING_S    = 1e-6
-SHAPER_ORDER = 2
 
 
 class HandAnalysisError(UmbisError):
@@ -492,8 +488,9 @@ def figures(found, noise, simulated, sizing, corner):
     grid = np.logspace(2, 8, 601)
     density = np.array([input_density(frequency)[0] for frequency in grid])
     cf = mim_capacitance(sizing.cf.w, sizing.cf.l) / 2
-    total = DETECTOR_F + cf + pair.cgg
-    enc = enc_from_spectrum(grid, density, total, PEAKING_S, SHAPER_ORDER)
+    conditions = csa_conditions()
+    total = conditions.detector_f + cf + pair.cgg
+    enc = enc_from_spectrum(grid, density, total, conditions.peaking_s, conditions.shaper_order)
     rows.append(Row("(3.25) with umbis.enc", "ENC, CR-RC2 of 1 us peaking", "e-", enc, simulated["noise.enc_e"],
                     f"CT = Cdet + Cf + Cgg of the pair = {total * 1e12:.3f} pF, 100 Hz to 100 MHz; thermal noise "
                     f"from (3.30), which the sinks exceed {excess['fold_sink_out']:.1f} times; the follower and the "

@@ -16,11 +16,7 @@ from umbis.enc import enc_from_spectrum
 
 TABLES = PROJECT_ROOT / "build" / "lut" / "csa"
 
-# Bench conditions that every prediction takes
-DETECTOR_F   = 1e-12
-LOAD_F       = 0.5e-12
-PEAKING_S    = 1e-6
-SHAPER_ORDER = 2
+# The noise bench integrates over this band, as the enc row defines
 NOISE_BAND   = (1e2, 1e8)
 
 
@@ -556,15 +552,19 @@ def output_swing(found, nodes, points, vdd, feedback, total):
     return charges, rises
 
 
-def linearity(charges, rises, largest):
-    """The bench's input range and nonlinearity, applied to the model's OUT steps."""
+def linearity(charges, rises, largest, top_fc):
+    """The bench's input range and nonlinearity, applied to the model's OUT steps, with the
+    nonlinearity fitted up to top_fc, the charge of the input range row."""
     script = bench_module("linearity")
+    if top_fc not in script.CHARGES_FC:
+        raise ModelError(f"the input range row's {top_fc:g} fC is not a charge of the linearity bench "
+                         f"({', '.join(f'{charge:g}' for charge in script.CHARGES_FC)} fC)")
     usable = [charge for charge in script.CHARGES_FC if charge * 1e-15 <= charges[-1]]
-    if len(usable) < script.FEWEST_CHARGES or script.DEVIATION_TOP_FC not in usable:
+    if len(usable) < script.FEWEST_CHARGES or top_fc not in usable:
         raise ModelError(f"the output swings only {charges[-1] * 1e15:.1f} fC before the branch leaves saturation")
     peaks = {charge: float(np.interp(charge * 1e-15, charges, rises)) for charge in usable}
     capped = max(usable) == max(script.CHARGES_FC) and largest
-    return script.input_range(peaks), script.deviation(peaks), capped
+    return script.input_range(peaks), script.deviation(peaks, top_fc), capped
 
 
 def branch_spread(sink, tail, vbp1_sink, pbias):
@@ -581,15 +581,25 @@ def branch_spread(sink, tail, vbp1_sink, pbias):
     return np.sqrt(2 * (sink_current / 2 * sink_spread) ** 2 + (tail_current / 2) ** 2 * chain)
 
 
-def predict(sizing, corner, tables, folder=None, wiring=None):
-    """Every figure of the specification and the benches that the model gives at one corner.
+def predict(sizing, corner, tables, folder=None, wiring=None, *, conditions):
+    """Every figure of the specification and the benches that the model gives at one corner,
+    under the specification's conditions (umbis.blocks.csa.spec.Conditions).
 
     wiring holds the routing capacitance of nets in farads, IN_OUT the coupling across Cf; a
     schematic has none.
     """
     wiring = {net: float(wiring.get(net, 0.0)) for net in WIRED} if wiring else dict.fromkeys(WIRED, 0.0)
+    # The sizing carries the VREF and IBIAS it was sized for, and the benches
+    # drive the specification's, so the two must agree.
+    for name, sized, given in (("VREF", sizing.vref_v, conditions.vref_v),
+                               ("IBIAS", sizing.ibias_ua * 1e-6, conditions.ibias_a)):
+        if not math.isclose(sized, given, rel_tol=1e-9, abs_tol=1e-15):
+            raise ModelError(f"the sizing was made for {name} = {sized:g}, and the specification's "
+                             f"conditions give {given:g}")
+    detector, load = conditions.detector_f, conditions.load_f
+    peaking, order = conditions.peaking_s, conditions.shaper_order
     found = parts(sizing, tables)
-    vdd, vref, ibias = corner.vdd, sizing.vref_v, sizing.ibias_ua * 1e-6
+    vdd, vref, ibias = corner.vdd, conditions.vref_v, conditions.ibias_a
     temperature = corner.temp + 273.15
     nodes = solve_bias(found, ibias, vref, vdd)
     bias = terminals(nodes, vdd)
@@ -623,7 +633,7 @@ def predict(sizing, corner, tables, folder=None, wiring=None):
     square = mim_capacitance(corner, sizing.cf.w, sizing.cf.l)
     feedback = square / 2 + wiring["IN_OUT"]
     input_capacitance = pair.cgg + wiring["IN"]
-    total = DETECTOR_F + feedback + input_capacitance
+    total = detector + feedback + input_capacitance
     closed, loop = charge_gain(feedback, total, gain, follower_gain)
     result.add("charge.gain_mv_fc", closed * 1e-12, "mV/fC", "charge gain, 1 / Cf less the loop-gain error")
     result.add("model.loop_gain_db", 20 * math.log10(loop), "dB", "loop gain at DC, RST low")
@@ -632,12 +642,12 @@ def predict(sizing, corner, tables, folder=None, wiring=None):
     # Noise behind the shaper
     frequencies = np.logspace(math.log10(NOISE_BAND[0]), math.log10(NOISE_BAND[1]), 601)
     density = input_noise(points, transfer, gain, frequencies, temperature)
-    enc = enc_from_spectrum(frequencies, density, total, PEAKING_S, SHAPER_ORDER)
+    enc = enc_from_spectrum(frequencies, density, total, peaking, order)
     # The thesis's (3.30) as drain noise: 8kT / (3 gm) at the gate times gm2
     thermal = {name: 8 * 1.380649e-23 * temperature / 3 * points[name].gm for name in CORE_PARTS}
     hand_density = input_noise(points, transfer, gain, frequencies, temperature, thermal)
-    result.add("noise.enc_e", enc, "e-", "ENC behind CR-RC2 of 1 us",
-               enc_from_spectrum(frequencies, hand_density, total, PEAKING_S, SHAPER_ORDER))
+    result.add("noise.enc_e", enc, "e-", f"ENC behind CR-RC{order} of {peaking * 1e6:g} us",
+               enc_from_spectrum(frequencies, hand_density, total, peaking, order))
     for frequency in (1e4, 1e6):
         value = float(np.interp(math.log10(frequency), np.log10(frequencies), density))
         result.add(f"model.input_noise_{frequency:.0e}_nv", math.sqrt(value) * 1e9, "nV/rtHz",
@@ -651,9 +661,9 @@ def predict(sizing, corner, tables, folder=None, wiring=None):
     tightest = min(points.values(), key=lambda point: point.margin if point.part != "reset_switch" else math.inf)
     result.add("model.saturation_mv", tightest.margin * 1e3, "mV", f"least VDS above vdsat ({tightest.part})")
     swing_charges, rises = output_swing(found, nodes, points, vdd, feedback, total)
-    range_fc, deviation_pct, _ = linearity(swing_charges, rises, False)
+    range_fc, deviation_pct, _ = linearity(swing_charges, rises, False, conditions.range_fc)
     result.add("linearity.range_fc", range_fc, "fC", "input range by the bench's 2 % rule at its charges")
-    result.add("linearity.deviation_pct", deviation_pct, "%", "nonlinearity from 1 to 30 fC")
+    result.add("linearity.deviation_pct", deviation_pct, "%", f"nonlinearity from 1 to {conditions.range_fc:g} fC")
     result.add("model.swing_fc", swing_charges[-1] * 1e15, "fC", "charge at which the output branch gives out")
 
     # Folded branch under mirror mismatch
@@ -682,7 +692,7 @@ def predict(sizing, corner, tables, folder=None, wiring=None):
     fold_node = pair.cdd + sink.cdd + ncasc.cgs + max(wiring["fold_out"], wiring["fold_ref"])
     mirror_node = points["pmirror_out"].cgg + points["pmirror_ref"].cgg + points["pcasc_ref"].cdd + wiring["mir"]
     # OUT drives Cf in series with the capacitance at IN
-    out_node = LOAD_F + feedback * (DETECTOR_F + input_capacitance) / total + follower_sink.cdd + wiring["OUT"]
+    out_node = load + feedback * (detector + input_capacitance) / total + follower_sink.cdd + wiring["OUT"]
     poles = {
         "core_out": 1 / (resistance * core_node),
         "fold":     (ncasc.gm + ncasc.gmb) / fold_node,

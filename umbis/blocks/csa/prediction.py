@@ -94,9 +94,9 @@ def predicted(prediction, sizing):
     return found
 
 
-def check(sizing, corner, tables, netlist, folder):
-    """Comparisons of the model against ngspice at one corner."""
-    prediction = model.predict(sizing, corner, tables, Path(folder) / "model")
+def check(sizing, corner, tables, netlist, folder, conditions):
+    """Comparisons of the model against ngspice at one corner, both under the same conditions."""
+    prediction = model.predict(sizing, corner, tables, Path(folder) / "model", conditions=conditions)
     simulated = simulate(netlist, sizing, corner, folder)
     return prediction, compare_predictions(corner.name, predicted(prediction, sizing), simulated)
 
@@ -172,9 +172,9 @@ def signoff_values(path, corners, limits_path=None):
     return found
 
 
-def check_extracted(sizing, corner, tables, values, wiring, folder):
+def check_extracted(sizing, corner, tables, values, wiring, folder, conditions):
     """Comparisons of the model, with its wiring budget, against the extracted sign-off figures at one corner."""
-    prediction = model.predict(sizing, corner, tables, Path(folder) / "model_wired", wiring)
+    prediction = model.predict(sizing, corner, tables, Path(folder) / "model_wired", wiring, conditions=conditions)
     figures = prediction.figures
     shared = sorted(name for name in values if name in figures)
     if not shared:

@@ -826,7 +826,8 @@ def _predict_shared_with(context, number, sizing, folder):
 
     corner = context.corners[number]
     try:
-        return scalar.predict(sizing, corner, context.tables[corner.name], folder, context.spec.wiring_f()), None
+        return scalar.predict(sizing, corner, context.tables[corner.name], folder, context.spec.wiring_f(),
+                              conditions=context.spec.conditions), None
     except scalar.ModelError as error:
         return None, str(error)
 

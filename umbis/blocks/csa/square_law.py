@@ -17,7 +17,7 @@ from typing import Optional
 from umbis import PROJECT_ROOT, UmbisError, hand, kit
 from umbis.blocks.csa import layout
 from umbis.blocks.csa.devices import TOPOLOGY, SizingError, load_sizing, parse_sizing
-from umbis.blocks.csa.hand_analysis import mim_capacitance
+from umbis.blocks.csa.hand_analysis import MIM_AREA_F_PER_UM2, MIM_EDGE_UM, mim_capacitance
 from umbis.blocks.csa.prediction import PredictionError, simulate
 from umbis.blocks.csa.schematic import write_schematic
 from umbis.blocks.csa.spec import Spec, SpecError, load_spec
@@ -433,8 +433,18 @@ def common_length(target, constants, pair_current, sink_current, cascode_current
     return _up(high)
 
 
+def feedback_side(spec):
+    """Side in um of each of Cf's two squares for 1 / Cf at the middle of the charge_gain row, at the
+    MIM's typical terms, on the 0.01 um step that the layout draws."""
+    least, most = (_bound(spec, "charge_gain", side, "mV/fC") for side in ("least", "most"))
+    feedback = 1 / (math.sqrt(least * most) * 1e12)
+    side = math.sqrt(2 * feedback / MIM_AREA_F_PER_UM2) - MIM_EDGE_UM
+    return round(round(side / 0.01) * 0.01, 2)
+
+
 def hand_sizing(spec, constants, committed=None, corners=None):
-    """The CSA sized by the square law for spec, with the committed Cf, Cc, reset resistor and VREF."""
+    """The CSA sized by the square law for spec, with Cf from its charge gain row, its VREF, and the
+    committed Cc and reset resistor."""
     data, reference = _committed(committed or COMMITTED)
     missing = [model for model in PROBES if model not in constants]
     if missing:
@@ -452,8 +462,9 @@ def hand_sizing(spec, constants, committed=None, corners=None):
     supply_most  = _bound(spec, "supply_current", "most", "uA") * 1e-6
     charge_least = _bound(spec, "input_range", "least", "fC") * 1e-15
 
-    # Committed capacitors, Cf as two MIMs in series
-    cf = mim_capacitance(reference.cf.w, reference.cf.l) / 2
+    # Cf as two MIMs in series, 1 / Cf at the middle of the gain row
+    side = feedback_side(spec)
+    cf = mim_capacitance(side, side) / 2
     cc = mim_capacitance(reference.cc.w, reference.cc.l)
 
     # The cascode bias diodes run at a larger overdrive, so that the sink
@@ -560,7 +571,7 @@ def hand_sizing(spec, constants, committed=None, corners=None):
         parts[role] = Part(role, model, current, overdrive, role_ratio, w, l, nf, count)
 
     # Window of core_out and the tail's headroom, body effect left out
-    vref = reference.vref_v
+    vref = spec.vref_v
     rest = vref + native.threshold + vov["follower"]
     window = (vov["nmos_unit"] + vov["ncasc"] + 2 * saturation, rest, rest + charge_least / cf,
               spec.vdd_v[0] - vov["pmirror"] - vov["pcasc"] - 2 * saturation)
@@ -574,11 +585,11 @@ def hand_sizing(spec, constants, committed=None, corners=None):
 
     sizing = {
         "block": "csa",
-        "vref_v": data["vref_v"],
+        "vref_v": spec.vref_v,
         "ibias_ua": round(spec.ibias_a * 1e6, 6),
         "devices": {role: {"model": part.model, "w": part.w, "l": part.l, "nf": part.nf, "count": part.count}
                     for role, part in parts.items()},
-        "caps": data["caps"],
+        "caps": {"cf": {"w": side, "l": side}, "cc": data["caps"]["cc"]},
         "reset_resistor": data["reset_resistor"],
     }
     try:
@@ -742,7 +753,7 @@ def run(spec=None, out=None, corners=None, folder=None, workers=None, committed=
     except SpecError as error:
         raise SquareLawError(str(error)) from None
     folder = Path(folder) if folder else BUILD
-    all_corners = kit.corners()
+    all_corners = kit.corners(spec.limits)
     corners = tuple(corners) if corners else tuple(all_corners)
     committed = Path(committed or COMMITTED)
 

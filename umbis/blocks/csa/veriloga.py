@@ -11,8 +11,9 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from umbis import PROJECT_ROOT, UmbisError
-from umbis.blocks.csa.model import DETECTOR_F, NOISE_BAND, PEAKING_S, SHAPER_ORDER, bench_module
+from umbis.blocks.csa.model import NOISE_BAND, bench_module
 from umbis.blocks.csa.prediction import run_name as signoff_run
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.blocks.csa.prediction import signoff_lines
 from umbis.enc import EncError, enc_closed_form, enc_from_spectrum
 from umbis.kit import corners
@@ -33,7 +34,6 @@ ROWS = {
 
 # Bench conditions
 CHARGE_BENCH_FC = 10
-IBIAS_A         = 1e-6
 RANGE_TOLERANCE = 0.02
 
 # Ranges of the fits
@@ -417,6 +417,8 @@ class Sources:
 def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, spectrum, pedestal_mv,
                in_reset, nodes):
     """The model's parameters and the figures they came from."""
+    conditions = csa_conditions()
+    detector, ibias = conditions.detector_f, conditions.ibias_a
     gain = values["charge_gain"]
     a0 = 10 ** (values["dc_gain"] / 20)
 
@@ -433,21 +435,21 @@ def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, sp
         capacitance = effective_capacitance(gain, swing_rise, sharp_rise, start)
 
     # With a loop of DC gain a0, OUT steps by Q / (Cf + (Cf + Cdet) / a0).
-    cf = (capacitance - DETECTOR_F / a0) / (1 + 1 / a0)
+    cf = (capacitance - detector / a0) / (1 + 1 / a0)
     if cf <= 0:
         raise VerilogAError(f"charge gain {gain:g} mV/fC and DC gain {values['dc_gain']:g} dB leave no Cf")
-    f1, f2 = poles(a0 * cf / (cf + DETECTOR_F), crossover_mhz * 1e6, values["phase_margin"])
+    f1, f2 = poles(a0 * cf / (cf + detector), crossover_mhz * 1e6, values["phase_margin"])
 
     # Series noise. The fit is scaled to the ENC of the spectrum it was
     # fitted to, not to the enc row, because the bench's transient peak
     # reads about 1 % below the ideal one on the model and the netlist alike.
     frequencies, density = spectrum
-    total = DETECTOR_F + cf
+    total = detector + cf
     white, flicker, exponent = noise_fit(frequencies, density, total)
     series = density**2 / (2 * np.pi * frequencies * total) ** 2
     try:
-        fitted = enc_closed_form(white, flicker, exponent, total, PEAKING_S, SHAPER_ORDER).total
-        measured = enc_from_spectrum(frequencies, series, total, PEAKING_S, SHAPER_ORDER)
+        fitted = enc_closed_form(white, flicker, exponent, total, conditions.peaking_s, conditions.shaper_order).total
+        measured = enc_from_spectrum(frequencies, series, total, conditions.peaking_s, conditions.shaper_order)
     except EncError as error:
         raise VerilogAError(f"the noise fit gives no ENC ({error})") from None
     scale = (measured / fitted) ** 2
@@ -457,16 +459,16 @@ def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, sp
         raise VerilogAError("the loop runs with RST low and high are not on the same frequencies")
     zero = reset_zero(loop_frequencies, low, high)
 
-    idd = values["supply_current"] * 1e-6 - IBIAS_A
+    idd = values["supply_current"] * 1e-6 - ibias
     if idd <= 0:
         raise VerilogAError(f"supply_current {values['supply_current']:g} uA is not above the "
-                            f"{IBIAS_A * 1e6:g} uA of IBIAS")
+                            f"{ibias * 1e6:g} uA of IBIAS")
     found = Parameters(
         cf=cf, a0=a0, f1=f1, f2=f2, swing_rise=swing_rise, sharp_rise=sharp_rise, swing_fall=swing_fall,
         sharp_fall=sharp_fall,
         out_offset=in_reset - nodes["vref"], white=white * scale, flicker=flicker * scale,
         flicker_exp=exponent, r_reset=1 / (2 * math.pi * zero * cf), q_pedestal=pedestal_mv * 1e-3 * capacitance,
-        idd=idd, ibias=IBIAS_A, vbias=nodes["ibias"])
+        idd=idd, ibias=ibias, vbias=nodes["ibias"])
     sources = Sources(values=values, crossover=crossover_mhz, range_rise=range_rise, range_fall=range_fall,
                       hole_deviation=hole_deviation, fitted_enc=fitted, spectrum_enc=measured, reset_zero=zero, pedestal_mv=pedestal_mv)
     return found, sources
