@@ -14,6 +14,9 @@ from umbis.blocks.csa.spec import load_spec
 
 SPEC = load_spec()
 CORNER = kit.corners()[0]
+# About the least gate capacitance of one 2 um pair finger in the tables
+GATE_F = 1.85e-15
+OPTIONS = search.options(SPEC, GATE_F)
 
 
 # ----------------------------------------------------------------------------
@@ -90,7 +93,7 @@ def corner(**changes):
 
 
 def candidates(count=1):
-    return search.draw(count, 1, SPEC.vref_v)
+    return search.draw(count, 1, SPEC.vref_v, OPTIONS)
 
 
 def judged(results, spec=SPEC, bounds=None):
@@ -293,7 +296,7 @@ def test_sizing_round_trip():
 
 def test_moves_change_one_variable_by_one_option():
     point = candidates(1)
-    for name, step, change in search.moves(point):
+    for name, step, change in search.moves(point, OPTIONS):
         copy = point.take(0)
         change(copy)
         changed = [key for key in search.GROUPS for store in ("length", "fingers")
@@ -377,3 +380,208 @@ def test_front_level_with_only_a_looser_point_takes_its_own():
 def test_a_starved_branch_fails_whatever_else_holds():
     verdict = judged([corner(branch_floor=float("nan"))])
     assert not verdict.feasible[0] and verdict.failing["branch_floor"][0]
+
+
+# ----------------------------------------------------------------------------
+# Options from the specification
+# ----------------------------------------------------------------------------
+
+def spec_with(supply=None, enc=None, detector=None):
+    """The CSA's spec with the supply (uA) and ENC (e-) bounds held without margin, and the detector set."""
+    from umbis.blocks.csa.spec import Margin
+
+    rows, margins = dict(SPEC.rows), dict(SPEC.margins)
+    for name, value in (("supply_current", supply), ("enc", enc)):
+        if value is not None:
+            rows[name] = dataclasses.replace(rows[name], most=value)
+            margins[name] = Margin()
+    conditions = SPEC.conditions if detector is None else dataclasses.replace(SPEC.conditions, detector_f=detector)
+    return dataclasses.replace(SPEC, rows=rows, margins=margins, conditions=conditions)
+
+
+UNIT = SPEC.ibias_a / search.NBIAS_UNITS
+
+
+def supply_for(units):
+    """The supply bound in uA that leaves exactly units sink units at the unit floor."""
+    return (SPEC.ibias_a + search.UNIT_FLOOR * UNIT * (units + search.BIAS_LEGS)) * 1e6
+
+
+def test_the_unit_budget_just_inside_and_just_past():
+    assert search.options(spec_with(supply=supply_for(31)), GATE_F).units_most == 31
+    assert search.options(spec_with(supply=supply_for(31) * (1 - 1e-6)), GATE_F).units_most == 30
+
+
+@pytest.mark.parametrize("units, tail, sink, follower", [(31, 28, 15, 27), (30, 26, 14, 26)])
+def test_the_most_units_of_each_sink(units, tail, sink, follower):
+    found = search.options(spec_with(supply=supply_for(units)), GATE_F)
+    assert found.currents["tail"][-1] == tail
+    assert found.sink_most == sink
+    assert found.currents["follower"][-1] == follower
+    assert found.currents["extra"][-1] == sink - 1
+
+
+def test_one_unit_past_the_most_misses_the_supply_bound_at_the_unit_floor():
+    bound = supply_for(31)
+    found = search.options(spec_with(supply=bound), GATE_F)
+
+    def least_supply(sinks, follower):
+        return (SPEC.ibias_a + search.UNIT_FLOOR * UNIT * (2 * sinks + follower + search.BIAS_LEGS)) * 1e6
+
+    least_tail = found.currents["tail"][0]
+    least_sink = (least_tail + 1) // 2 + 1
+    assert least_supply(least_sink, found.currents["follower"][-1]) <= bound * (1 + 1e-12)
+    assert least_supply(least_sink, found.currents["follower"][-1] + 1) > bound
+    assert least_supply(found.sink_most, 1) <= bound * (1 + 1e-12)
+    assert least_supply(found.sink_most + 1, 1) > bound
+
+
+def enc_for(tail_a):
+    """The ENC bound in e- at which the pair's white-noise limit needs exactly tail_a of tail."""
+    hottest = max(corner.temp for corner in kit.corners(SPEC.limits)) + 273.15
+    thermal = search.BOLTZMANN * hottest / search.ELECTRON
+    weights = float(search.shaper_weights(SPEC).sum())
+    return math.sqrt(8 * thermal ** 2 * SPEC.detector_f ** 2 * weights * search.ELECTRON / tail_a) / search.ELECTRON
+
+
+def test_the_least_tail_just_inside_and_just_past():
+    bound = enc_for(3 * UNIT)
+    assert search.options(spec_with(enc=bound * (1 + 1e-6)), GATE_F).currents["tail"][0] == 3
+    assert search.options(spec_with(enc=bound * (1 - 1e-6)), GATE_F).currents["tail"][0] == 4
+
+
+def test_the_least_tail_by_hand():
+    # 2qI per device at gm = I / UT, so 8 q UT^2 / Itail at IN, times the detector and the shaper's weight
+    found = search.options(SPEC, GATE_F)
+    assert enc_for(found.tail_floor_a) == pytest.approx(SPEC.bounds("enc")[1], rel=1e-9)
+    assert found.currents["tail"][0] == max(1, math.ceil(found.tail_floor_a / UNIT - 1e-9))
+
+
+def test_a_budget_below_the_least_point_keeps_the_least_point():
+    found = search.options(spec_with(supply=1.5), GATE_F)
+    least_tail = found.currents["tail"][0]
+    assert found.currents["follower"] == (1,) and found.currents["extra"] == (1,)
+    assert found.units_most == 2 * ((least_tail + 1) // 2 + 1) + 1
+
+
+def test_the_pair_fingers_just_inside_and_just_past_the_detector():
+    reach = SPEC.detector_f / 32
+    assert search.options(SPEC, reach * (1 + 1e-6)).fingers["pair"][-1] == 32
+    assert search.options(SPEC, reach).fingers["pair"][-1] == 32
+    assert search.options(SPEC, reach * (1 - 1e-6)).fingers["pair"][-1] == 48
+
+
+def test_the_fingers_end_at_the_tables_last_count():
+    found = search.options(SPEC, GATE_F)
+    assert found.pair_reach > max(search.TABLE_FINGERS)
+    for name, (_, _, _, own) in search.GROUPS.items():
+        assert found.fingers[name][:len(own)] == own
+        assert found.fingers[name][-1] == max(search.TABLE_FINGERS)
+    assert all(count % 2 == 0 for count in found.fingers["pair"])
+
+
+@pytest.mark.parametrize("gate_f", [0.0, -1e-15, float("nan"), float("inf")])
+def test_a_garbled_gate_capacitance_fails(gate_f):
+    with pytest.raises(search.SearchError, match="gate capacitance"):
+        search.options(SPEC, gate_f)
+
+
+def test_the_pool_draws_inside_its_own_lists():
+    points = search.draw(400, 3, SPEC.vref_v, OPTIONS)
+    assert set(points.tail) <= set(search.POOL_CURRENTS["tail"])
+    assert set(points.follower) <= set(search.POOL_CURRENTS["follower"])
+    assert set(points.fingers["pair"]) <= set(search.GROUPS["pair"][3])
+    # Where the options hold none of the pool's list, the pool draws from the options
+    narrow = search.options(spec_with(supply=supply_for(3)), GATE_F)
+    assert set(search.draw(50, 3, SPEC.vref_v, narrow).tail) <= set(narrow.currents["tail"])
+
+
+def test_moves_reach_past_the_pool_lists():
+    point = candidates(1)
+    point.fingers["pair"][0] = 24
+    point.follower[0] = max(search.POOL_CURRENTS["follower"])
+    reached = {name: [] for name in ("fingers.pair", "follower")}
+    for name, step, change in search.moves(point, OPTIONS):
+        if name in reached:
+            copy = point.take(0)
+            change(copy)
+            reached[name].append(copy.fingers["pair"][0] if name == "fingers.pair" else copy.follower[0])
+    assert sorted(reached["fingers.pair"]) == [20, 32]
+    assert sorted(reached["follower"]) == [7, 9]
+
+
+def test_the_sinks_stay_inside_the_budget():
+    point = candidates(1)
+    point.tail[0] = 10
+    point.sink[0] = OPTIONS.sink_most
+    assert search.allowed(point, OPTIONS)
+    point.sink[0] += 1
+    assert not search.allowed(point, OPTIONS)
+    point.sink[0] = 5
+    assert not search.allowed(point, OPTIONS)
+
+
+def test_the_ends_of_a_point():
+    point = candidates(1)
+    point.fingers["pair"][0] = max(search.TABLE_FINGERS)
+    point.length["follower"][0] = OPTIONS.lengths["follower"][-1]
+    point.tail[0] = OPTIONS.currents["tail"][0]
+    found = {name: side for name, _, side in search.ends(point, OPTIONS)}
+    assert found["fingers.pair"] == "most" and found["length.follower"] == "most" and found["tail"] == "least"
+    assert search.end_reason("fingers.pair", "most", OPTIONS) == "the tables' last finger count"
+    assert "supply" in search.end_reason("tail", "most", OPTIONS)
+    assert "ENC" in search.end_reason("tail", "least", OPTIONS)
+
+
+def test_distinct_keeps_the_first_of_each():
+    points = candidates(2)
+    joined = search.Candidates.join([points.take(0), points.take(1), points.take(0)])
+    kept = search.distinct(joined)
+    assert len(kept) == 2 and kept.tail[0] == points.tail[0] and kept.tail[1] == points.tail[1]
+
+
+# ----------------------------------------------------------------------------
+# Record of the evaluations
+# ----------------------------------------------------------------------------
+
+def test_distances_are_not_clipped():
+    bounds = bounds_with("supply_current", most=5.0)
+    verdict = judged([corner(supply=15e-6)], bounds=bounds)
+    assert verdict.shortfall["supply_current"][0] == 1.0
+    assert verdict.distance["supply_current"][0] == pytest.approx(10.0)
+    assert verdict.excess["supply_current"][0] == pytest.approx(2.0)
+    assert [name for name, value in verdict.distance.items() if value[0] > 0] == ["supply_current"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_record_keeps_the_best_and_the_closest_in_both_orders(order):
+    bounds = bounds_with("supply_current", most=5.0)
+    near, far = (judged([corner(supply=value)], bounds=bounds) for value in (15e-6, 17e-6))
+    # Clipped, both points miss by the same shortfall, so only the record tells them apart
+    assert near.violation[0] == far.violation[0]
+    points = candidates(2)
+    record = search.Record()
+    for index in order:
+        record.add(points.take(index), (near, far)[index], SPEC, bounds)
+    assert record.best["supply_current"] == (pytest.approx(10.0), "15 uA")
+    assert list(record.never_met()) == ["supply_current"]
+    point, verdict = record.closest[1:]
+    assert point.tail[0] == points.tail[0] and verdict.figures["supply_current"][0] == pytest.approx(15.0)
+
+
+def test_a_garbled_point_is_never_the_best():
+    bounds = bounds_with("supply_current", most=5.0)
+    record = search.Record()
+    record.add(candidates(1), judged([corner(gain=np.nan, supply=16e-6)], bounds=bounds), SPEC, bounds)
+    record.add(candidates(1), judged([corner(supply=17e-6)], bounds=bounds), SPEC, bounds)
+    assert record.closest[2].figures["supply_current"][0] == pytest.approx(17.0)
+    assert record.best["dc_gain"][0] == 0.0
+    assert list(record.never_met()) == ["supply_current"]
+
+
+def test_the_record_names_a_missing_figure():
+    record = search.Record()
+    record.add(candidates(1), judged([corner(gain=np.nan, feasible=np.zeros(1, bool))]), SPEC, SPEC.bounds)
+    gone = record.never_met()
+    assert gone["dc_gain"] == (math.inf, "no figure")
+    assert gone["bias"][1] == "no bias solution at one corner or more"

@@ -149,6 +149,10 @@ def test_two_runs_write_the_same_files(tables, tt_spec, tmp_path, capsys):
     for heading in ("## 1. Area", "## 2. Predicted figures", "## 3. Devices", "## 4. What binds",
                     "## 6. Area against ENC"):
         assert heading in texts[0][1]
+    # The report names the specification given, and has no first cut for it
+    assert f"from {tt_spec} and the limits in {tt_spec.parent / 'tt.limits.toml'}." in texts[0][1]
+    assert "There is no first cut for this specification" in texts[0][1]
+    assert "first_cut.json" not in texts[0][1] and "blocks/csa/spec.toml" not in texts[0][1]
 
 
 def test_infeasible_spec_fails_with_the_rows_and_the_closest_point(tables, tmp_path, capsys):
@@ -157,8 +161,15 @@ def test_infeasible_spec_fails_with_the_rows_and_the_closest_point(tables, tmp_p
                               tables, capsys)
     assert code == 1
     assert "no point meets the specification" in err
-    assert re.search(r"rows that no point met: .*supply_current", err)
-    assert "closest point" in err
+    # The row, the best figure that any point reached and its real shortfall
+    found = re.search(r"\n  supply_current: ([\d.]+) uA, bound <= 2\.85 uA, short by ([\d.]+) uA", err)
+    assert found, err
+    best, short = (float(value) for value in found.groups())
+    assert best > 2.85 and short == pytest.approx(best - 2.85, abs=2e-3)
+    closest = err[err.index("closest point"):]
+    assert re.search(r"supply_current: [\d.]+ uA, bound <= 2\.85 uA, short by [\d.]+ uA \(\d+\.\d% of its bound\)",
+                     closest), closest
+    assert "on an end of its options: " in closest and "tail units" in closest
     assert not out.exists() and not report.exists()
 
 
@@ -199,3 +210,99 @@ def test_missing_tables_are_named(tmp_path, capsys):
                  "--build", str(tmp_path / "build"), *SMALL])
     err = capsys.readouterr().err
     assert code == 1 and "no full gm/ID tables" in err and "make lut" in err
+
+
+# ----------------------------------------------------------------------------
+# Messages
+# ----------------------------------------------------------------------------
+
+SEARCH_CHECKS = ("bias", "charge_gain", "enc", "input_range", "supply_current", "dc_gain", "saturation_mv",
+                 "window_mv", "pedestal_mv", "branch_floor", "phase_margin", "phase_margin_reset")
+
+
+def crafted_verdict(**figures):
+    """The search's verdict of one feasible point, with the figures given."""
+    values = {"charge_low": 8.7, "charge_high": 11.2, "enc": 340.0, "input_range": 40.0, "supply_current": 18.0,
+              "dc_gain": 57.0, "saturation_mv": 30.0, "window_mv": 60.0, "pedestal_mv": 3.0, "branch_floor": 0.3,
+              "phase_margin": 60.0, "phase_margin_reset": 52.0, "phase_margin_best": 60.0,
+              "phase_margin_reset_best": 52.0, "residue_mv": 0.01, "residue_least_mv": 0.001, **figures}
+    zero = {name: np.zeros(1) for name in SEARCH_CHECKS}
+    return search.Verdict(np.array([9.7]), np.array([7.0]), np.array([8.0]),
+                          {name: np.array([value]) for name, value in values.items()}, np.array([True]),
+                          {name: np.zeros(1, bool) for name in SEARCH_CHECKS}, dict(zero), dict(zero), dict(zero))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_disagreement_names_each_check_with_both_figures(order):
+    from umbis.blocks.csa.size import Check, Confirmed, disagreement
+
+    inf = float("inf")
+    dc_gain = [Check("dc_gain", "ff_hot", 55.1, 56.0, inf, "dB"), Check("dc_gain", "ss_cold", 55.6, 56.0, inf, "dB")]
+    checks = [dc_gain[index] for index in order] + [
+        Check("enc", "tt", 300.0, -inf, 360.0, "e-"),
+        Check("charge_gain", "ss_cold", 8.5, 8.585, 11.38, "mV/fC"),
+        Check("nonlinearity", "tt", 1.2, -inf, 1.0, "%"),
+        Check("wiring_fold_out", "layout", 95.0, -inf, 90.0, "fF"),
+    ]
+    confirmed = Confirmed({}, 5000.0, {}, checks, {"ss_hot": "no bias solution"}, crafted_verdict())
+    text = disagreement(confirmed)
+    assert text.startswith("a point of 5000 um2 that the search took as feasible missed in the model: ")
+    # The model's worst corner, whichever order the corners came in
+    assert "dc_gain (ff_hot): model 55.1 dB, search 57 dB, bound >= 56 dB (missed at 2 corners)" in text
+    assert "charge_gain (ss_cold): model 8.5 mV/fC, search 8.7 to 11.2 mV/fC, bound 8.585 to 11.38 mV/fC" in text
+    assert "nonlinearity (tt): model 1.2 %, search not checked, bound <= 1 %" in text
+    assert "wiring_fold_out (layout): model 95 fF, search not checked, bound <= 90 fF" in text
+    assert "no model figures at ss_hot: no bias solution" in text
+    assert "enc" not in text
+
+
+def test_a_disagreement_without_the_search_figures_says_so():
+    from umbis.blocks.csa.size import Check, Confirmed, disagreement
+
+    confirmed = Confirmed({}, 4000.0, {}, [Check("enc", "ss_hot", 370.0, -float("inf"), 360.0, "e-")])
+    assert "enc (ss_hot): model 370 e-, search not kept, bound <= 360 e-" in disagreement(confirmed)
+
+
+def test_the_front_goes_down_until_zero():
+    from umbis.blocks.csa.size import front_limits
+
+    spec = load_spec()
+    assert front_limits(spec) == [400.0 - 25.0 * number for number in range(1, 16)]
+    assert front_limits(spec, step=30.0)[-1] == 10.0
+
+
+def front_sized(rows, given=False):
+    from types import SimpleNamespace
+
+    return SimpleNamespace(front=rows, settings={"front_given": given})
+
+
+def test_the_front_names_what_its_last_level_misses():
+    from umbis.blocks.csa.sizing_report import _front_end
+
+    last = {"limit": 325.0, "bound": 292.5, "area": None, "closest": 301.0,
+            "misses": [("enc", "301 e-", "<= 292.5 e-", "short by 8.5 e- (2.9% of its bound)")],
+            "ends": [("fingers of pair", "64", "the tables' last finger count")],
+            "refused": ["a point of 9000 um2 that the search took as feasible missed in the model: x"]}
+    text = "\n".join(_front_end(front_sized([{"limit": 350.0, "area": 7000.0}, last])))
+    assert "At 325 e- no point met every check" in text
+    assert "| enc | 301 e- | <= 292.5 e- | short by 8.5 e- (2.9% of its bound) |" in text
+    assert "| fingers of pair | 64 | the tables' last finger count |" in text
+    assert "- a point of 9000 um2" in text
+
+
+def test_the_front_says_when_its_list_ended_met():
+    from umbis.blocks.csa.sizing_report import _front_end
+
+    text = "\n".join(_front_end(front_sized([{"limit": 350.0, "area": 7000.0}], given=True)))
+    assert "The list given with --front ended at 350 e-, which was met" in text
+
+
+def test_only_the_csas_own_spec_has_a_first_cut(tmp_path):
+    from umbis.blocks.csa.size import own_spec, shown
+
+    assert own_spec(load_spec())
+    copy = tmp_path / "spec.toml"
+    copy.write_text(SPEC.read_text())
+    assert not own_spec(load_spec(copy))
+    assert shown(SPEC) == "blocks/csa/spec.toml" and shown(copy) == str(copy)

@@ -470,7 +470,8 @@ def size(arguments):
         full_tables=arguments.tables, folder=arguments.build,
         command=command, log=lambda message: print(message, file=sys.stderr, flush=True))
     chosen = sized.chosen
-    print(f"umbis size: {chosen.area:.0f} um2 against {sized.first_cut:.0f} um2 for the first cut; "
+    against = f" against {sized.first_cut:.0f} um2 for the first cut" if sized.first_cut is not None else ""
+    print(f"umbis size: {chosen.area:.0f} um2{against}; "
           f"least margins: " + ", ".join(
               f"{name} {min(check.margin for check in chosen.checks if check.name == name):.3g}"
               for name in dict.fromkeys(check.name for check in chosen.checks)))

@@ -111,16 +111,193 @@ def load_search_tables(corner, full_folder, narrow_folder, kit_name=kit.DEFAULT_
     return tables
 
 
-CURRENTS = {
-    "tail":     tuple(range(8, 25)),
-    "extra":    tuple(range(1, 7)),
-    "follower": tuple(range(2, 9)),
-}
 # VREF is not searched: every bench drives the VREF pin at the spec's
 # vref_v, and signoff gives a deck no per-block parameter, so a point sized
 # for another VREF would be signed off at a bias it was not sized for.
 CC_SIDES = (5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0)
 RESET_SEGMENTS = tuple(range(4, 19))
+
+
+# ----------------------------------------------------------------------------
+# Options from the specification
+# ----------------------------------------------------------------------------
+
+# The pool is drawn only from the part of each option list given here and in
+# the finger lists of GROUPS, so that the CSA's own specification draws the
+# pool that found the committed sizing. The climbs move over every option.
+POOL_CURRENTS = {
+    "tail":     tuple(range(8, 25)),
+    "extra":    tuple(range(1, 7)),
+    "follower": tuple(range(2, 9)),
+}
+
+# Over 3000 points near the committed sizing, the 102 that kept 20 mV above
+# vdsat at every corner drew 0.94 to 0.98 of their units' nominal current at
+# their corner of most supply current, and the 9 that did of 3000 drawn over
+# the whole option ranges drew 0.91 to 0.97. The unit budget counts every
+# unit at 0.85, so that a point past it misses the supply bound anyway.
+UNIT_FLOOR = 0.85
+BIAS_LEGS  = 3
+TABLE_FINGERS = lut.FINGERS
+BOLTZMANN = 1.380649e-23
+ELECTRON  = 1.602176634e-19
+
+
+@dataclass(frozen=True)
+class Options:
+    """The values the search can give each variable, and the figures that set their ends."""
+    lengths:      dict
+    fingers:      dict
+    currents:     dict
+    sink_most:    int
+    units_most:   int
+    unit_a:       float
+    tail_floor_a: float
+    pair_reach:   float
+
+
+def options(spec, gate_f):
+    """Current and finger options for a specification; gate_f is the least gate capacitance of
+    one input-pair finger (F).
+
+    Lengths are the tables' own. The least tail is the one whose input pair,
+    at the weak-inversion limit of its white noise (2qI with n = 1, at the
+    hottest corner) and with the detector alone at IN, could just meet the
+    ENC bound. The unit budget is what the supply bound leaves past IBIAS
+    and the bias legs, each unit at UNIT_FLOOR of nominal, and the most
+    tail, fold-sink and follower-sink units are those it allows with the
+    other sinks at their least. Finger lists go on with the tables' finger
+    counts, the pair's up to the first count whose gate capacitance reaches
+    the detector's, past which its noise only rises.
+    """
+    if not (math.isfinite(gate_f) and gate_f > 0):
+        raise SearchError(f"the least gate capacitance of a pair finger must be positive, not {gate_f!r}")
+    unit = spec.ibias_a / NBIAS_UNITS
+
+    # Least tail from the noise row
+    hottest = max(corner.temp for corner in kit.corners(spec.limits)) + 273.15
+    thermal = BOLTZMANN * hottest / ELECTRON
+    charge = spec.bounds("enc")[1] * ELECTRON
+    tail_floor = 8 * thermal ** 2 * spec.detector_f ** 2 * float(shaper_weights(spec).sum()) * ELECTRON / charge ** 2
+    tail_least = max(1, math.ceil(tail_floor / unit - 1e-9))
+
+    # Unit budget from the supply row
+    def sink_least(tail):
+        return (tail + 1) // 2 + 1
+
+    most = spec.bounds("supply_current")[1] * 1e-6
+    budget = math.floor((most - spec.ibias_a) / (UNIT_FLOOR * unit) + 1e-9) - BIAS_LEGS
+    units_most = max(budget, 2 * sink_least(tail_least) + 1)
+    tail_most = tail_least
+    while 2 * sink_least(tail_most + 1) + 1 <= units_most:
+        tail_most += 1
+    sink_most = (units_most - 1) // 2
+    currents = {
+        "tail":     tuple(range(tail_least, tail_most + 1)),
+        "extra":    tuple(range(1, sink_most - (tail_least + 1) // 2 + 1)),
+        "follower": tuple(range(1, units_most - 2 * sink_least(tail_least) + 1)),
+    }
+
+    # Finger counts
+    reach = spec.detector_f / gate_f
+    fingers = {}
+    for name, (_, _, _, own) in GROUPS.items():
+        counts = list(own) + [count for count in TABLE_FINGERS if count > max(own)]
+        if name == "pair":
+            # The floorplan interdigitates the pair, so its counts stay even
+            counts = [count for count in counts if count % 2 == 0]
+            past = next((count for count in counts if count >= reach), counts[-1])
+            counts = [count for count in counts if count <= past]
+        fingers[name] = tuple(counts)
+    return Options({name: group[2] for name, group in GROUPS.items()}, fingers, currents, sink_most,
+                   units_most, unit, tail_floor, reach)
+
+
+def least_gate_f(tables):
+    """Least gate capacitance of one input-pair finger at its least length, over the VGS axis of
+    every corner's table at VDS 0.6 V."""
+    device_model, _, lengths, _ = GROUPS["pair"]
+    width = finger_width("pair")
+    least = math.inf
+    for found in tables.values():
+        table = found[(device_model, width)]
+        vgs = np.asarray(table.grid.vgs, dtype=float)
+        cgg = table.at_vgs(np.full(vgs.shape, min(lengths)), vgs, np.full(vgs.shape, 0.6), 0.0, 1,
+                           strict=False)["cgg_w"] * width
+        if np.any(np.isfinite(cgg)):
+            least = min(least, float(np.nanmin(cgg)))
+    if not math.isfinite(least):
+        raise SearchError("no table gives the input pair's gate capacitance")
+    return least
+
+
+def variable_label(name):
+    """A variable of moves() in words."""
+    if "." in name:
+        store, group = name.split(".", 1)
+        return f"{'L' if store == 'length' else 'fingers'} of {group}"
+    return {"tail": "tail units", "sink": "fold sink units", "follower": "follower sink units",
+            "vref": "VREF"}.get(name, name)
+
+
+def end_reason(name, side, options):
+    """Why the options of a variable end where they do, on the given side."""
+    if side == "only":
+        return "its only option"
+    if name.startswith("length."):
+        return f"the {'first' if side == 'least' else 'last'} of its lengths on the tables' grid"
+    if name.startswith("fingers."):
+        if side == "least":
+            return "its least finger count"
+        if name == "fingers.pair" and options.fingers["pair"][-1] < max(TABLE_FINGERS):
+            return (f"the first count whose gate capacitance reaches the detector's "
+                    f"({options.pair_reach:.0f} fingers)")
+        return "the tables' last finger count"
+    if side == "least":
+        if name == "tail":
+            return (f"the least tail whose pair could meet the ENC bound "
+                    f"({options.tail_floor_a * 1e6:.3g} uA at the white-noise limit)")
+        return "one unit more than half the tail" if name == "sink" else "one unit"
+    return f"the unit budget of the supply bound ({options.units_most} sink units)"
+
+
+def within(found, wanted):
+    """The options of found that wanted holds, or all of found where it holds none."""
+    inside = tuple(value for value in found if value in wanted)
+    return inside or tuple(found)
+
+
+def distinct(candidates):
+    """The candidates without repeats, each kept where it first appears."""
+    keys = zip(*([candidates.length[name] for name in GROUPS] + [candidates.fingers[name] for name in GROUPS]
+                 + [candidates.tail, candidates.sink, candidates.follower, candidates.vref]))
+    seen, kept = set(), []
+    for index, key in enumerate(keys):
+        key = tuple(float(value) for value in key)
+        if key not in seen:
+            seen.add(key)
+            kept.append(index)
+    return candidates.take(np.array(kept, dtype=int))
+
+
+def ends(point, options):
+    """(variable, value, side) of every variable of a single point that sits on an end of its options."""
+    def side(value, listed):
+        if len(listed) == 1:
+            return "only"
+        return "least" if value <= listed[0] else "most" if value >= listed[-1] else None
+
+    found = []
+    for name in GROUPS:
+        for store, listed in (("length", options.lengths[name]), ("fingers", options.fingers[name])):
+            value = getattr(point, store)[name][0]
+            found.append((f"{store}.{name}", value, side(value, listed)))
+    for key in ("tail", "follower"):
+        found.append((key, getattr(point, key)[0], side(getattr(point, key)[0], options.currents[key])))
+    sink = point.sink[0]
+    found.append(("sink", sink, "most" if sink >= options.sink_most
+                  else "least" if sink <= (point.tail[0] + 1) // 2 + 1 else None))
+    return [item for item in found if item[2] is not None]
 
 
 @dataclass
@@ -150,14 +327,17 @@ class Candidates:
                             for key in ("tail", "sink", "follower", "vref")))
 
 
-def draw(count, seed, vref):
-    """Random candidates from the discrete options, drawn from a fixed seed, all at VREF vref."""
+def draw(count, seed, vref, options):
+    """Random candidates from the pool's part of the options, drawn from a fixed seed, all at VREF vref."""
     generator = np.random.default_rng(seed)
-    length = {name: generator.choice(np.array(options[2]), count) for name, options in GROUPS.items()}
-    fingers = {name: generator.choice(np.array(options[3]), count) for name, options in GROUPS.items()}
-    tail = generator.choice(np.array(CURRENTS["tail"]), count)
-    sink = (tail + 1) // 2 + generator.choice(np.array(CURRENTS["extra"]), count)
-    follower = generator.choice(np.array(CURRENTS["follower"]), count)
+    length = {name: generator.choice(np.array(within(options.lengths[name], group[2])), count)
+              for name, group in GROUPS.items()}
+    fingers = {name: generator.choice(np.array(within(options.fingers[name], group[3])), count)
+               for name, group in GROUPS.items()}
+    pool = {key: np.array(within(options.currents[key], POOL_CURRENTS[key])) for key in POOL_CURRENTS}
+    tail = generator.choice(pool["tail"], count)
+    sink = (tail + 1) // 2 + generator.choice(pool["extra"], count)
+    follower = generator.choice(pool["follower"], count)
     return Candidates(length, fingers, tail, sink, follower, np.full(count, float(vref)))
 
 
@@ -508,11 +688,20 @@ class Verdict:
     feasible:    np.ndarray
     failing:     dict
     shortfall:   dict = None
+    distance:    dict = None
+    excess:      dict = None
 
     @property
     def violation(self):
-        """Sum of every check's shortfall, each a fraction of its bound; zero when feasible."""
+        """Sum of every check's shortfall, each a fraction of its bound and clipped at one; zero when feasible."""
         return np.sum(np.stack(list(self.shortfall.values())), axis=0)
+
+    def nearness(self):
+        """(checks without a figure, sum of the other checks' unclipped shortfalls as fractions of
+        their bounds) of each candidate; the less, the closer."""
+        stacked = np.stack(list(self.excess.values()))
+        infinite = ~np.isfinite(stacked)
+        return infinite.sum(axis=0), np.where(infinite, 0.0, stacked).sum(axis=0)
 
 
 def loop_margin(forward, beta, frequencies=LOOP_FREQUENCIES):
@@ -647,6 +836,10 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         phase_low[open_[done]] = worst[done]
         phase_high[open_[done]] = found_margin[done]
 
+    residue_at = np.full(count, np.nan)
+    for number in RESET_SEGMENTS:
+        residue_at = np.where(segments == number, residues[number], residue_at)
+
     figures = {
         "charge_low":       charge.min(axis=0),
         "charge_high":      charge.max(axis=0),
@@ -660,6 +853,10 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
         "branch_floor":     np.min(branch, axis=0),
         "phase_margin":     phase_low,
         "phase_margin_reset": phase_high,
+        "phase_margin_best":  best_low,
+        "phase_margin_reset_best": best_high,
+        "residue_mv":       residue_at,
+        "residue_least_mv": residues[RESET_SEGMENTS[0]],
     }
     checks = {
         "bias":               np.all([result.feasible for result in results], axis=0),
@@ -703,7 +900,35 @@ def judge(candidates, results, spec, corner_passives, bounds=None):
                                        short(np.where(np.isfinite(best_high), best_high, np.nan),
                                              phase_reset, phase_reset)),
     }
-    return Verdict(cf_side, cc_side, segments, figures, feasible, failing, shortfall)
+
+    # Distances past each bound in the check's own unit, unclipped, for the
+    # record of the search; the climbs steer on the clipped shortfalls above.
+    def gap(value, bound, least=True):
+        distance = np.asarray((bound - value) if least else (value - bound), dtype=float)
+        return np.where(np.isnan(distance), np.inf, np.maximum(distance, 0.0))
+
+    distance = {
+        "bias":               (~checks["bias"]).astype(float),
+        "charge_gain":        gap(figures["charge_low"], lo) + gap(figures["charge_high"], hi, False),
+        "enc":                gap(figures["enc"], bounds("enc")[1], False),
+        "input_range":        gap(figures["input_range"], bounds("input_range")[0]),
+        "supply_current":     gap(figures["supply_current"], bounds("supply_current")[1], False),
+        "dc_gain":            gap(figures["dc_gain"], bounds("dc_gain")[0]),
+        "saturation_mv":      gap(figures["saturation_mv"], spec.design["saturation_mv"]),
+        "window_mv":          gap(figures["window_mv"], spec.design["window_mv"]),
+        "pedestal_mv":        gap(figures["pedestal_mv"], spec.design["pedestal_mv"], False),
+        "branch_floor":       gap(figures["branch_floor"], spec.design["branch_floor"]),
+        "phase_margin":       np.where(checks["phase_margin"], 0.0, gap(best_low, phase)),
+        "phase_margin_reset": np.where(checks["phase_margin_reset"], 0.0, gap(best_high, phase_reset)),
+    }
+    scales = {"bias": 1.0, "enc": bounds("enc")[1], "input_range": bounds("input_range")[0],
+              "supply_current": bounds("supply_current")[1], "dc_gain": bounds("dc_gain")[0],
+              "saturation_mv": 100.0, "window_mv": 100.0, "pedestal_mv": spec.design["pedestal_mv"],
+              "branch_floor": 1.0, "phase_margin": phase, "phase_margin_reset": phase_reset}
+    excess = {name: value / scales[name] for name, value in distance.items() if name != "charge_gain"}
+    excess["charge_gain"] = gap(figures["charge_low"], lo) / lo + gap(figures["charge_high"], hi, False) / hi
+    excess = {name: excess[name] for name in distance}
+    return Verdict(cf_side, cc_side, segments, figures, feasible, failing, shortfall, distance, excess)
 
 
 # The output branch leaves saturation gradually: the swing model of
@@ -848,9 +1073,90 @@ def evaluate(candidates, context):
                                         [candidates] * len(context.corners)))
     verdict = judge(candidates, results, context.spec, context.passives, context.bounds)
     context.evaluated += len(candidates)
-    for name, failing in verdict.failing.items():
-        context.met_any[name] = context.met_any.get(name, False) or bool(np.any(~failing))
+    context.record.add(candidates, verdict, context.spec, context.bounds)
     return verdict, results
+
+
+# ----------------------------------------------------------------------------
+# Record of the evaluations
+# ----------------------------------------------------------------------------
+
+DESIGN_UNITS = {"saturation_mv": "mV", "window_mv": "mV", "pedestal_mv": "mV", "residue_mv": "mV",
+                "branch_floor": "of nominal"}
+DESIGN_SIDES = {"saturation_mv": "least", "window_mv": "least", "pedestal_mv": "most", "residue_mv": "most",
+                "branch_floor": "least"}
+
+
+def check_unit(name, spec):
+    if name in DESIGN_UNITS:
+        return DESIGN_UNITS[name]
+    return spec.rows[name].unit if name in spec.rows else ""
+
+
+def check_bounds(name, spec, bounds):
+    """(least, most) that a check of judge holds its figure to."""
+    if name in DESIGN_SIDES:
+        bound = spec.design[name]
+        return (bound, math.inf) if DESIGN_SIDES[name] == "least" else (-math.inf, bound)
+    return bounds(name)
+
+
+def check_bound_text(name, spec, bounds):
+    if name == "bias":
+        return "a bias solution at every corner"
+    return bound_text(*check_bounds(name, spec, bounds), check_unit(name, spec))
+
+
+def bound_text(least, most, unit=""):
+    unit = f" {unit}" if unit else ""
+    if math.isfinite(least) and math.isfinite(most):
+        return f"{least:.4g} to {most:.4g}{unit}"
+    return f">= {least:.4g}{unit}" if math.isfinite(least) else f"<= {most:.4g}{unit}"
+
+
+def figure_text(name, verdict, index, spec):
+    """The figure that a check of judge compares, at the candidate's worst corner, in the check's unit."""
+    figures = {key: float(value[index]) for key, value in verdict.figures.items()}
+    unit = check_unit(name, spec)
+    if name == "bias":
+        return "biased at every corner" if verdict.distance["bias"][index] == 0 else \
+            "no bias solution at one corner or more"
+    if name == "charge_gain":
+        return f"{figures['charge_low']:.4g} to {figures['charge_high']:.4g} {unit}"
+    if name == "phase_margin":
+        value = figures["phase_margin_best"]
+        return f"{value:.4g} {unit}" if math.isfinite(value) else "no unity crossing of the loop gain"
+    if name == "phase_margin_reset":
+        value = figures["phase_margin_reset_best"]
+        if math.isfinite(value):
+            return f"{value:.4g} {unit}"
+        return (f"no reset resistor holds the residue (at least {figures['residue_least_mv']:.3g} mV "
+                f"against {spec.design['residue_mv']:g} mV)")
+    value = figures[name]
+    return f"{value:.4g} {unit}".strip() if math.isfinite(value) else "no figure"
+
+
+@dataclass
+class Record:
+    """Over every evaluation of a search: each check's least shortfall with that point's figure,
+    and the point of least unclipped shortfall."""
+    best:    dict = field(default_factory=dict)
+    closest: tuple = None
+
+    def add(self, candidates, verdict, spec, bounds):
+        for name, distance in verdict.distance.items():
+            index = int(np.argmin(distance))
+            if name not in self.best or distance[index] < self.best[name][0]:
+                self.best[name] = (float(distance[index]), figure_text(name, verdict, index, spec))
+        infinite, total = verdict.nearness()
+        index = int(np.lexsort((verdict.violation, total, infinite))[0])
+        key = (int(infinite[index]), float(total[index]), float(verdict.violation[index]))
+        if self.closest is None or key < self.closest[0]:
+            self.closest = (key, candidates.take(index), _taken(verdict, index))
+
+    def never_met(self):
+        """{check: (least shortfall, best figure)} of every check that no point met."""
+        return {name: best for name, best in self.best.items() if best[0] > 0}
 
 
 @dataclass
@@ -865,7 +1171,8 @@ class Context:
     areas:     dict = field(default_factory=dict)
     pool:      object = None
     evaluated: int = 0
-    met_any:   dict = field(default_factory=dict)
+    record:    Record = field(default_factory=Record)
+    options:   Options = None
     log:       object = None
 
     def bounds(self, name):
@@ -888,38 +1195,40 @@ class Context:
             self.pool = None
 
 
-def moves(point):
+def moves(point, options):
     """(variable, step, change) of every move of one option in one variable of a single point."""
     found = []
-    for name, (_, _, lengths, finger_options) in GROUPS.items():
-        for options, store in ((lengths, "length"), (finger_options, "fingers")):
+    for name in GROUPS:
+        for listed, store in ((options.lengths[name], "length"), (options.fingers[name], "fingers")):
             value = getattr(point, store)[name][0]
-            position = int(np.argmin(np.abs(np.array(options) - value)))
+            position = int(np.argmin(np.abs(np.array(listed) - value)))
             for step in (-1, 1):
-                if 0 <= position + step < len(options):
+                if 0 <= position + step < len(listed):
                     found.append((f"{store}.{name}", step,
-                                  lambda copy, name=name, store=store, new=options[position + step]:
+                                  lambda copy, name=name, store=store, new=listed[position + step]:
                                   getattr(copy, store)[name].__setitem__(0, new)))
-    for key, options in (("tail", CURRENTS["tail"]), ("follower", CURRENTS["follower"])):
+    for key in ("tail", "follower"):
+        listed = options.currents[key]
         value = getattr(point, key)[0]
-        position = int(np.argmin(np.abs(np.array(options) - value)))
+        position = int(np.argmin(np.abs(np.array(listed) - value)))
         for step in (-1, 1):
-            if 0 <= position + step < len(options):
-                found.append((key, step, lambda copy, key=key, new=options[position + step]:
+            if 0 <= position + step < len(listed):
+                found.append((key, step, lambda copy, key=key, new=listed[position + step]:
                               getattr(copy, key).__setitem__(0, new)))
     for step in (-1, 1):
         found.append(("sink", step, lambda copy, step=step: copy.sink.__setitem__(0, copy.sink[0] + step)))
     return found
 
 
-def allowed(point):
-    return point.sink[0] > (point.tail[0] + 1) // 2 and point.sink[0] >= 1
+def allowed(point, options):
+    """Whether the fold sinks carry more than half the tail, inside the unit budget."""
+    return (point.tail[0] + 1) // 2 < point.sink[0] <= options.sink_most
 
 
-def neighbours(candidates, index, pairs=False):
+def neighbours(candidates, index, options, pairs=False):
     """Candidates one move away from candidate index, or with pairs two moves of different variables."""
     base = candidates.take(index)
-    changes = moves(base)
+    changes = moves(base, options)
     if pairs:
         chosen = [(first, second) for first in range(len(changes)) for second in range(first + 1, len(changes))
                   if changes[first][0] != changes[second][0]]
@@ -930,7 +1239,7 @@ def neighbours(candidates, index, pairs=False):
         copy = candidates.take(index)
         for number in group:
             changes[number][2](copy)
-        if allowed(copy):
+        if allowed(copy, options):
             found.append(copy)
     return Candidates.join(found)
 
@@ -1003,7 +1312,7 @@ def climb(candidates, starts, context, rounds=ROUNDS, shortlist=6):
         active = [item for item in climbs if not item.done]
         if not active:
             break
-        built = [neighbours(item.point, 0, item.paired) for item in active]
+        built = [neighbours(item.point, 0, context.options, item.paired) for item in active]
         near = Candidates.join(built)
         near_verdict, _ = evaluate(near, context)
         offset = 0
@@ -1050,10 +1359,12 @@ def _move(item, near, verdict, index, context, shortlist):
 
 def _taken(verdict, index):
     index = np.atleast_1d(index)
-    return Verdict(verdict.cf_side[index], verdict.cc_side[index], verdict.segments[index],
-                   {name: value[index] for name, value in verdict.figures.items()},
-                   verdict.feasible[index], {name: value[index] for name, value in verdict.failing.items()},
-                   {name: value[index] for name, value in verdict.shortfall.items()})
+    def part(values):
+        return None if values is None else {name: value[index] for name, value in values.items()}
+
+    return Verdict(verdict.cf_side[index], verdict.cc_side[index], verdict.segments[index], part(verdict.figures),
+                   verdict.feasible[index], part(verdict.failing), part(verdict.shortfall),
+                   part(verdict.distance), part(verdict.excess))
 
 
 # ----------------------------------------------------------------------------
@@ -1068,7 +1379,7 @@ def context_for(spec, full_folder, narrow_folder, kit_name=kit.DEFAULT_KIT, fold
     tables = {corner.name: load_search_tables(corner, full_folder, narrow_folder, kit_name) for corner in corners}
     corner_passives = [passives(corner, None if folder is None else Path(folder) / f"resistor_{corner.name}")
                        for corner in corners]
-    return Context(spec, corners, tables, corner_passives)
+    return Context(spec, corners, tables, corner_passives, options=options(spec, least_gate_f(tables)))
 
 
 def fit_area(candidates, verdict, context, count=FIT_POINTS):
@@ -1090,10 +1401,11 @@ def fit_area(candidates, verdict, context, count=FIT_POINTS):
 
 @dataclass
 class Outcome:
-    """The search's end points, best first, and what it took to find them."""
+    """The search's end points, best first, what it took to find them, and the record of its evaluations."""
     climbs:     list
     pool:       int
     pool_feasible: int
+    record:     Record = None
 
     @property
     def feasible(self):
@@ -1101,12 +1413,14 @@ class Outcome:
 
     @property
     def closest(self):
-        return min(self.climbs, key=lambda item: (item.verdict.violation[0], item.area))
+        """(point, verdict) of least unclipped shortfall over every evaluation of the search."""
+        return self.record.closest[1:]
 
 
 def run_search(context, pool=POOL, starts=STARTS, rounds=ROUNDS, seed=SEED, extra=None):
     """Draws a pool from the seed, climbs from its starts points of least violation (and from extra)."""
-    candidates = draw(pool, seed, context.spec.vref_v)
+    context.record = Record()
+    candidates = draw(pool, seed, context.spec.vref_v, context.options)
     if extra is not None:
         candidates = Candidates.join([candidates, extra])
     verdict, _ = evaluate(candidates, context)
@@ -1120,4 +1434,4 @@ def run_search(context, pool=POOL, starts=STARTS, rounds=ROUNDS, seed=SEED, extr
     climbs = climb(candidates, order, context, rounds)
     climbs.sort(key=lambda item: (not (item.verdict.feasible[0] and math.isfinite(item.area)),
                                   item.area if item.verdict.feasible[0] else item.verdict.violation[0]))
-    return Outcome(climbs, pool, int(verdict.feasible.sum()))
+    return Outcome(climbs, pool, int(verdict.feasible.sum()), context.record)

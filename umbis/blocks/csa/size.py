@@ -19,6 +19,7 @@ from umbis.blocks.csa import devices, layout, model, search, wiring
 from umbis.blocks.csa.spec import load_spec
 
 FIRST_CUT   = PROJECT_ROOT / "blocks" / "csa" / "first_cut.json"
+OWN_SPEC    = PROJECT_ROOT / "blocks" / "csa" / "spec.toml"
 REPORT      = PROJECT_ROOT / "blocks" / "csa" / "sizing_report.md"
 BUILD       = PROJECT_ROOT / "build" / "size"
 FULL_TABLES = PROJECT_ROOT / "build" / "lut"
@@ -71,6 +72,7 @@ class Confirmed:
     predictions: dict
     checks:      list
     errors:      dict = field(default_factory=dict)
+    verdict:     object = None
 
     @property
     def met(self):
@@ -78,6 +80,20 @@ class Confirmed:
 
     def missed(self):
         return [check for check in self.checks if not check.met]
+
+
+def own_spec(spec):
+    """Whether the specification is the CSA's own, the one the first cut was made for."""
+    return Path(spec.path).resolve() == OWN_SPEC.resolve()
+
+
+def shown(path):
+    """A path as the report names it: from the project's root where it lies inside, else in full."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(PROJECT_ROOT.resolve()))
+    except ValueError:
+        return str(path)
 
 
 def residue_mv(spec, prediction, sizing, corner):
@@ -95,8 +111,9 @@ def branch_floor(spec, prediction):
     return (branch - spec.design["mismatch_sigma"] * sigma) / branch if branch > 0 else -math.inf
 
 
-def confirm(sizing_data, context, folder):
-    """The scalar model's figures of one sizing at every corner, set against the bounds."""
+def confirm(sizing_data, context, folder, verdict=None):
+    """The scalar model's figures of one sizing at every corner, set against the bounds; verdict is
+    the search's own, kept for the comparison of the two models."""
     spec = context.spec
     sizing = devices.parse_sizing(sizing_data, "search point")
     area = layout.floorplan_area(sizing)[0]
@@ -135,7 +152,7 @@ def confirm(sizing_data, context, folder):
             bound = spec.design[name]
             least, most = (bound, math.inf) if side == "least" else (-math.inf, bound)
             checks.append(Check(name, corner.name, values[name], least, most, "" if name == "branch_floor" else "mV"))
-    return Confirmed(sizing_data, area, predictions, checks, errors)
+    return Confirmed(sizing_data, area, predictions, checks, errors, verdict)
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +171,7 @@ class Sized:
     front:     list
     bindings:  dict
     first_cut: float
+    options:   object = None
 
 
 def choose(outcome, context, folder):
@@ -161,35 +179,107 @@ def choose(outcome, context, folder):
     tried = []
     for item in outcome.feasible:
         sizing = search.to_sizing(item.point, item.verdict, 0, context.spec)
-        confirmed = confirm(sizing, context, Path(folder) / f"confirm_{len(tried)}")
+        confirmed = confirm(sizing, context, Path(folder) / f"confirm_{len(tried)}", item.verdict)
         tried.append(confirmed)
         if confirmed.met:
             return confirmed, tried
     return None, tried
 
 
-def never_met(context):
-    """Checks that no evaluated point met."""
-    return sorted(name for name, met in context.met_any.items() if not met)
+def search_figure(name, verdict, unit=""):
+    """The search's worst-corner figure of a check of the model, as text, or why it has none."""
+    unit = f" {unit}" if unit else ""
+    if verdict is None:
+        return "not kept"
+    if name == "charge_gain":
+        return f"{verdict.figures['charge_low'][0]:.4g} to {verdict.figures['charge_high'][0]:.4g}{unit}"
+    if name in verdict.figures and (name in verdict.distance or name == "residue_mv"):
+        value = float(verdict.figures[name][0])
+        return f"{value:.4g}{unit}" if math.isfinite(value) else "no figure"
+    return "not checked"
 
 
-def closest_text(outcome, context):
-    item = outcome.closest
-    lines = [f"closest point: violation {item.verdict.violation[0]:.4f} (sum of shortfalls as fractions of bounds)"]
-    for name, value in item.verdict.shortfall.items():
-        if value[0] > 0:
-            lines.append(f"  {name}: short by {value[0]:.2%} of its bound")
-    for name, value in item.verdict.figures.items():
-        lines.append(f"  {name} = {value[0]:.4g}")
+def disagreement(confirmed):
+    """Text of a point that the search took as feasible and the model refused: each missed check
+    with the search's worst-corner figure beside the model's worst figure and its corner."""
+    by_name = {}
+    for check in confirmed.missed():
+        by_name.setdefault(check.name, []).append(check)
+    parts = []
+    for name, missed in by_name.items():
+        worst = min(missed, key=lambda check: check.margin)
+        unit = f" {worst.unit}" if worst.unit else ""
+        more = f" (missed at {len(missed)} corners)" if len(missed) > 1 else ""
+        parts.append(f"{name} ({worst.corner}): model {worst.value:.4g}{unit}, search "
+                     f"{search_figure(name, confirmed.verdict, worst.unit)}, bound "
+                     f"{search.bound_text(worst.least, worst.most, worst.unit)}{more}")
+    parts += [f"no model figures at {corner}: {error}" for corner, error in confirmed.errors.items()]
+    return (f"a point of {confirmed.area:.0f} um2 that the search took as feasible missed in the model: "
+            + "; ".join(parts))
+
+
+def shortfalls(verdict, spec, bounds):
+    """(check, figure, bound, shortfall) text of each check that one verdict misses."""
+    rows = []
+    for name, distance in verdict.distance.items():
+        value = float(distance[0])
+        if value <= 0:
+            continue
+        unit = search.check_unit(name, spec)
+        bound = search.check_bound_text(name, spec, bounds)
+        if not math.isfinite(value) or name == "bias":
+            short = "no figure to measure by"
+        else:
+            short = f"short by {value:.4g} {unit}".rstrip() + f" ({float(verdict.excess[name][0]):.1%} of its bound)"
+        rows.append((name, search.figure_text(name, verdict, 0, spec), bound, short))
+    return rows
+
+
+def end_rows(point, options):
+    """(variable, value, reason) of every variable of one point that sits on an end of its options."""
+    return [(search.variable_label(name), f"{value:g}", search.end_reason(name, side, options))
+            for name, value, side in search.ends(point, options)]
+
+
+def infeasible_text(outcome, context, tried):
+    """The error of a search that found no point: the checks that no point met with the best figure
+    reached, the points that the model refused, and the closest point's shortfalls."""
+    lines = ["no point meets the specification"]
+    gone = outcome.record.never_met()
+    if gone:
+        lines.append("checks that no evaluated point met, with the best figure that any point reached "
+                     "at its worst corner:")
+        for name, (distance, figure) in gone.items():
+            unit = search.check_unit(name, context.spec)
+            bound = search.check_bound_text(name, context.spec, context.bounds)
+            short = f", short by {distance:.4g} {unit}".rstrip() if math.isfinite(distance) and name != "bias" else ""
+            lines.append(f"  {name}: {figure}, bound {bound}{short}")
+    else:
+        lines.append("every check was met by some evaluated point, but no point met all of them together")
+    lines += ["  " + disagreement(confirmed) for confirmed in tried]
+    point, verdict = outcome.closest
+    infinite, total = verdict.nearness()
+    lines.append(f"closest point of the search ({int(infinite[0])} checks without a figure to measure by, "
+                 f"the other shortfalls summing to {float(total[0]):.1%} of their bounds):")
+    missed = shortfalls(verdict, context.spec, context.bounds)
+    lines += [f"  {name}: {figure}, bound {bound}, {short}" for name, figure, bound, short in missed]
+    if not missed:
+        lines.append("  it meets every check of the search")
+    ends = end_rows(point, context.options)
+    if ends:
+        lines.append("  on an end of its options: "
+                     + "; ".join(f"{name} {value}, {reason}" for name, value, reason in ends))
     return lines
 
 
 def front(context, ends, limits, folder, pool, starts, rounds, seed):
     """Least area for each ENC limit of the list, until the first that no point meets.
 
-    Each limit's climbs start from the end points of the limit before (the
-    main search's for the first) and from the pool's points of least
-    violation under the new bound.
+    Each limit's climbs start from the distinct end points of the limit
+    before (the main search's for the first) and from the pool's points of
+    least violation under the new bound. A level that no point meets keeps
+    what its closest point misses, the ends of the options it sits on and
+    the points that the model refused.
     """
     rows = []
     margin = context.spec.margins["enc"]
@@ -197,13 +287,17 @@ def front(context, ends, limits, folder, pool, starts, rounds, seed):
         bound = margin.apply(search_row(context.spec.rows["enc"], limit))[1]
         context.overrides["enc"] = (-math.inf, bound)
         outcome = search.run_search(context, pool, starts, rounds, seed, extra=ends)
-        chosen, _ = choose(outcome, context, Path(folder) / f"front_{limit:g}")
+        chosen, tried = choose(outcome, context, Path(folder) / f"front_{limit:g}")
         if chosen is None:
+            point, verdict = outcome.closest
             rows.append({"limit": limit, "bound": bound, "chosen": None,
-                         "closest": float(outcome.closest.verdict.figures["enc"][0])})
+                         "closest": float(verdict.figures["enc"][0]),
+                         "misses": shortfalls(verdict, context.spec, context.bounds),
+                         "ends": end_rows(point, context.options),
+                         "refused": [disagreement(confirmed) for confirmed in tried]})
             break
         rows.append({"limit": limit, "bound": bound, "chosen": chosen})
-        ends = search.Candidates.join([item.point for item in outcome.climbs])
+        ends = search.distinct(search.Candidates.join([item.point for item in outcome.climbs]))
     context.overrides.pop("enc", None)
     return rows
 
@@ -219,8 +313,7 @@ def least_areas(levels):
     rows = []
     for level in levels:
         if level.get("chosen") is None:
-            rows.append({"limit": level["limit"], "bound": level["bound"], "area": None,
-                         "closest": level["closest"]})
+            rows.append({**level, "area": None})
             continue
         best = min((item for item in found if worst_enc(item) <= level["bound"]), key=lambda item: item.area)
         rows.append({"limit": level["limit"], "bound": level["bound"], "area": best.area, "enc": worst_enc(best),
@@ -235,10 +328,9 @@ def search_row(row, limit):
 
 
 def front_limits(spec, step=FRONT_STEP):
-    """ENC limits below the specification's, down by step to step."""
+    """ENC limits below the specification's, down by step while they stay above zero."""
     top = spec.rows["enc"].most
-    count = int(math.floor((top - 1e-9) / step))
-    return [top - step * number for number in range(1, count)]
+    return [top - step * number for number in range(1, math.ceil(top / step - 1e-9))]
 
 
 def bindings(context, chosen):
@@ -246,12 +338,14 @@ def bindings(context, chosen):
     point = search.from_sizing(chosen.sizing)
     found = {}
     singles, keys = [], []
-    for name, step, change in search.moves(point):
+    for name, step, change in search.moves(point, context.options):
         copy = point.take(0)
         change(copy)
         direction = "down" if step < 0 else "up"
-        if not search.allowed(copy):
-            found.setdefault(name, {})[direction] = "the fold sinks must carry more than half the tail"
+        if not search.allowed(copy, context.options):
+            found.setdefault(name, {})[direction] = (
+                f"no option ({search.end_reason('sink', 'most', context.options)})"
+                if copy.sink[0] > context.options.sink_most else "the fold sinks must carry more than half the tail")
             continue
         singles.append(copy)
         keys.append((name, direction))
@@ -265,8 +359,13 @@ def bindings(context, chosen):
             area = search.floorplan_area(near, verdict, index, context)
             text = "layout cannot be drawn" if not math.isfinite(area) else f"area {area - chosen.area:+.0f} um2"
         found.setdefault(name, {})[direction] = text
+    sides = {name: side for name, _, side in search.ends(point, context.options)}
     for name in found:
-        found[name] = {direction: found[name].get(direction, "no option") for direction in ("down", "up")}
+        for direction, side in (("down", "least"), ("up", "most")):
+            if direction not in found[name]:
+                reason = search.end_reason(name, sides.get(name, side), context.options)
+                found[name][direction] = f"no option ({reason})"
+        found[name] = {direction: found[name][direction] for direction in ("down", "up")}
     return found
 
 
@@ -304,18 +403,9 @@ def run(spec_path=None, out=None, report=REPORT, workers=1, pool=search.POOL, st
         chosen, tried = choose(outcome, context, folder / "confirm")
         say(f"model took {len(tried)} points")
         if chosen is None:
-            lines = ["no point meets the specification"]
-            gone = never_met(context)
-            lines.append("rows that no point met: " + (", ".join(gone) if gone else
-                                                        "none alone; no point met all of them together"))
-            for confirmed in tried:
-                lines.append(f"a search point of {confirmed.area:.0f} um2 missed in the model: "
-                             + ", ".join(sorted({f'{check.name} ({check.corner})' for check in confirmed.missed()}))
-                             + "".join(f"; {corner}: {error}" for corner, error in confirmed.errors.items()))
-            lines += closest_text(outcome, context)
-            raise SizeError("\n".join(lines))
-        first_cut = layout.floorplan_area(devices.load_sizing(FIRST_CUT))[0]
-        ends = search.Candidates.join([item.point for item in outcome.climbs])
+            raise SizeError("\n".join(infeasible_text(outcome, context, tried)))
+        first_cut = layout.floorplan_area(devices.load_sizing(FIRST_CUT))[0] if own_spec(spec) else None
+        ends = search.distinct(search.Candidates.join([item.point for item in outcome.climbs]))
         levels = [{"limit": top, "bound": spec.bounds("enc")[1], "chosen": chosen}]
         levels += front(context, ends, sorted(limits, reverse=True), folder, pool, FRONT_STARTS, rounds,
                         seed) if limits else []
@@ -325,7 +415,8 @@ def run(spec_path=None, out=None, report=REPORT, workers=1, pool=search.POOL, st
         # specification too, so the least area of all is the answer.
         if front_rows[0]["chosen"] is not chosen:
             # Its checks were taken against a tighter ENC bound; take them again against the spec's
-            chosen = confirm(front_rows[0]["chosen"].sizing, context, folder / "final")
+            chosen = confirm(front_rows[0]["chosen"].sizing, context, folder / "final",
+                             front_rows[0]["chosen"].verdict)
             if not chosen.met:
                 raise SizeError("a point of the front misses the specification's own bounds: "
                                 + ", ".join(f"{check.name} ({check.corner})" for check in chosen.missed()))
@@ -343,8 +434,10 @@ def run(spec_path=None, out=None, report=REPORT, workers=1, pool=search.POOL, st
 
     settings = {"pool": pool, "starts": starts, "rounds": rounds, "seed": seed,
                 "evaluations": context.evaluated, "pool_feasible": outcome.pool_feasible,
-                "feasible_ends": len(outcome.feasible), "tried": len(tried), "main_area": main_area}
-    sized = Sized(spec, command, settings, outcome, chosen, tried, front_rows, binding, first_cut)
+                "feasible_ends": len(outcome.feasible), "tried": len(tried), "main_area": main_area,
+                "front_given": front_list is not None}
+    sized = Sized(spec, command, settings, outcome, chosen, tried, front_rows, binding, first_cut,
+                  context.options)
     sizing = dict(chosen.sizing)
     sizing = {"generated_by": command, **sizing}
     texts = {}
