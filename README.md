@@ -255,9 +255,44 @@ every pair of moves) first towards meeting every check and then towards less
 area. The scalar model of Section 5 then takes the feasible end points in
 area order, and the first that holds every bound at every corner is the
 answer, provided the wiring that the floorplan draws for it
-(umbis/blocks/csa/wiring.py) stays inside the budget. An infeasible
-specification ends with a non-zero exit, the checks that no point met and
-the closest point.
+(umbis/blocks/csa/wiring.py) stays inside the budget.
+
+The options follow from the specification (`search.options`), so that the
+supply, noise and capacitance bounds end them rather than a fixed list. They
+are given in the table below.
+
+| Variable | Least | Most |
+|---|---|---|
+| tail units | the tail whose input pair, at the white-noise limit of weak inversion (2qI with n = 1 at the hottest corner) and with the detector alone at IN, just meets the ENC bound | the unit budget |
+| fold-sink units | one more than half the tail | the unit budget |
+| follower-sink units | one | the unit budget |
+| pair fingers | 2 | the first count whose least gate capacitance reaches the detector's, and at most the tables' last finger count (64) |
+| fingers of the other groups | 1 | the tables' last finger count (64) |
+| lengths | the tables' grid within each group's range | the same, and the kit's model bins (the native follower ends at 0.9 um, below the bin edge of 0.908 um) |
+
+The unit budget is what the supply bound (its margin included) leaves once
+IBIAS and the three bias legs are taken off, with every unit counted at
+85 % of its nominal 0.5 uA. The units of 111 points that held 20 mV above
+vdsat at every corner drew at least 91 % of nominal in the model at their
+corner of most supply current, so a point one unit past the budget misses
+the supply bound anyway. The fold sinks, the
+tail and the follower sink each get the most units that the budget allows
+with the other sinks at their least. The pool is drawn only from the part
+of each option list that the search's own pool lists hold (8 to 24 tail
+units, 1 to 6 fold-sink units past half the tail, 2 to 8 follower-sink
+units, up to 24 pair fingers), so that the CSA's specification draws the
+pool that found the committed sizing. The climbs move over every option.
+
+An infeasible specification ends with a non-zero exit. The message names
+every check that no evaluated point met, with the best figure that any
+point reached at its worst corner and its shortfall in the row's unit. It
+then gives each point that the vectorised search took as feasible and the
+scalar model refused, with the model's worst figure and corner beside the
+search's figure for every check missed, and last the closest point of the
+search, the one of least unclipped shortfall over every evaluation, with
+its shortfalls and the variables that sit on an end of their options.
+Note that the climbs still steer on shortfalls clipped at the width of one
+bound, so a row far out of reach does not pull them.
 
 The run writes blocks/csa/sizing.json, from which the block is drawn and
 signed off, and blocks/csa/sizing_report.md, both generated: the predicted
@@ -266,7 +301,12 @@ capacitors, resistor, rings and routing, the wiring estimate of each net
 against its budget, what stops each variable from moving, the thesis's
 square-law sizing of the same specification (`umbis square-law`) with its
 area and its ngspice figures, and the least area for ENC limits below the
-specification's. `umbis area` breaks the drawn GDS down the same way.
+specification's, 25 e- apart, down to the first limit that no point meets.
+At that limit the report names the checks that its closest point misses,
+with their figures, and the variables that sit on an end of their options.
+The report names the specification and limits given, and compares the
+area with the first cut only for blocks/csa/spec.toml. `umbis area` breaks
+the drawn GDS down the same way.
 
 ### 6.1 What the first searched point missed
 
