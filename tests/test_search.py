@@ -585,3 +585,45 @@ def test_the_record_names_a_missing_figure():
     gone = record.never_met()
     assert gone["dc_gain"] == (math.inf, "no figure")
     assert gone["bias"][1] == "no bias solution at one corner or more"
+
+
+def test_a_supply_row_without_a_most_current_fails():
+    rows = dict(SPEC.rows)
+    rows["supply_current"] = dataclasses.replace(rows["supply_current"], least=1.0, most=math.inf)
+    with pytest.raises(search.SearchError, match="supply_current row gives no most current"):
+        search.options(dataclasses.replace(SPEC, rows=rows), GATE_F)
+
+
+def test_a_spec_without_a_supply_margin_fails():
+    from umbis.blocks.csa.spec import SpecError
+
+    margins = {name: margin for name, margin in SPEC.margins.items() if name != "supply_current"}
+    with pytest.raises(SpecError, match="no margin for row supply_current"):
+        search.options(dataclasses.replace(SPEC, margins=margins), GATE_F)
+
+
+class GateTable:
+    """A stand-in for a table that gives one gate capacitance per finger over its VGS axis."""
+
+    def __init__(self, farads):
+        self.grid = type("Grid", (), {"vgs": (0.1, 0.3, 0.5)})()
+        self.farads = farads
+
+    def at_vgs(self, length, vgs, vds, vsb, fingers, strict=True):
+        return {"cgg_w": np.full(len(vgs), self.farads / search.finger_width("pair"))}
+
+
+def gate_tables(*farads):
+    key = (search.GROUPS["pair"][0], search.finger_width("pair"))
+    return {f"corner{number}": {key: GateTable(value)} for number, value in enumerate(farads)}
+
+
+@pytest.mark.parametrize("farads", [(2.0e-15, 1.8e-15), (1.8e-15, 2.0e-15)])
+def test_the_least_gate_capacitance_in_both_orders(farads):
+    assert search.least_gate_f(gate_tables(*farads)) == pytest.approx(1.8e-15)
+
+
+def test_a_table_without_a_gate_capacitance_fails():
+    assert search.least_gate_f(gate_tables(np.nan, 2.0e-15)) == pytest.approx(2.0e-15)
+    with pytest.raises(search.SearchError, match="gate capacitance"):
+        search.least_gate_f(gate_tables(np.nan, np.nan))

@@ -160,15 +160,11 @@ def options(spec, gate_f):
     """Current and finger options for a specification; gate_f is the least gate capacitance of
     one input-pair finger (F).
 
-    Lengths are the tables' own. The least tail is the one whose input pair,
-    at the weak-inversion limit of its white noise (2qI with n = 1, at the
-    hottest corner) and with the detector alone at IN, could just meet the
-    ENC bound. The unit budget is what the supply bound leaves past IBIAS
-    and the bias legs, each unit at UNIT_FLOOR of nominal, and the most
-    tail, fold-sink and follower-sink units are those it allows with the
-    other sinks at their least. Finger lists go on with the tables' finger
-    counts, the pair's up to the first count whose gate capacitance reaches
-    the detector's, past which its noise only rises.
+    The least tail is the one whose pair could just meet the ENC bound at
+    the weak-inversion limit of its white noise (2qI with n = 1, hottest
+    corner) with the detector alone at IN. The pair's fingers stop at the
+    first count whose gate capacitance reaches the detector's, past which
+    its noise only rises.
     """
     if not (math.isfinite(gate_f) and gate_f > 0):
         raise SearchError(f"the least gate capacitance of a pair finger must be positive, not {gate_f!r}")
@@ -186,6 +182,8 @@ def options(spec, gate_f):
         return (tail + 1) // 2 + 1
 
     most = spec.bounds("supply_current")[1] * 1e-6
+    if not math.isfinite(most):
+        raise SearchError("the supply_current row gives no most current, so the units have no budget")
     budget = math.floor((most - spec.ibias_a) / (UNIT_FLOOR * unit) + 1e-9) - BIAS_LEGS
     units_most = max(budget, 2 * sink_least(tail_least) + 1)
     tail_most = tail_least
