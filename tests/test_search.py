@@ -480,6 +480,20 @@ def test_the_fingers_end_at_the_tables_last_count():
     assert all(count % 2 == 0 for count in found.fingers["pair"])
 
 
+def test_the_lengths_are_the_tables_own_grid():
+    from umbis import lut
+
+    for name, (device_model, _, own, _) in search.GROUPS.items():
+        listed = OPTIONS.lengths[name]
+        assert set(own) <= set(listed)
+        if search.finger_width(name) == lut.device(device_model).finger_width:
+            assert listed == lut.device(device_model).grid.length
+    assert OPTIONS.lengths["ncasc_bias"] == search.NARROW_LENGTHS
+    assert "kit's least" in search.end_reason("length.n_unit", "least", OPTIONS)
+    assert "bin edge of 0.908" in search.end_reason("length.follower", "most", OPTIONS)
+    assert "reach 20.2 um" in search.end_reason("length.ncasc", "most", OPTIONS)
+
+
 @pytest.mark.parametrize("gate_f", [0.0, -1e-15, float("nan"), float("inf")])
 def test_a_garbled_gate_capacitance_fails(gate_f):
     with pytest.raises(search.SearchError, match="gate capacitance"):
@@ -491,6 +505,7 @@ def test_the_pool_draws_inside_its_own_lists():
     assert set(points.tail) <= set(search.POOL_CURRENTS["tail"])
     assert set(points.follower) <= set(search.POOL_CURRENTS["follower"])
     assert set(points.fingers["pair"]) <= set(search.GROUPS["pair"][3])
+    assert set(points.length["ncasc"]) <= set(search.GROUPS["ncasc"][2])
     # Where the options hold none of the pool's list, the pool draws from the options
     narrow = search.options(spec_with(supply=supply_for(3)), GATE_F)
     assert set(search.draw(50, 3, SPEC.vref_v, narrow).tail) <= set(narrow.currents["tail"])

@@ -45,6 +45,8 @@ def _lengths(model, least=0.0, most=math.inf):
 # width, and lengths on the table's grid, so they are exact in length too.
 # The cascode bias diodes take the kit's least width, so that a diode can be
 # weak enough to set the cascode gates well above the fold and mirror nodes.
+# The pool draws from the lengths and finger counts below; the options of
+# the climbs run over the whole grid of each group's table.
 NARROW = 0.42
 NARROW_LENGTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
 GROUPS = {
@@ -207,8 +209,15 @@ def options(spec, gate_f):
             past = next((count for count in counts if count >= reach), counts[-1])
             counts = [count for count in counts if count <= past]
         fingers[name] = tuple(counts)
-    return Options({name: group[2] for name, group in GROUPS.items()}, fingers, currents, sink_most,
-                   units_most, unit, tail_floor, reach)
+    lengths = {name: table_lengths(name) for name in GROUPS}
+    return Options(lengths, fingers, currents, sink_most, units_most, unit, tail_floor, reach)
+
+
+def table_lengths(name):
+    """The lengths of the table that a group reads: the full table's whole grid, or the narrow one's."""
+    device_model, width, lengths, _ = GROUPS[name]
+    full = lut.device(device_model)
+    return tuple(full.grid.length) if finger_width(name) == full.finger_width else tuple(lengths)
 
 
 def least_gate_f(tables):
@@ -243,7 +252,16 @@ def end_reason(name, side, options):
     if side == "only":
         return "its only option"
     if name.startswith("length."):
-        return f"the {'first' if side == 'least' else 'last'} of its lengths on the tables' grid"
+        group = name.split(".", 1)[1]
+        device = kit.transistor(GROUPS[group][0])
+        listed = options.lengths[group]
+        if side == "least":
+            kit_end = " and the kit's least" if listed[0] <= device.length_min else ""
+            return f"the table's first length{kit_end}"
+        # ngspice loads no model at the kit's upper bin edge, so a last length within 1 % of it is the kit's end
+        if listed[-1] >= 0.99 * device.length_max:
+            return f"the table's last length, below the kit's bin edge of {device.length_max:g} um"
+        return f"the table's last length (the kit's models reach {device.length_max:g} um)"
     if name.startswith("fingers."):
         if side == "least":
             return "its least finger count"

@@ -262,7 +262,7 @@ def _options(sized):
         ("fingers of pair", _span(pair), pair_end),
         ("fingers of the other groups", f"their own lists, then the tables' counts up to "
          f"{max(search.TABLE_FINGERS)}", "the tables' last finger count"),
-        ("lengths", "the tables' grid, within each group's range", "the tables and the kit's model bins"),
+        ("lengths", "the whole grid of each group's table", "the tables' own grids, inside the kit's model bins"),
     ]
     bound = spec.bounds("supply_current")[1]
     lines = [f"The options of the search follow from the specification as the table shows. The unit budget "

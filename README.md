@@ -268,7 +268,7 @@ are given in the table below.
 | follower-sink units | one | the unit budget |
 | pair fingers | 2 | the first count whose least gate capacitance reaches the detector's, and at most the tables' last finger count (64) |
 | fingers of the other groups | 1 | the tables' last finger count (64) |
-| lengths | the tables' grid within each group's range | the same, and the kit's model bins (the native follower ends at 0.9 um, below the bin edge of 0.908 um) |
+| lengths | the first length of the group's table (the kit's least for the full tables) | the last length of the group's table (8 um for the lvt devices, whose models reach 20.2 um, and 0.9 um for the native follower, below the bin edge of 0.908 um) |
 
 The unit budget is what the supply bound (its margin included) leaves once
 IBIAS and the three bias legs are taken off, with every unit counted at
@@ -280,8 +280,9 @@ tail and the follower sink each get the most units that the budget allows
 with the other sinks at their least. The pool is drawn only from the part
 of each option list that the search's own pool lists hold (8 to 24 tail
 units, 1 to 6 fold-sink units past half the tail, 2 to 8 follower-sink
-units, up to 24 pair fingers), so that the CSA's specification draws the
-pool that found the committed sizing. The climbs move over every option.
+units, up to 24 pair fingers, and each group's own range of lengths), so
+that the CSA's specification draws the pool that found the committed
+sizing. The climbs move over every option.
 
 An infeasible specification ends with a non-zero exit. The message names
 every check that no evaluated point met, with the best figure that any
