@@ -146,7 +146,7 @@ def test_hand_sizing_writes_the_committed_format(tmp_path):
 
     data = design.sizing
     assert data["vref_v"] == COMMITTED["vref_v"] == 0.27
-    assert data["caps"] == COMMITTED["caps"]
+    assert data["caps"]["cc"] == COMMITTED["caps"]["cc"]
     assert data["reset_resistor"] == COMMITTED["reset_resistor"]
     for role, device in data["devices"].items():
         assert device["model"] == COMMITTED["devices"][role]["model"]
@@ -157,6 +157,20 @@ def test_hand_sizing_writes_the_committed_format(tmp_path):
     devices = data["devices"]
     assert devices["pair"]["nf"] % 2 == 0 and devices["pair"]["l"] >= 0.45
     assert devices["follower"]["nf"] == 1 and devices["reset_switch"]["nf"] == 1
+
+
+@pytest.mark.parametrize("spec_path", [None, PROJECT_ROOT / "tests" / "cases" / "variant_spec.toml"],
+                         ids=["csa", "variant"])
+def test_cf_sets_the_middle_of_the_gain_row(spec_path):
+    # 1 / Cf at the geometric middle of the bounds, Cf = 2.0 fF/um2 (w + 0.15 um)2 / 2,
+    # to the 0.01 um step of the side
+    spec = load_spec(spec_path)
+    least, most = spec.bounds("charge_gain")
+    side = square_law.feedback_side(spec)
+    feedback = 2.0e-15 * (side + 0.15) ** 2 / 2
+    assert feedback * math.sqrt(least * most) * 1e12 == pytest.approx(1.0, abs=2 * 0.005 / (side + 0.15))
+    if spec_path is None:
+        assert side == 9.91
 
 
 def test_enc_of_one_electron_has_no_square_law_point(tmp_path):
