@@ -23,7 +23,7 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut size predict area schematic symbol layout csa check clean
+.PHONY: venv lut size predict area schematic symbol conditions layout csa check clean
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -64,6 +64,13 @@ symbol: $(CSA_DIR)/csa.sym
 
 $(CSA_DIR)/csa.sym: $(SOURCES) $(VENV)/.installed
 	$(UMBIS) symbol --out $@
+
+# The bench conditions include that signoff/csa.toml hands every bench. Its
+# committed copy, benches/csa/conditions.spice, is held to this one.
+conditions: $(CSA_DIR)/conditions.spice
+
+$(CSA_DIR)/conditions.spice: blocks/csa/spec.toml signoff/csa.limits.toml $(SOURCES) $(VENV)/.installed
+	$(UMBIS) conditions --spec blocks/csa/spec.toml --out $@
 
 layout: $(CSA_DIR)/csa.gds
 
@@ -143,14 +150,14 @@ model-compare: venv $(CSA_DIR)/csa.osdi
 
 # The shielding check and the model comparison read the sign-off's extracted
 # netlist, so they run after it.
-csa: venv schematic symbol layout
+csa: venv schematic symbol conditions layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
 	$(MAKE) --no-print-directory model-compare
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
-check: venv schematic symbol layout
+check: venv schematic symbol conditions layout
 	@$(PY) -m pytest tests/; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status

@@ -56,6 +56,15 @@ def schematic(arguments):
     print(f"umbis schematic: wrote {path}")
 
 
+def conditions(arguments):
+    from umbis.blocks.csa.spec import load_spec
+
+    check_output_file(arguments.out, "--out")
+    spec = load_spec(arguments.spec)
+    write_text_atomically(arguments.out, spec.conditions.spice(str(arguments.spec)))
+    print(f"umbis conditions: wrote {arguments.out}")
+
+
 def symbol(arguments):
     from umbis.blocks.csa.symbol import write_symbol
 
@@ -295,11 +304,15 @@ def predict(arguments):
                                                      wiring, runs / corner.name)[1]
 
     results, comparisons = {}, []
+    if arguments.check:
+        from umbis.blocks.csa.spec import csa_conditions
+
+        conditions = csa_conditions().spice()
     for corner in corners:
         folder = runs / corner.name
         if arguments.check:
             results[corner.name], found = predictions.check(sizing, corner, tables[corner.name],
-                                                            arguments.netlist, folder)
+                                                            arguments.netlist, folder, conditions)
             comparisons += found
         else:
             results[corner.name] = model.predict(sizing, corner, tables[corner.name], folder / "model")
@@ -508,6 +521,13 @@ def parser():
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
     command.add_argument("--out", type=Path, default=BUILD / "csa.spice", help="netlist to write")
     command.set_defaults(run=schematic)
+
+    command = commands.add_parser("conditions", help="write the bench conditions include from a specification")
+    command.add_argument("--spec", type=Path, default=Path("blocks/csa/spec.toml"),
+                         help="specification (default blocks/csa/spec.toml)")
+    command.add_argument("--out", type=Path, default=BUILD / "conditions.spice",
+                         help=f"include to write (default {BUILD / 'conditions.spice'})")
+    command.set_defaults(run=conditions)
 
     command = commands.add_parser("symbol", help="write the CSA's xschem symbol from its pin table")
     command.add_argument("--out", type=Path, default=BUILD / "csa.sym",
