@@ -9,6 +9,7 @@ import pytest
 
 from umbis import PROJECT_ROOT, cli, kit
 from umbis.blocks.csa import datasheet as sheet
+from umbis.blocks.csa.spec import csa_conditions
 
 RUN       = "c91ea63"
 CASE      = PROJECT_ROOT / "tests" / "cases" / "csa_values_c91ea63.csv"
@@ -16,6 +17,9 @@ DATASHEET = PROJECT_ROOT / "doc" / "csa_datasheet.rst"
 FIGURES   = PROJECT_ROOT / "doc" / "figures"
 CORNERS   = [corner.name for corner in kit.corners()]
 ROWS      = {row.name: row for row in sheet.limits()}
+
+# The committed reset runs start from 30 fC on Cf
+RESET_CHARGE_FC = 30
 
 
 def edited(tmp_path, row, where, value):
@@ -309,7 +313,8 @@ def test_swapped_spectrum_columns_are_caught():
 def test_reset_time_against_r_cf(summary):
     _, residues, _ = sheet.shortest_reset(committed("reset"), CORNERS, 1.0)
     times = sorted({time_us for time_us, _ in residues})
-    measured, hand, tau_us, _, _ = sheet.reset_check(residues, times, "ss_cold", committed("passives"), 1.0)
+    measured, hand, tau_us, _, _ = sheet.reset_check(residues, times, "ss_cold", committed("passives"), 1.0,
+                                                     RESET_CHARGE_FC)
     summary.append(f"datasheet: ss_cold reset to 1 mV after {measured:.2f} us, {hand:.2f} us by hand "
                    f"(R Cf {tau_us:.3f} us)")
     assert hand == pytest.approx(measured, rel=0.25)
@@ -320,7 +325,7 @@ def test_a_reset_resistor_off_by_two_is_caught():
     times = sorted({time_us for time_us, _ in residues})
     passives = [dict(point, resistance_ohm=point["resistance_ohm"] * 2) for point in committed("passives")]
     with pytest.raises(sheet.DatasheetError, match="from R Cf"):
-        sheet.reset_check(residues, times, "ss_cold", passives, 1.0)
+        sheet.reset_check(residues, times, "ss_cold", passives, 1.0, RESET_CHARGE_FC)
 
 
 # ----------------------------------------------------------------------------
@@ -359,29 +364,62 @@ def test_missing_data_fails_and_writes_nothing(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_peaking_deck_at_1_us_is_the_noise_bench():
-    bench = (sheet.BENCHES / "noise.sp").read_text().replace("denormalized_freq=2e6", "denormalized_freq=2000000")
-    deck = sheet.peaking_deck(1.0)
+    bench = (sheet.BENCHES / "noise.sp").read_text()
+    deck, conditions = sheet.peaking_deck(1.0)
     extra = [line for line in deck.splitlines() if line not in bench.splitlines()]
-    assert extra == ["meas tran top_at max_at v(shaped) from=10u to=15u",
-                     "let peak_time_us = (top_at - 10e-6)*1e6", "print peak_time_us"]
+    assert extra == ["meas tran top_at max_at v(shaped) from={$start}u to={$stop}u",
+                     "let peak_time_us = (top_at - t_charge)*1e6", "print peak_time_us"]
+    assert conditions == csa_conditions().spice()
 
 
 def test_peaking_deck_sets_the_shaper_to_the_peaking_time():
-    deck = sheet.peaking_deck(4.0)
-    assert "denormalized_freq=500000" in deck
-    assert "pulse(0 0.5u 40u 1n 1n 1n 1)" in deck
-    assert "tran 2n 60u 0 20n" in deck
+    _, conditions = sheet.peaking_deck(4.0)
+    assert ".param t_peak   = 4e-06" in conditions
+    assert "denormalized_freq=500000)" in conditions
+
+
+def test_peaking_deck_peaks_one_peaking_time_after_the_charge(tmp_path):
+    # On the ideal integrator OUT steps with the charge, so the CR-RC2 output
+    # peaks one peaking time later, 4 us. Read on 20 ns steps, it came 0.75 %
+    # early.
+    from umbis.spice import run_deck
+
+    typical = next(corner for corner in kit.corners() if corner.name == "tt")
+    deck, conditions = sheet.peaking_deck(4.0)
+    (tmp_path / "bench.sp").write_text(deck)
+    figures = run_deck(tmp_path / "bench.sp", typical, PROJECT_ROOT / "tests" / "cases" / "ideal_csa.spice",
+                       tmp_path / "run", conditions=conditions)
+    assert figures["peak_time_us"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_reset_deck_shortens_the_second_reset():
-    deck = sheet.reset_deck(1.5)
-    assert "20.005u {vdd} 21.5u {vdd} 21.505u 0)" in deck
-    assert "meas tran in_reset find v(out) at=21.4u" in deck
+    deck, conditions = sheet.reset_deck(1.5)
+    bench = (sheet.BENCHES / "charge.sp").read_text()
+    extra = [line for line in deck.splitlines() if line not in bench.splitlines()]
+    assert extra == [".param t_clear   = 1.5u"]
+    assert conditions == csa_conditions().spice()
 
 
 def test_benches_share_the_conditions_of_the_spec():
     spec = sheet.bench_conditions()
     assert (spec.vref_v, spec.ibias_a, spec.detector_f, spec.load_f) == (0.27, 1e-6, 1e-12, 0.5e-12)
+
+
+@pytest.mark.parametrize("line, literal", [
+    ("VREF  vref  0      {v_ref}", "VREF  vref  0      0.27"),
+    ("CDET  in    0      {c_det}", "CDET  in    0      1p"),
+])
+def test_a_bench_with_its_own_condition_fails(tmp_path, monkeypatch, line, literal):
+    benches = tmp_path / "benches" / "csa"
+    benches.mkdir(parents=True)
+    for deck in sheet.BENCHES.glob("*.sp"):
+        (benches / deck.name).write_text(deck.read_text())
+    noise = benches / "noise.sp"
+    noise.write_text(noise.read_text().replace(line, literal))
+    monkeypatch.setattr(sheet, "PROJECT_ROOT", tmp_path)
+    monkeypatch.setattr(sheet, "BENCHES", benches)
+    with pytest.raises(sheet.DatasheetError, match=f"noise.sp sets .* to {literal.split()[-1]}, not to"):
+        sheet.bench_conditions()
 
 
 def test_layout_picture_of_a_small_gds(tmp_path):

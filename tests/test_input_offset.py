@@ -5,6 +5,7 @@
 import pytest
 
 from umbis import PROJECT_ROOT
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.checks import CheckError, input_offset, worst_input_offset
 from umbis.kit import corners
 from umbis.spice import FAILURE, SpiceError, corner_header, parse_figures, run_deck, run_many
@@ -90,7 +91,7 @@ def test_bench_voids_run_off_vref(bench, tmp_path):
     deck.write_text(text.replace("if abs(vin_offset_mv) > 50", "if abs(vin_offset_mv) > 0.001"))
     typical = next(corner for corner in corners() if corner.name == "tt")
     with pytest.raises(SpiceError, match="failed"):
-        run_deck(deck, typical, NETLIST, tmp_path / "run")
+        run_deck(deck, typical, NETLIST, tmp_path / "run", conditions=csa_conditions().spice())
     assert "more than 50 mV from VREF" in (tmp_path / "run" / "run.log").read_text()
 
 
@@ -112,7 +113,7 @@ def test_schematic_holds_input_at_vref():
         for bench in RST_LOW_BENCHES:
             jobs.append((PROJECT_ROOT / "benches" / "csa" / f"{bench}.sp", corner, NETLIST))
             names.append(f"{bench} at {corner.name}")
-    results = dict(zip(names, run_many(jobs)))
+    results = dict(zip(names, run_many(jobs, conditions=csa_conditions().spice())))
 
     assert len(results) == 15
     where, worst = worst_input_offset(results)

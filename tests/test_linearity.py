@@ -11,6 +11,7 @@ import subprocess
 import pytest
 
 from umbis import PROJECT_ROOT
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.kit import corners
 from umbis.spice import run_deck
 
@@ -45,8 +46,9 @@ def leverage(charges, row, column):
     return 1 / count + (row - mean) * (column - mean) / spread
 
 
-def log_text(peaks, bases, hole_peaks=None, hole_bases=None):
-    """A run log as ngspice writes it. The holes repeat the electrons unless given."""
+def log_text(peaks, bases, hole_peaks=None, hole_bases=None, top="3.000000e+01"):
+    """A run log as ngspice writes it, with the top charge of the deviation in fC. The holes repeat the
+    electrons unless given."""
     hole_peaks = peaks if hole_peaks is None else hole_peaks
     hole_bases = bases if hole_bases is None else hole_bases
     lines = ["Circuit: csa linearity", ""]
@@ -56,11 +58,12 @@ def log_text(peaks, bases, hole_peaks=None, hole_bases=None):
     lines += [f"{f'hole_low_{charge}fc':<20}=  {-value:e} at=  3.0e-04" for charge, value in hole_peaks.items()]
     lines += [f"peak_{charge}fc = {value:e}" for charge, value in peaks.items()]
     lines += [f"hole_peak_{charge}fc = {value:e}" for charge, value in hole_peaks.items()]
+    lines += [f"deviation_top_fc = {top}"] if top is not None else []
     return "\n".join(lines) + "\n"
 
 
-def write_log(folder, peaks, bases, hole_peaks=None, hole_bases=None):
-    (folder / "run.log").write_text(log_text(peaks, bases, hole_peaks, hole_bases))
+def write_log(folder, peaks, bases, hole_peaks=None, hole_bases=None, top="3.000000e+01"):
+    (folder / "run.log").write_text(log_text(peaks, bases, hole_peaks, hole_bases, top))
     return folder
 
 
@@ -93,7 +96,7 @@ def flat(charges=CHARGES):
 def test_linear_peaks_give_full_range_and_no_deviation():
     peaks = straight()
     assert linearity.input_range(peaks) == TOP
-    assert linearity.deviation(peaks) == pytest.approx(0, abs=1e-9)
+    assert linearity.deviation(peaks, 30) == pytest.approx(0, abs=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -190,32 +193,43 @@ def test_holes_range_never_left_is_capped(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Deviation up to 30 fC
+# Deviation up to the top charge
 # ----------------------------------------------------------------------------
 
-def bent_top(percent):
-    """Peaks bent by k (1, -2, 1) at 10, 20 and 30 fC, which leaves the fitted line alone."""
-    step = percent / 100 * SLOPE_V_PER_FC * 30 / 2
+def bent_top(percent, charges=(10, 20, 30)):
+    """Peaks bent by k (1, -2, 1) at three evenly spaced charges, the last the top, which leaves the
+    fitted line alone."""
+    step = percent / 100 * SLOPE_V_PER_FC * charges[-1] / 2
     peaks = straight()
-    peaks[10] += step
-    peaks[20] -= 2 * step
-    peaks[30] += step
+    for charge, weight in zip(charges, (1, -2, 1)):
+        peaks[charge] += weight * step
     return peaks
 
 
 def test_deviation_just_past_two_percent():
-    assert linearity.deviation(bent_top(2.1)) == pytest.approx(2.1, rel=1e-9)
+    assert linearity.deviation(bent_top(2.1), 30) == pytest.approx(2.1, rel=1e-9)
 
 
 def test_deviation_just_inside_two_percent():
-    assert linearity.deviation(bent_top(1.9)) == pytest.approx(1.9, rel=1e-9)
+    assert linearity.deviation(bent_top(1.9), 30) == pytest.approx(1.9, rel=1e-9)
 
 
 def test_deviation_ignores_charges_above_30_fc():
     peaks = bent_top(1.0)
     peaks[35] *= 0.5
     peaks[TOP] *= 0.5
-    assert linearity.deviation(peaks) == pytest.approx(1.0, rel=1e-9)
+    assert linearity.deviation(peaks, 30) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("percent", [2.1, 1.9])
+def test_deviation_up_to_the_top_charge_of_the_run(tmp_path, percent):
+    # Bent at 35, 40 and 45 fC, the peaks lie on their line up to 30 fC, so
+    # only a top charge of 45 fC read from the log gives the bend.
+    peaks = bent_top(percent, (35, 40, 45))
+    write_log(tmp_path, peaks, flat(), straight(), top="4.500000e+01")
+    assert linearity.figures(tmp_path)["deviation_pct"] == pytest.approx(percent, rel=1e-6)
+    write_log(tmp_path, peaks, flat(), straight())
+    assert linearity.figures(tmp_path)["deviation_pct"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("charge, worst_at", [(1, 1), (30, 20)])
@@ -230,7 +244,7 @@ def test_largest_deviation_of_a_lifted_end(charge, worst_at):
     residuals = {q: lift * ((q == charge) - leverage(fitted, q, charge)) for q in fitted}
     assert max(residuals, key=lambda q: abs(residuals[q])) == worst_at
     line = SLOPE_V_PER_FC * 30 + lift * leverage(fitted, 30, charge)
-    assert linearity.deviation(peaks) == pytest.approx(100 * abs(residuals[worst_at]) / line, rel=1e-9)
+    assert linearity.deviation(peaks, 30) == pytest.approx(100 * abs(residuals[worst_at]) / line, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -341,6 +355,31 @@ def test_missing_hole_baseline_fails(tmp_path):
         linearity.figures(tmp_path)
 
 
+def test_missing_top_charge_fails(tmp_path):
+    write_log(tmp_path, straight(), flat(), top=None)
+    with pytest.raises(linearity.LinearityError, match="^deviation_top_fc is missing"):
+        linearity.figures(tmp_path)
+    done = run_script(tmp_path)
+    assert done.returncode != 0 and "deviation_top_fc is missing" in done.stderr
+    assert "deviation_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("3.0e+01x", "is not a number"), ("nan", "is not a number"), ("", "is not a number"),
+    ("3.200000e+01", "= 32 fC is not a charge of the bench"),
+    ("3.000100e+01", "= 30.001 fC is not a charge of the bench")])
+def test_garbled_top_charge_fails(tmp_path, garbled, message):
+    write_log(tmp_path, straight(), flat(), top=garbled)
+    with pytest.raises(linearity.LinearityError, match=f"^deviation_top_fc {message}"):
+        linearity.figures(tmp_path)
+
+
+def test_repeated_top_charge_fails():
+    text = log_text(straight(), flat()) + "deviation_top_fc = 4.000000e+01\n"
+    with pytest.raises(linearity.LinearityError, match="^deviation_top_fc is printed twice"):
+        linearity.read_top_charge(text)
+
+
 def test_log_without_holes_fails():
     text = "".join(line + "\n" for line in log_text(straight(), flat()).splitlines() if "hole" not in line)
     with pytest.raises(linearity.LinearityError, match="hole_peak_1fc is missing"):
@@ -449,7 +488,7 @@ def test_schematic_range_at_typical(tmp_path):
         pytest.fail("python3 is not on PATH, and signoff runs the script with it")
     typical = next(corner for corner in corners() if corner.name == "tt")
 
-    run_deck(DECK, typical, NETLIST, tmp_path)
+    run_deck(DECK, typical, NETLIST, tmp_path, conditions=csa_conditions().spice())
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
 

@@ -12,6 +12,7 @@ import sys
 import pytest
 
 from umbis import PROJECT_ROOT
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.kit import corners
 from umbis.spice import corner_header
 
@@ -293,7 +294,7 @@ def test_schematic_margins_at_tt(tmp_path):
         pytest.fail(f"{NETLIST} is missing; run make schematic first")
     typical = next(corner for corner in corners() if corner.name == "tt")
     header = tmp_path / "header.spice"
-    header.write_text(corner_header(typical))
+    header.write_text(corner_header(typical) + csa_conditions().spice())
 
     done = run_command(tmp_path, SIGNOFF_NETLIST=str(NETLIST), SIGNOFF_HEADER=str(header),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=f"{typical.vdd:g}")

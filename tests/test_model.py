@@ -12,6 +12,7 @@ from umbis import PROJECT_ROOT, checks, kit, lut
 from umbis.blocks.csa import model
 from umbis.blocks.csa import prediction as predictions
 from umbis.blocks.csa.devices import SizingError, load_sizing
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.spice import cores
 
 SIZING_PATH = PROJECT_ROOT / "blocks" / "csa" / "sizing.json"
@@ -232,7 +233,8 @@ def test_predictions_against_ngspice(sizing_tables, tmp_path, summary):
     comparisons = []
     for corner in CORNERS.values():
         tables = model.load_tables(SIZING, corner, sizing_tables)
-        prediction, found = predictions.check(SIZING, corner, tables, NETLIST, tmp_path / corner.name)
+        prediction, found = predictions.check(SIZING, corner, tables, NETLIST, tmp_path / corner.name,
+                                              csa_conditions().spice())
         comparisons += found
         for item in found:
             if item.kind != "gm" or item.missed:

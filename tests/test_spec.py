@@ -171,21 +171,16 @@ def test_limits_file_that_does_not_exist(tmp_path):
         load_spec(path)
 
 
-def test_benches_drive_vref_at_the_spec_value():
+def test_benches_drive_vref_from_the_conditions():
     import re
 
-    spec = load_spec()
-    decks = sorted((PROJECT_ROOT / "benches" / "csa").glob("*.sp"))
-    found = {}
-    for deck in decks:
-        for value in re.findall(r"^VREF\s+vref\s+0\s+(?:dc\s+)?([0-9.]+)", deck.read_text(), flags=re.M | re.I):
-            found.setdefault(float(value), []).append(deck.name)
-    loop = (PROJECT_ROOT / "benches" / "csa" / "loop.py").read_text()
-    for value in re.findall(r"^VREF\s*=\s*([0-9.]+)", loop, flags=re.M):
-        found.setdefault(float(value), []).append("loop.py")
-    assert "loop.py" in sum(found.values(), []), "loop.py sets no VREF"
-    assert found, "no bench drives VREF"
-    assert set(found) == {spec.vref_v}, found
+    benches = PROJECT_ROOT / "benches" / "csa"
+    sources = {path.name: path.read_text() for path in [*sorted(benches.glob("*.sp")), benches / "loop.py"]}
+    found = {name: re.findall(r"^VREF\s+vref\s+0\s+(\S+)", text, flags=re.M) for name, text in sources.items()}
+    assert len(found) == 7
+    assert all(values in (["{v_ref}"], ["{{v_ref}}"]) for values in found.values()), found
+    include = (benches / "conditions.spice").read_text()
+    assert re.findall(r"^\.param v_ref\s*=\s*(\S+)$", include, flags=re.M) == [f"{load_spec().vref_v:g}"]
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ import pytest
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa import veriloga
 from umbis.blocks.csa.model import DETECTOR_F, PEAKING_S, SHAPER_ORDER
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.cli import main
 from umbis.enc import enc_closed_form
 from umbis.kit import corners
@@ -233,7 +234,8 @@ def typical():
 
 
 def run_model(bench, typical, compiled, folder):
-    return run_deck(BENCHES / f"{bench}.sp", typical, WRAPPER, folder, osdi=compiled)
+    return run_deck(BENCHES / f"{bench}.sp", typical, WRAPPER, folder, osdi=compiled,
+                    conditions=csa_conditions().spice())
 
 
 def test_openvaf_compiles_the_model(compiled):
@@ -242,7 +244,8 @@ def test_openvaf_compiles_the_model(compiled):
 
 def test_a_missing_compiled_model_fails(typical, tmp_path):
     with pytest.raises(SpiceError, match="does not exist"):
-        run_deck(BENCHES / "supply.sp", typical, WRAPPER, tmp_path, osdi=tmp_path / "none.osdi")
+        run_deck(BENCHES / "supply.sp", typical, WRAPPER, tmp_path, osdi=tmp_path / "none.osdi",
+                 conditions=csa_conditions().spice())
 
 
 def test_charge_gain_matches_cf_and_the_loop_gain(typical, compiled, parameters, tmp_path, summary):

@@ -237,15 +237,17 @@ def charge_limits(path=None):
 
 
 def gain_runs(netlists, runs, folder, workers=1):
-    """Charge gain of each netlist in each run (label, corner, seed), in mV/fC."""
+    """Charge gain of each netlist in each run (label, corner, seed), in mV/fC, under the CSA's bench conditions."""
+    from umbis.blocks.csa.spec import csa_conditions
     from umbis.spice import run_deck
 
     deck = PROJECT_ROOT / "benches" / "csa" / "charge.sp"
+    conditions = csa_conditions().spice()
     jobs = [(name, path, label, corner, seed) for name, path in netlists.items() for label, corner, seed in runs]
 
     def one(job):
         name, path, label, corner, seed = job
-        figures = run_deck(deck, corner, path, Path(folder) / name / label, seed=seed)
+        figures = run_deck(deck, corner, path, Path(folder) / name / label, seed=seed, conditions=conditions)
         if "gain_mv_fc" not in figures:
             raise CheckError(f"the charge bench printed no gain_mv_fc for {name} at {label}")
         return figures["gain_mv_fc"]

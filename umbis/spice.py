@@ -174,8 +174,8 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_many(jobs, workers=None):
-    """Runs (deck, corner, netlist) jobs, one folder and one thread each."""
+def run_many(jobs, workers=None, conditions=""):
+    """Runs (deck, corner, netlist) jobs under the same bench conditions, one folder and one thread each."""
     workers = workers or max(1, min(len(jobs), cores(), 8))
     with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda job: run_deck(*job), jobs))
+        return list(pool.map(lambda job: run_deck(*job, conditions=conditions), jobs))

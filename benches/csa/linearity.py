@@ -11,12 +11,12 @@ from pathlib import Path
 
 CHARGES_FC       = (1, 5, 10, 20, 30, 35, 40, 45, 50, 55, 60, 65, 70, 80)
 RANGE_TOLERANCE  = 0.02
-DEVIATION_TOP_FC = 30
 BASELINE_LIMIT_V = 5e-3
 FEWEST_CHARGES   = 3
 
 KINDS  = ("peak", "base", "hole_peak", "hole_base")
 FIGURE = re.compile(r"^\s*((?:hole_)?(?:peak|base))_(\w+?)fc\s*=(.*)$")
+TOP    = re.compile(r"^\s*deviation_top_fc\s*=(.*)$", re.M)
 
 
 class LinearityError(Exception):
@@ -69,6 +69,28 @@ def read_figures(text, charges=CHARGES_FC):
     return found
 
 
+def read_top_charge(text, charges=CHARGES_FC):
+    """The charge in fC up to which the deck asks for the nonlinearity, one of the bench's charges."""
+    found = TOP.findall(text)
+    if not found:
+        raise LinearityError("deviation_top_fc is missing")
+    if len(found) > 1:
+        raise LinearityError("deviation_top_fc is printed twice")
+    value_text = found[0].strip()
+    try:
+        value = float(value_text)
+    except ValueError:
+        raise LinearityError(f"deviation_top_fc is not a number: {value_text!r}") from None
+    if not math.isfinite(value):
+        raise LinearityError(f"deviation_top_fc is not a number: {value_text!r}")
+
+    # The deck prints q_range in fC to 7 digits
+    charge = min(charges, key=lambda charge: abs(charge - value))
+    if not math.isclose(value, charge, rel_tol=1e-6):
+        raise LinearityError(f"deviation_top_fc = {value:g} fC is not a charge of the bench")
+    return charge
+
+
 # ----------------------------------------------------------------------------
 # Least-squares line
 # ----------------------------------------------------------------------------
@@ -119,7 +141,7 @@ def input_range(peaks):
     return max(inside)
 
 
-def deviation(peaks, top_fc=DEVIATION_TOP_FC):
+def deviation(peaks, top_fc):
     """Largest deviation of the peaks up to top_fc from their line, in % of the line at top_fc."""
     if top_fc not in peaks:
         raise LinearityError(f"peak_{top_fc}fc is missing")
@@ -158,7 +180,9 @@ def figures(folder, charges=CHARGES_FC):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise LinearityError(f"{log} does not exist")
-    found = read_figures(log.read_text(errors="replace"), charges)
+    text = log.read_text(errors="replace")
+    found = read_figures(text, charges)
+    top = read_top_charge(text, charges)
     shift = baseline_shift(found["base"], found["hole_base"])
     electrons = input_range(found["peak"])
     holes = input_range(found["hole_peak"])
@@ -169,7 +193,7 @@ def figures(folder, charges=CHARGES_FC):
     return {
         "range_fc": electrons,
         "range_capped": int(electrons == max(charges)),
-        "deviation_pct": deviation(found["peak"]),
+        "deviation_pct": deviation(found["peak"], top),
         "baseline_shift_mv": shift * 1e3,
         "range_holes_fc": holes,
         "range_holes_capped": int(holes == max(charges)),

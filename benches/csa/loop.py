@@ -17,7 +17,6 @@ FOLLOWER      = "sky130_fd_pr__nfet_03v3_nvt"
 DRIVE_NET     = "core_out"
 LOAD_NET      = "core_probe"
 
-VREF          = 0.27
 OFFSET_GUARD  = 0.050
 POINTS        = 40
 START_HZ      = 1.0
@@ -147,7 +146,7 @@ def probe_control(data_file, after_op=""):
 def csa_deck(header, netlist, vdd, rst, data_file):
     # Cf's middle node between the two MIM squares has no DC path, hence the
     # rshunt option. RDC stays in with RST high, where its 10 Gohm is far
-    # above the reset path.
+    # above the reset path. The header brings the bench conditions.
     control = probe_control(data_file, "let vin_offset_v = v(in)-v(vref)\nprint vin_offset_v\n")
     return f"""csa loop gain, RST at {rst:g} V
 .include "{header}"
@@ -155,13 +154,13 @@ def csa_deck(header, netlist, vdd, rst, data_file):
 .option rshunt=1e15
 
 VDD   vdd   0      {vdd:g}
-VREF  vref  0      {VREF:g}
-IB    vdd   ibias  1u
+VREF  vref  0      {{v_ref}}
+IB    vdd   ibias  {{i_bias}}
 VRST  rst   0      {rst:g}
-CDET  in    0      1p
-COUT  out   0      0.5p
+CDET  in    0      {{c_det}}
+COUT  out   0      {{c_load}}
 RDC   out   in     10G noisy=0
-{PROBE}.nodeset v(in)={VREF:g} v(out)={VREF:g}
+{PROBE}.nodeset v(in)={{v_ref}} v(out)={{v_ref}}
 XDUT  in out vref ibias rst vdd 0 {DRIVE_NET} {LOAD_NET} {PROBED_CELL}
 
 {control}.end

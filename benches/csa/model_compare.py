@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from umbis import UmbisError
 from umbis.blocks.csa.model import bench_module
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.kit import corners
 from umbis.spice import run_deck
 
@@ -39,7 +40,8 @@ SHOWN = (
 
 def run_bench(bench, netlist, folder, osdi=None):
     corner = next(corner for corner in corners() if corner.name == CORNER)
-    figures = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder, osdi=osdi)
+    figures = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder, osdi=osdi,
+                       conditions=csa_conditions().spice())
     if bench == "linearity":
         post = bench_module("linearity")
         try:

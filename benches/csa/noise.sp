@@ -1,6 +1,6 @@
 csa equivalent noise charge
 * ----------------------------------------------------------------------------
-* noise.sp : ENC behind a CR-RC2 shaper of 1 us peaking
+* noise.sp : ENC behind the CR-RC shaper of the bench conditions
 * ----------------------------------------------------------------------------
 
 * The series MIM pair leaves Cf's middle node without a DC path, so every
@@ -12,30 +12,34 @@ csa equivalent noise charge
 * Supplies and bias
 * ----------------------------------------------------------------------------
 VDD   vdd   0      {vdd}
-VREF  vref  0      0.27
-IB    vdd   ibias  1u
+VREF  vref  0      {v_ref}
+IB    vdd   ibias  {i_bias}
 VRST  rst   0      0
 
 * ----------------------------------------------------------------------------
-* Detector, load, DC path and 1 fC of electrons at 10 us
+* Detector, load, DC path and 1 fC of electrons
 * ----------------------------------------------------------------------------
-CDET  in    0      1p
-COUT  out   0      0.5p
+* The shaper starts from zero and sees the DC level of OUT as a step, so the
+* charge arrives 10 peaking times in, and no earlier than 10 us, when that
+* step has decayed.
+.param t_charge = {max(10u, 10*t_peak)}
+.csparam t_charge = {t_charge}
+
+CDET  in    0      {c_det}
+COUT  out   0      {c_load}
 RDC   out   in     10G noisy=0
-IQ    in    0      dc 0 ac 1 pulse(0 0.5u 10u 1n 1n 1n 1)
+IQ    in    0      dc 0 ac 1 pulse(0 0.5u {t_charge} 1n 1n 1n 1)
 
 * The solver can land IN and OUT on forward-biased junctions near -0.9 V,
 * so it starts from VREF.
-.nodeset v(in)=0.27 v(out)=0.27
+.nodeset v(in)={v_ref} v(out)={v_ref}
 
 XDUT  in out vref ibias rst vdd 0 csa
 
 * ----------------------------------------------------------------------------
-* Ideal CR-RC2 shaper, tau = 0.5 us
+* Ideal CR-RC shaper of the bench conditions
 * ----------------------------------------------------------------------------
 ASHAPE out shaped shaper
-.model shaper s_xfer(gain=1 num_coeff=[1 0] den_coeff=[1 3 3 1]
-+                    int_ic=[0 0 0] denormalized_freq=2e6)
 
 .control
 set num_threads=1
@@ -53,11 +57,33 @@ setplot noise2
 let noise_uv = onoise_total*1e6
 print noise_uv
 
-* The shaper starts from zero and sees the DC level of OUT as a step, so the
-* charge arrives only after that step has decayed.
-tran 2n 15u 0 20n
-meas tran rest find v(shaped) at=9.99u
-meas tran top max v(shaped) from=10u to=15u
+* ngspice writes a brace value out to 16 digits and reads it back, which can
+* leave a time some ulps off the same time written as a number. The
+* transient's steps follow the breakpoints that closely, so the charge time
+* is read again from its 6-digit microsecond text.
+let shape = @iq[pulse]
+let delay_us = shape[2]/1u
+set delay = $&delay_us
+alter @iq[pulse] = [ 0 0 {$delay}u 0 0 0 0 ]
+let shape[2] = @iq[pulse][2]
+alter @iq[pulse] = shape
+
+* The peak is read within 5 peaking times of the charge, on a time step of
+* at most a fiftieth of the peaking time.
+let start_us = t_charge/1u
+let stop_us = start_us + 5*t_peak/1u
+let rest_us = start_us - 0.01
+let step_ns = t_peak/50/1n
+if step_ns > 20
+  let step_ns = 20
+end
+set start = $&start_us
+set stop = $&stop_us
+set rest = $&rest_us
+set step = $&step_ns
+tran 2n {$stop}u 0 {$step}n
+meas tran rest find v(shaped) at={$rest}u
+meas tran top max v(shaped) from={$start}u to={$stop}u
 let peak_uv_per_e = (top-rest)*1e6*1.602177e-19/1e-15
 let enc_e = noise2.noise_uv/peak_uv_per_e
 print peak_uv_per_e

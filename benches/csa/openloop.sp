@@ -11,8 +11,8 @@ csa core open-loop gain
 * Supplies and bias
 * ----------------------------------------------------------------------------
 VDD   vdd   0      {vdd}
-VREF  vref  0      0.27
-IB    vdd   ibias  1u
+VREF  vref  0      {v_ref}
+IB    vdd   ibias  {i_bias}
 VRST  rst   0      0
 
 * ----------------------------------------------------------------------------
@@ -22,15 +22,15 @@ VRST  rst   0      0
 * the AC signal onto IN, so the loop is open for the signal. An ideal 1 GH
 * inductor in its place let the solver find a second operating point with a
 * milliampere circulating through the reset path.
-CDET  in    0      1p
-COUT  out   0      0.5p
+CDET  in    0      {c_det}
+COUT  out   0      {c_load}
 RDC   out   in     10G noisy=0
 VAC   drive 0      dc 0 ac 1
 CBIG  drive in     1
 
 * The solver can land IN and OUT on forward-biased junctions near -0.9 V,
 * so it starts from VREF.
-.nodeset v(in)=0.27 v(out)=0.27
+.nodeset v(in)={v_ref} v(out)={v_ref}
 
 XDUT  in out vref ibias rst vdd 0 csa
 

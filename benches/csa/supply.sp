@@ -11,20 +11,20 @@ csa supply current
 * Supplies and bias
 * ----------------------------------------------------------------------------
 VDD   vdd   0      {vdd}
-VREF  vref  0      0.27
-IB    vdd   ibias  1u
+VREF  vref  0      {v_ref}
+IB    vdd   ibias  {i_bias}
 VRST  rst   0      0
 
 * ----------------------------------------------------------------------------
 * Detector, load and bench-only DC path
 * ----------------------------------------------------------------------------
-CDET  in    0      1p
-COUT  out   0      0.5p
+CDET  in    0      {c_det}
+COUT  out   0      {c_load}
 RDC   out   in     10G noisy=0
 
 * The solver can land IN and OUT on forward-biased junctions near -0.9 V,
 * so it starts from VREF.
-.nodeset v(in)=0.27 v(out)=0.27
+.nodeset v(in)={v_ref} v(out)={v_ref}
 
 XDUT  in out vref ibias rst vdd 0 csa
 

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from umbis import PROJECT_ROOT, UmbisError
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.kit import Corner
 from umbis.spice import SpiceError, corner_header, cores, parse_figures, run_deck
 
@@ -73,24 +74,30 @@ def _script(script, folder, **variables):
     return parse_figures(done.stdout, f"{script} in {folder}")
 
 
-def run_corner(netlist, corner, folder, seed=None):
-    """{bench.figure: value} of every bench at one corner, with the kit's mismatch drawn from seed if given."""
+def run_corner(netlist, corner, folder, seed=None, conditions=None):
+    """{bench.figure: value} of every bench at one corner, with the kit's mismatch drawn from seed if given.
+
+    conditions is the text of the bench conditions include, by default the CSA's own.
+    """
+    conditions = csa_conditions().spice() if conditions is None else conditions
     folder.mkdir(parents=True, exist_ok=True)
     table = {}
     for deck in DECKS:
-        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist, folder / deck, seed=seed).items():
+        for name, value in run_deck(BENCHES / f"{deck}.sp", corner, netlist, folder / deck, seed=seed,
+                                    conditions=conditions).items():
             table[f"{deck}.{name}"] = value
 
     run = folder / "linearity"
-    run_deck(BENCHES / "linearity.sp", corner, netlist, run, seed=seed)
+    run_deck(BENCHES / "linearity.sp", corner, netlist, run, seed=seed, conditions=conditions)
     for name, value in _script("linearity.py", run, SIGNOFF_DIR=str(run)).items():
         table[f"linearity.{name}"] = value
 
+    # The loop bench takes the conditions from its header, as under signoff
     run = folder / "loop"
     run.mkdir(exist_ok=True)
     header = run / "header.spice"
     header.write_text(corner_header(corner, mismatch=seed is not None)
-                      + (f".option seed={int(seed)}\n" if seed is not None else ""))
+                      + (f".option seed={int(seed)}\n" if seed is not None else "") + conditions)
     figures = _script("loop.py", run, SIGNOFF_NETLIST=str(Path(netlist).resolve()), SIGNOFF_HEADER=str(header),
                       SIGNOFF_DIR=str(run), SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_CORNER=corner.name)
     for name, value in figures.items():
@@ -129,10 +136,12 @@ def run_crossings(netlist, corners=CROSSINGS, workers=None, folder=None, samples
         except OSError as error:
             raise UmbisError(f"cannot make the run folder {run} ({error.strerror})") from None
 
+    conditions = csa_conditions().spice()
     try:
         with ThreadPoolExecutor(workers) as pool:
             results = list(pool.map(
-                lambda job: run_corner(netlist, job[0], folder / job[2].replace("/sample ", "/sample_"), job[1]),
+                lambda job: run_corner(netlist, job[0], folder / job[2].replace("/sample ", "/sample_"), job[1],
+                                       conditions),
                 jobs))
     except SpiceError as error:
         raise UmbisError(f"a crossing run failed: {error}") from None

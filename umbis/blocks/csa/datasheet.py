@@ -9,14 +9,14 @@ import shutil
 import statistics
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from umbis import PROJECT_ROOT, UmbisError, kit
 from umbis.blocks.csa.crossings import FIGURES as CROSSING_FIGURES
 from umbis.blocks.csa.prediction import run_name as signoff_run
 from umbis.blocks.csa.prediction import signoff_lines
-from umbis.blocks.csa.spec import Row, load_spec
+from umbis.blocks.csa.spec import Row, csa_conditions, load_spec
 from umbis.enc import ELECTRON_CHARGE, step_peak
 
 BENCHES   = PROJECT_ROOT / "benches" / "csa"
@@ -39,7 +39,6 @@ PEAK_GAIN_TOLERANCE = 0.05
 SHAPER_TOLERANCE    = 0.02
 INTEGRAL_TOLERANCE  = 0.03
 RESET_TOLERANCE     = 0.25
-RESET_CHARGE_FC     = 30
 
 FILES = {
     "enc":       "csa_enc_peaking.csv",
@@ -186,38 +185,32 @@ def run_name(run, values_path):
 # Bench conditions
 # ----------------------------------------------------------------------------
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# The source of each condition in every deck, and the parameter of the
+# bench conditions include that it must take
 SOURCES = {
-    "vref_v":     re.compile(r"^VREF\s+vref\s+0\s+(\S+)\s*$", re.M),
-    "ibias_a":    re.compile(r"^IB\s+vdd\s+ibias\s+(\S+)\s*$", re.M),
-    "detector_f": re.compile(r"^CDET\s+in\s+0\s+(\S+)\s*$", re.M),
-    "load_f":     re.compile(r"^COUT\s+out\s+0\s+(\S+)\s*$", re.M),
+    "vref_v":     (re.compile(r"^VREF\s+vref\s+0\s+(?:dc\s+)?(\S+)\s*$", re.M), "{v_ref}"),
+    "ibias_a":    (re.compile(r"^IB\s+vdd\s+ibias\s+(\S+)\s*$", re.M), "{i_bias}"),
+    "detector_f": (re.compile(r"^CDET\s+in\s+0\s+(\S+)\s*$", re.M), "{c_det}"),
+    "load_f":     (re.compile(r"^COUT\s+out\s+0\s+(\S+)\s*$", re.M), "{c_load}"),
 }
 
 
-def spice_number(text):
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not found:
-        raise DatasheetError(f"{text!r} is not a SPICE number")
-    return float(found[1]) * SUFFIX.get(found[2], 1.0)
-
-
 def bench_conditions():
-    """VREF, IBIAS and the IN and OUT loads of the benches, refused where one bench differs."""
+    """The CSA's specification, refused where a bench drives VREF, IBIAS or the IN and OUT loads
+    other than from the bench conditions include."""
     spec = load_spec()
-    wanted = {key: getattr(spec, key) for key in SOURCES}
     decks = sorted(BENCHES.glob("*.sp"))
     if not decks:
         raise DatasheetError(f"{BENCHES} holds no bench deck")
     for deck in decks:
         text = deck.read_text()
-        for key, pattern in SOURCES.items():
+        for key, (pattern, parameter) in SOURCES.items():
             found = pattern.findall(text)
             if len(found) != 1:
                 raise DatasheetError(f"{deck.relative_to(PROJECT_ROOT)} does not set {key} once")
-            if not math.isclose(spice_number(found[0]), wanted[key], rel_tol=1e-9):
+            if found[0] != parameter:
                 raise DatasheetError(f"{deck.relative_to(PROJECT_ROOT)} sets {key} to {found[0]}, "
-                                     f"not {wanted[key]:g} as in blocks/csa/spec.toml")
+                                     f"not to {parameter} of the bench conditions")
     return spec
 
 
@@ -383,8 +376,9 @@ def spectrum_checks(points, unit):
     return point, ratio, gain, total
 
 
-def reset_check(residues, times, corner, passives, limit):
-    """The RST high time that leaves limit at the corner, from the runs and from R Cf by hand."""
+def reset_check(residues, times, corner, passives, limit, charge_fc):
+    """The RST high time that leaves limit at the corner, from the runs and from R Cf by hand, for a
+    reset that starts from charge_fc on Cf."""
     above = [time_us for time_us in times if residues[(time_us, corner)] > limit]
     below = [time_us for time_us in times if time_us > max(above, default=0.0)]
     if not above or not below or residues[(below[0], corner)] <= 0:
@@ -398,7 +392,7 @@ def reset_check(residues, times, corner, passives, limit):
         raise DatasheetError(f"the passive data has no {corner}")
     resistance, feedback = found[corner]["resistance_ohm"], found[corner]["feedback_ff"] * 1e-15
     tau_us = resistance * feedback * 1e6
-    hand = tau_us * math.log(RESET_CHARGE_FC * 1e-15 / feedback * 1e3 / limit)
+    hand = tau_us * math.log(charge_fc * 1e-15 / feedback * 1e3 / limit)
     if abs(hand / measured - 1) > RESET_TOLERANCE:
         raise DatasheetError(f"at {corner} the reset runs reach {limit:g} mV after {measured:.2f} us, against "
                              f"{hand:.2f} us from R Cf = {tau_us:.3f} us")
@@ -416,35 +410,25 @@ def _replace_once(text, old, new, deck):
 
 
 def peaking_deck(peaking_us):
-    """The noise bench with the CR-RC2 shaper set to another peaking time.
+    """The noise bench, printing the time of its peak, and its conditions with the shaper set to
+    another peaking time.
 
-    The shaper sees OUT's DC level as a step, and the charge arrives ten
-    peaking times in, where that step has died away as far as in the bench.
-    A time step of 20 ns reads the peak about 1 % low at 1 us, and the step
-    is held to a fiftieth of the peaking time to keep that error the same at
-    every point.
+    The bench times its charge and its peak search from the peaking time. A
+    time step of 20 ns reads the peak about 1 % low at 1 us, and the bench
+    holds the step to a fiftieth of the peaking time to keep that error the
+    same at every point.
     """
-    text = (BENCHES / "noise.sp").read_text()
-    tau_s = peaking_us * 1e-6 / 2
-    start_us = max(10.0, 10 * peaking_us)
-    stop_us = start_us + 5 * peaking_us
-    step_ns = min(20.0, peaking_us * 1e3 / 50)
-    text = _replace_once(text, "denormalized_freq=2e6", f"denormalized_freq={1 / tau_s:.7g}", "noise.sp")
-    text = _replace_once(text, "pulse(0 0.5u 10u 1n 1n 1n 1)", f"pulse(0 0.5u {start_us:g}u 1n 1n 1n 1)",
-                         "noise.sp")
-    text = _replace_once(text, "tran 2n 15u 0 20n", f"tran 2n {stop_us:g}u 0 {step_ns:g}n", "noise.sp")
-    text = _replace_once(text, "meas tran rest find v(shaped) at=9.99u",
-                         f"meas tran rest find v(shaped) at={start_us - 0.01:g}u", "noise.sp")
-    text = _replace_once(text, "meas tran top max v(shaped) from=10u to=15u",
-                         f"meas tran top max v(shaped) from={start_us:g}u to={stop_us:g}u\n"
-                         f"meas tran top_at max_at v(shaped) from={start_us:g}u to={stop_us:g}u\n"
-                         f"let peak_time_us = (top_at - {start_us:g}e-6)*1e6\n"
-                         "print peak_time_us", "noise.sp")
-    return text
+    top = "meas tran top max v(shaped) from={$start}u to={$stop}u"
+    text = _replace_once((BENCHES / "noise.sp").read_text(), top,
+                         f"{top}\nmeas tran top_at max_at v(shaped) from={{$start}}u to={{$stop}}u\n"
+                         "let peak_time_us = (top_at - t_charge)*1e6\nprint peak_time_us", "noise.sp")
+    conditions = replace(csa_conditions(), peaking_s=peaking_us * 1e-6)
+    return text, conditions.spice()
 
 
 def spectrum_deck():
-    """The noise bench with its noise run written as spectra at OUT and behind the shaper."""
+    """The noise bench with its noise run written as spectra at OUT and behind the shaper, and the
+    CSA's bench conditions."""
     text = (BENCHES / "noise.sp").read_text()
     circuit, found, control = text.partition("\n.control")
     if not found:
@@ -457,32 +441,34 @@ def spectrum_deck():
              "wrdata out_spectrum.txt onoise_spectrum",
              "noise v(shaped) IQ dec 20 100 100e6", "setplot noise3",
              "wrdata shaped_spectrum.txt onoise_spectrum", ".endc", ".end", ""]
-    return circuit + "\n.control" + start + "\n" + "\n".join(lines)
+    return circuit + "\n.control" + start + "\n" + "\n".join(lines), csa_conditions().spice()
 
 
 def reset_deck(reset_us):
-    """The charge bench with its second, measured reset shortened to reset_us."""
+    """The charge bench with its second, measured reset shortened to reset_us, and the CSA's bench
+    conditions.
+
+    t_reset of the conditions would shorten the first reset as well, and
+    with it the baseline that the residue is read against, so the deck is
+    edited instead.
+    """
     text = (BENCHES / "charge.sp").read_text()
-    if f"IQ{RESET_CHARGE_FC}  in    0      pulse(0 1.5u 14u" not in text:
-        raise DatasheetError(f"benches/csa/charge.sp no longer puts {RESET_CHARGE_FC} fC on Cf before its second reset")
-    end_us = 20.0 + reset_us
-    text = _replace_once(text, "20.005u {vdd} 24u {vdd} 24.005u 0)",
-                         f"20.005u {{vdd}} {end_us:g}u {{vdd}} {end_us + 0.005:g}u 0)", "charge.sp")
-    text = _replace_once(text, "meas tran in_reset find v(out) at=23.9u",
-                         f"meas tran in_reset find v(out) at={end_us - 0.1:g}u", "charge.sp")
-    return text
+    if "{q_range/20n} {t_range}" not in text:
+        raise DatasheetError("benches/csa/charge.sp no longer puts q_range on Cf before its second reset")
+    text = _replace_once(text, ".param t_clear   = {t_reset}", f".param t_clear   = {reset_us:g}u", "charge.sp")
+    return text, csa_conditions().spice()
 
 
 def _run(job):
     from umbis.spice import run_deck
 
-    text, corner, netlist, folder = job
+    (text, conditions), corner, netlist, folder = job
     if folder.is_dir():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = folder / "bench.sp"
     deck.write_text(text)
-    return run_deck(deck, corner, netlist, folder / "run")
+    return run_deck(deck, corner, netlist, folder / "run", conditions=conditions)
 
 
 def _spectrum(path):
@@ -967,12 +953,13 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
         "specified for electrons alone.")
 
     limit = spec.design["residue_mv"]
+    charge_fc = spec.conditions.range_fc
     times, residues, shortest = shortest_reset(data["reset"], corner_names, limit)
     slowest = slowest_corner(shortest, corner_names)
     lines += paragraph(
         f"The {reset_us:g} us is the benches' RST high time and not a measured minimum. To find how short a",
         "reset still clears Cf, the charge bench was rerun on the extracted netlist of the run at every",
-        "corner with its second reset shortened. That reset starts from 30 fC on Cf, and its residue",
+        f"corner with its second reset shortened. That reset starts from {charge_fc:g} fC on Cf, and its residue",
         "(residue_mv) is the shift of the OUT baseline that it leaves. The sizing holds the residue to",
         f"{limit:g} mV (blocks/csa/spec.toml). The residues are listed below in mV.")
     lines += table(("RST high (us)", *corner_names),
@@ -981,14 +968,15 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
     if shortest[slowest] is None:
         lines += paragraph(f"At {slowest} no RST high time of the table leaves {limit:g} mV or less.")
     else:
-        measured, hand, tau_us, resistance, feedback = reset_check(residues, times, slowest, data["passives"], limit)
+        measured, hand, tau_us, resistance, feedback = reset_check(residues, times, slowest, data["passives"], limit,
+                                                                   charge_fc)
         lines += paragraph(
             f"The residue stays within {limit:g} mV from {shortest[slowest]:g} us on at the slowest corner",
             f"({slowest}), so the benches' {reset_us:g} us is {reset_us / shortest[slowest]:.1f} times that time.",
             f"Between the runs the residue falls to {limit:g} mV after {measured:.2f} us. By hand, Cf",
             f"({feedback * 1e15:.1f} fF from the kit's MIM terms) discharges through the reset resistor",
             f"({resistance / 1e6:.2f} Mohm from an operating point of its segments) with R Cf = {tau_us:.3f} us,",
-            f"and {RESET_CHARGE_FC} fC falls from {RESET_CHARGE_FC * 1e-15 / feedback * 1e3:.0f} mV to {limit:g} mV",
+            f"and {charge_fc:g} fC falls from {charge_fc * 1e-15 / feedback * 1e3:.0f} mV to {limit:g} mV",
             f"after {hand:.2f} us.")
 
     # Corners

@@ -11,8 +11,9 @@ import numpy as np
 
 from umbis import PROJECT_ROOT, UmbisError, hand, kit
 from umbis.blocks.csa.devices import load_sizing
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.enc import enc_from_spectrum
-from umbis.spice import corner_header, parse_figures, run_deck, run_text
+from umbis.spice import bench_text, corner_header, parse_figures, run_deck, run_text
 
 BENCHES = PROJECT_ROOT / "benches" / "csa"
 
@@ -35,11 +36,6 @@ NOISE_POINTS = {1e3: 10, 1e4: 20, 1e5: 30, 1e6: 40, 1e7: 50}
 # MIM capacitance of the kit's typical corner: C = ca (w + dw)(l + dw)
 MIM_AREA_F_PER_UM2 = 2.0e-15
 MIM_EDGE_UM = 0.15
-
-# Detector capacitance and shaper of the noise bench
-DETECTOR_F   = 1e-12
-PEAKING_S    = 1e-6
-SHAPER_ORDER = 2
 
 
 class HandAnalysisError(UmbisError):
@@ -104,14 +100,12 @@ def deck(corner):
 
 
 def simulate(netlist, corner, folder=None):
-    """Figures of the hand deck and of the openloop and noise benches."""
+    """Figures of the hand deck and of the openloop and noise benches, under the CSA's bench conditions."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise HandAnalysisError(f"netlist {netlist} does not exist; run make schematic first")
-    text = deck(corner)
-    title, _, rest = text.partition("\n")
-    full = "\n".join([title, corner_header(corner), f".include {netlist.resolve()}", rest])
-    full = full.replace("{vdd}", f"{corner.vdd:g}")
+    conditions = csa_conditions().spice()
+    full = bench_text(deck(corner), corner, netlist, conditions=conditions)
     where = f"hand-analysis deck at {corner.name}"
     figures = parse_figures(run_text(full, where, folder), where)
     for frequency, index in NOISE_POINTS.items():
@@ -121,7 +115,8 @@ def simulate(netlist, corner, folder=None):
     for bench in ("openloop", "noise"):
         run = None if folder is None else Path(folder) / bench
         figures.update({f"{bench}.{name}": value
-                        for name, value in run_deck(BENCHES / f"{bench}.sp", corner, netlist, run).items()})
+                        for name, value in run_deck(BENCHES / f"{bench}.sp", corner, netlist, run,
+                                                    conditions=conditions).items()})
     return figures
 
 
@@ -488,13 +483,15 @@ def figures(found, noise, simulated, sizing, corner):
                     f"{equal}; the sinks' white level is {excess['fold_sink_out']:.1f} times (3.30); ngspice figure "
                     f"is the density at 10 MHz"))
 
-    # ENC behind the CR-RC2 shaper
+    # ENC behind the benches' shaper
+    conditions = csa_conditions()
     grid = np.logspace(2, 8, 601)
     density = np.array([input_density(frequency)[0] for frequency in grid])
     cf = mim_capacitance(sizing.cf.w, sizing.cf.l) / 2
-    total = DETECTOR_F + cf + pair.cgg
-    enc = enc_from_spectrum(grid, density, total, PEAKING_S, SHAPER_ORDER)
-    rows.append(Row("(3.25) with umbis.enc", "ENC, CR-RC2 of 1 us peaking", "e-", enc, simulated["noise.enc_e"],
+    total = conditions.detector_f + cf + pair.cgg
+    enc = enc_from_spectrum(grid, density, total, conditions.peaking_s, conditions.shaper_order)
+    shaper = f"CR-RC{conditions.shaper_order} of {conditions.peaking_s * 1e6:g} us peaking"
+    rows.append(Row("(3.25) with umbis.enc", f"ENC, {shaper}", "e-", enc, simulated["noise.enc_e"],
                     f"CT = Cdet + Cf + Cgg of the pair = {total * 1e12:.3f} pF, 100 Hz to 100 MHz; thermal noise "
                     f"from (3.30), which the sinks exceed {excess['fold_sink_out']:.1f} times; the follower and the "
                     f"bias devices are left out"))

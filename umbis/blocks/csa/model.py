@@ -21,6 +21,7 @@ DETECTOR_F   = 1e-12
 LOAD_F       = 0.5e-12
 PEAKING_S    = 1e-6
 SHAPER_ORDER = 2
+RANGE_FC     = 30
 NOISE_BAND   = (1e2, 1e8)
 
 
@@ -560,11 +561,11 @@ def linearity(charges, rises, largest):
     """The bench's input range and nonlinearity, applied to the model's OUT steps."""
     script = bench_module("linearity")
     usable = [charge for charge in script.CHARGES_FC if charge * 1e-15 <= charges[-1]]
-    if len(usable) < script.FEWEST_CHARGES or script.DEVIATION_TOP_FC not in usable:
+    if len(usable) < script.FEWEST_CHARGES or RANGE_FC not in usable:
         raise ModelError(f"the output swings only {charges[-1] * 1e15:.1f} fC before the branch leaves saturation")
     peaks = {charge: float(np.interp(charge * 1e-15, charges, rises)) for charge in usable}
     capped = max(usable) == max(script.CHARGES_FC) and largest
-    return script.input_range(peaks), script.deviation(peaks), capped
+    return script.input_range(peaks), script.deviation(peaks, RANGE_FC), capped
 
 
 def branch_spread(sink, tail, vbp1_sink, pbias):

@@ -13,7 +13,7 @@ from umbis import PROJECT_ROOT, UmbisError, kit, lut
 from umbis.blocks.csa import model
 from umbis.blocks.csa.devices import TOPOLOGY
 from umbis.checks import compare_predictions
-from umbis.spice import corner_header, parse_figures, run_deck, run_text
+from umbis.spice import bench_text, parse_figures, run_deck, run_text
 
 BENCHES = PROJECT_ROOT / "benches" / "csa"
 
@@ -54,15 +54,16 @@ def op_deck(sizing):
     return "\n".join(lines)
 
 
-def simulate(netlist, sizing, corner, folder):
-    """{(kind, item): (value, unit)} from ngspice on the netlist at one corner."""
+def simulate(netlist, sizing, corner, folder, conditions):
+    """{(kind, item): (value, unit)} from ngspice on the netlist at one corner.
+
+    conditions is the text of the bench conditions include.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise PredictionError(f"netlist {netlist} does not exist; run make schematic first")
     folder = Path(folder)
-    title, _, rest = op_deck(sizing).partition("\n")
-    text = "\n".join([title, corner_header(corner), f".include {netlist.resolve()}", rest])
-    text = text.replace("{vdd}", f"{corner.vdd:g}")
+    text = bench_text(op_deck(sizing), corner, netlist, conditions=conditions)
     where = f"operating point at {corner.name}"
     figures = parse_figures(run_text(text, where, folder / "op"), where)
     found = {}
@@ -74,7 +75,7 @@ def simulate(netlist, sizing, corner, folder):
     benches = (("supply", "idd_ua", "supply", "uA"), ("openloop", "dc_gain_db", "dc_gain", "dB"),
                ("noise", "enc_e", "enc", "e-"))
     for bench, figure, kind, unit in benches:
-        values = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder / bench)
+        values = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder / bench, conditions=conditions)
         if figure not in values:
             raise PredictionError(f"the {bench} bench printed no {figure} at {corner.name}")
         found[(kind, f"{bench}.{figure}")] = (values[figure], unit)
@@ -94,10 +95,10 @@ def predicted(prediction, sizing):
     return found
 
 
-def check(sizing, corner, tables, netlist, folder):
+def check(sizing, corner, tables, netlist, folder, conditions):
     """Comparisons of the model against ngspice at one corner."""
     prediction = model.predict(sizing, corner, tables, Path(folder) / "model")
-    simulated = simulate(netlist, sizing, corner, folder)
+    simulated = simulate(netlist, sizing, corner, folder, conditions)
     return prediction, compare_predictions(corner.name, predicted(prediction, sizing), simulated)
 
 

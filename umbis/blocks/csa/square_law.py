@@ -695,10 +695,10 @@ class SquareLawRun:
         return self.design.sizing
 
 
-def _corner_run(netlist, sizing, corner, folder):
+def _corner_run(netlist, sizing, corner, folder, conditions):
     figures, transconductances, failures = {}, {}, {}
     try:
-        for (kind, item), (value, _) in simulate(netlist, sizing, corner, folder).items():
+        for (kind, item), (value, _) in simulate(netlist, sizing, corner, folder, conditions).items():
             if kind == "gm":
                 transconductances[item] = value
             else:
@@ -707,7 +707,7 @@ def _corner_run(netlist, sizing, corner, folder):
         for bench in ("supply", "openloop", "noise"):
             failures[bench] = str(error)
     try:
-        values = run_deck(CHARGE, corner, netlist, Path(folder) / "charge")
+        values = run_deck(CHARGE, corner, netlist, Path(folder) / "charge", conditions=conditions)
         figures.update({f"charge.{name}": value for name, value in values.items()})
         if "gain_mv_fc" not in values:
             failures["charge"] = f"the charge bench printed no gain_mv_fc at {corner.name}"
@@ -757,8 +757,10 @@ def run(spec=None, out=None, corners=None, folder=None, workers=None, committed=
 
     netlist = write_schematic(sizing_path, folder / "csa.spice")
     workers = workers or max(1, min(len(corners), cores()))
+    conditions = spec.conditions.spice()
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda corner: _corner_run(netlist, sizing, corner, folder / corner.name), corners))
+        results = list(pool.map(lambda corner: _corner_run(netlist, sizing, corner, folder / corner.name, conditions),
+                                corners))
     names = tuple(corner.name for corner in corners)
     figures = {name: result[0] for name, result in zip(names, results)}
     failures = {name: result[2] for name, result in zip(names, results)}

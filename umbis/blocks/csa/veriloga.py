@@ -14,6 +14,7 @@ from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa.model import DETECTOR_F, NOISE_BAND, PEAKING_S, SHAPER_ORDER, bench_module
 from umbis.blocks.csa.prediction import run_name as signoff_run
 from umbis.blocks.csa.prediction import signoff_lines
+from umbis.blocks.csa.spec import csa_conditions
 from umbis.enc import EncError, enc_closed_form, enc_from_spectrum
 from umbis.kit import corners
 from umbis.spice import SpiceError, run_deck
@@ -196,7 +197,8 @@ wrdata spectrum.txt inoise_spectrum onoise_spectrum
 
 
 def simulate_spectrum(netlist, folder):
-    """Runs the noise bench's .noise on a netlist at tt and returns the spectrum file it wrote."""
+    """Runs the noise bench's .noise on a netlist at tt, under the CSA's bench conditions, and returns the
+    spectrum file it wrote."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise VerilogAError(f"extracted netlist {netlist} does not exist")
@@ -211,7 +213,7 @@ def simulate_spectrum(netlist, folder):
     spectrum = folder / "spectrum.txt"
     spectrum.unlink(missing_ok=True)
     try:
-        run_deck(deck, corner, netlist, folder)
+        run_deck(deck, corner, netlist, folder, conditions=csa_conditions().spice())
     except SpiceError as error:
         raise VerilogAError(str(error)) from None
     return spectrum
@@ -271,27 +273,28 @@ def knee(peaks, slope, sign, start=0.0):
     """Knee swing, sharpness, crossing and deviation of one charge sign.
 
     The knee puts the model's 2 % crossing at the run's, and the sharpness
-    gives the run's deviation from 1 to 30 fC. start is the baseline after
-    reset, in volts towards this sign's limit.
+    gives the run's deviation from 1 fC to the input range row's charge.
+    start is the baseline after reset, in volts towards this sign's limit.
     """
     linearity = bench_module("linearity")
+    top_fc = csa_conditions().range_fc
     target = crossing(peaks)
     if not math.isfinite(target):
         raise VerilogAError(f"the {sign} peaks stay within {RANGE_TOLERANCE * 100:g} % of their line up to "
                             f"{max(peaks)} fC, so no knee can be set from them")
     try:
-        deviation = linearity.deviation(peaks)
+        deviation = linearity.deviation(peaks, top_fc)
     except linearity.LinearityError as error:
         raise VerilogAError(f"the {sign} peaks give no deviation ({error})") from None
     if deviation <= 0:
-        raise VerilogAError(f"the {sign} peaks lie exactly on their line up to 30 fC")
+        raise VerilogAError(f"the {sign} peaks lie exactly on their line up to {top_fc:g} fC")
 
     def excess(sharpness):
         swing = knee_at(peaks, slope, sharpness, target, start)
         if swing is None:
             raise VerilogAError(f"no knee between 1 mV and 100 V gives the {sign} crossing at {target:.2f} fC")
         model = limited_peaks(peaks, slope, swing, sharpness, start)
-        return math.log(linearity.deviation(model) / deviation)
+        return math.log(linearity.deviation(model, top_fc) / deviation)
 
     low, high = SHARPNESS
     if excess(low) * excess(high) > 0:
