@@ -38,6 +38,7 @@ and a non-zero exit.
 |---|---|
 | `umbis schematic` | Writes the CSA netlist build/csa/csa.spice from the sizing file. |
 | `umbis symbol` | Writes the xschem symbol build/csa/csa.sym from the pin table (`make symbol`). |
+| `umbis conditions` | Writes the bench conditions include build/csa/conditions.spice from blocks/csa/spec.toml (`make conditions`), or from the specification given with `--spec`. |
 | `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
 | `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
@@ -76,6 +77,16 @@ row of signoff/csa.limits.toml on the extracted netlist at five corners and
 over 40 mismatch samples. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending, and SIGNOFF FAIL means that at least one is not.
+
+The benches of benches/csa/ take their operating conditions from the include
+benches/csa/conditions.spice, which `umbis conditions` writes from
+blocks/csa/spec.toml: VREF, IBIAS, the detector and load capacitance, the
+shaper, the RST high time and the charge of the input_range row. The charge,
+linearity and noise benches time their resets, charges and measurements from
+the RST high time and the peaking time. signoff/csa.toml includes the file
+in every deck and in the header of the loop bench, and a [[rebuilt]] entry
+holds it to the copy that `make csa` and `make check` build. A deck run
+without it stops on an undefined parameter.
 
 signoff/pending is the one list of unmet figures and unbuilt parts. Rows under
 `csa:` are judged by `signoff run`. Rows under `umbis:`, `tia:` and `shaper:`
@@ -419,7 +430,7 @@ The table lists the folders.
 | umbis/ | The tool: kit data, ngspice runner, gm/ID tables, the thesis's hand analysis, ENC, own checks, Magic writer, the floorplan parts and band placement that every block uses, command line |
 | umbis/blocks/csa/ | The CSA's sizing reader, Hdl21 generator, floorplan, crossing runs, hand-form figures, model, sizing search and square-law sizing |
 | blocks/csa/ | spec.toml, and sizing.json and sizing_report.md, which `umbis size` generates; first_cut.json and first_cut.md, the first gm/ID pass and the reasons for its sizes; the views csa.sym and csa.lef |
-| benches/csa/ | ngspice testbenches of the specification, the linearity post script, the loop command and the model comparison |
+| benches/csa/ | ngspice testbenches of the specification and their conditions include, the linearity post script, the loop command and the model comparison |
 | benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
