@@ -13,7 +13,6 @@ from scipy.optimize import brentq, least_squares
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa.model import NOISE_BAND, bench_module
 from umbis.blocks.csa.prediction import run_name as signoff_run
-from umbis.blocks.csa.spec import csa_conditions
 from umbis.blocks.csa.prediction import signoff_lines
 from umbis.blocks.csa.spec import csa_conditions
 from umbis.enc import EncError, enc_closed_form, enc_from_spectrum
