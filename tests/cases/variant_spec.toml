@@ -52,12 +52,16 @@ branch_floor   = 0.15
 # Wiring capacitance the model adds to each net (fF)
 # ----------------------------------------------------------------------------
 
-# The CSA's own wiring budget, since the floorplan is the same.
+# The floorplans of a larger pair route longer nets, so every budget is set
+# above the CSA's. The first run with the CSA's own budget found five
+# points that the vectorised search took as feasible, from 10,122 to
+# 16,032 um2, and the model refused each on its wiring (IN up to 105 fF,
+# fold_ref up to 144 fF).
 [wiring]
-IN       = 60.0
-OUT      = 70.0
-core_out = 35.0
-fold_out = 90.0
-fold_ref = 90.0
-mir      = 60.0
+IN       = 110.0
+OUT      = 115.0
+core_out = 55.0
+fold_out = 150.0
+fold_ref = 150.0
+mir      = 140.0
 IN_OUT   = 2.5
