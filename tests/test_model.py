@@ -241,7 +241,7 @@ def test_predictions_against_ngspice(sizing_tables, tmp_path, summary):
             if item.kind != "gm" or item.missed:
                 summary.append(f"prediction at {corner.name}: {item.item} model {item.predicted:.4g}, ngspice "
                                f"{item.simulated:.4g} {item.unit} ({item.error:+.1%})"
-                               + ("  MISS, listed under umbis:predictions" if item.missed else ""))
+                               + ("  MISS" if item.missed else ""))
     for kind, (median, worst) in checks.error_summary(comparisons).items():
         summary.append(f"prediction {kind}: median {median:.2%}, worst {worst.error:+.2%} "
                        f"({worst.item} at {worst.corner})")

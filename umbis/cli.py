@@ -268,7 +268,7 @@ def summarise(comparisons, prefix, what):
         print(f"{prefix}{kind:<20} median {median:.2%}, worst {worst.error:+.2%} ({worst.item} at {worst.corner})")
     misses = [item for item in comparisons if item.missed]
     print(f"umbis predict: {len(misses)} of {len(comparisons)} {what} by more than {checks.PREDICTION_MISS:.0%}; "
-          "these go on the pending list and do not fail the run")
+          "each is marked MISS above and none fails the run")
 
 
 def predict(arguments):
