@@ -67,3 +67,4 @@ def test_the_benches_run_at_the_variant_conditions(variant, tmp_path):
                    conditions=dataclasses.replace(csa_conditions(), vref_v=SPEC.vref_v).spice())
     assert own["enc_e"] > 1.5 * csa["enc_e"]
     assert abs(own["vin_offset_mv"]) < 10 and abs(csa["vin_offset_mv"]) < 10
+
