@@ -126,7 +126,8 @@ RESET_SEGMENTS = tuple(range(4, 19))
 
 # The pool is drawn only from the part of each option list given here and in
 # the finger lists of GROUPS, so that the CSA's own specification draws the
-# pool that found the committed sizing. The climbs move over every option.
+# pool that it drew before the options followed the specification. The
+# climbs move over every option.
 POOL_CURRENTS = {
     "tail":     tuple(range(8, 25)),
     "extra":    tuple(range(1, 7)),

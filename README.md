@@ -247,12 +247,24 @@ reset pedestal of at most 10 mV, a residue of at most 1 mV after the
 least RST high time, and a folded branch that keeps 15 % of its current
 3.5 standard deviations of mirror mismatch below nominal. It also gives the
 wiring capacitance that the model adds to each core net and across Cf. The
-limits themselves are read from signoff/csa.limits.toml.
+limits themselves are read from the file that it names
+(signoff/csa.limits.toml for the CSA).
+
+The conditions are read once, into one object (`Spec.conditions` of
+umbis/blocks/csa/spec.py), and every step takes them from there: the
+vectorised search, the scalar model that confirms its end points, `umbis
+predict --spec`, `umbis square-law --spec`, the sizing report and the bench
+include of `umbis conditions`. The model refuses a sizing whose VREF or IBIAS
+differs from the conditions it is given, and ends the nonlinearity fit at
+the charge of the input_range row, which must be one of the linearity
+bench's charges. The square-law sizing takes Cf from the middle of the
+charge_gain row and VREF from the conditions.
 
 The variables are the length and finger count of each device group on the
 gm/ID tables' own grid (so gm/ID follows from the width at the branch
-current), the tail, fold-sink and follower-sink currents in units of the
-0.5 uA mirror unit, and VREF. For each point the search sets Cf so that the
+current), and the tail, fold-sink and follower-sink currents in units of
+the mirror unit (IBIAS over the two nbias units). VREF is the
+specification's and is not searched. For each point the search sets Cf so that the
 charge gain sits in the middle of its window over the capacitor corners, and
 takes the smallest Cc square and the fewest reset-resistor segments that
 hold both phase margins and the residue. Every figure comes from a
@@ -292,8 +304,8 @@ with the other sinks at their least. The pool is drawn only from the part
 of each option list that the search's own pool lists hold (8 to 24 tail
 units, 1 to 6 fold-sink units past half the tail, 2 to 8 follower-sink
 units, up to 24 pair fingers, and each group's own range of lengths), so
-that the CSA's specification draws the pool that found the committed
-sizing. The climbs move over every option.
+that the CSA's specification draws the same pool as it did before the
+options followed the specification. The climbs move over every option.
 
 An infeasible specification ends with a non-zero exit. The message names
 every check that no evaluated point met, with the best figure that any
@@ -535,3 +547,17 @@ the same six cores.
 | Run | Cores | Wall time (median of 3) | CPU time (median of 3) | Peak memory of the largest process |
 |---|---|---|---|---|
 | `umbis size` | 6 | 511 s (479 to 531 s) | 23.9 core-minutes | 0.70 GB |
+
+On commit c3bbc83, where the search's options first follow the
+specification, `make size` ran once, pinned to four cores with `taskset -c
+4-7` (four worker processes), while the variant of Section 6.3 was sized on
+the other four. It wrote the committed blocks/csa/sizing.json and
+blocks/csa/sizing_report.md, and a run of the same code by a helper
+session, also on four cores, had found the same point. The climbs evaluate
+more points than before (76,367 against 56,703), because they can move
+further. These are single runs, not medians.
+
+| Run | Cores | Wall time | CPU time | Peak memory of the largest process |
+|---|---|---|---|---|
+| `make size`, the CSA | 4 | 957 s | 36.8 core-minutes | 0.75 GB |
+| `umbis size --spec tests/cases/variant_spec.toml` | 4 | 522 s | 17.3 core-minutes | 0.74 GB |
