@@ -2,20 +2,20 @@
 
 # CSA sizing report
 
-This report was written by `umbis size --spec blocks/csa/spec.toml --out blocks/csa/sizing.json --report blocks/csa/sizing_report.md` from blocks/csa/spec.toml and the limits in signoff/csa.limits.toml. The sizing is in blocks/csa/sizing.json. Every figure below is the scalar model's (umbis/blocks/csa/model.py) from the gm/ID tables, not a simulation; the sign-off of the sizing is a separate run.
+This report was written by `umbis size --spec blocks/csa/spec.toml --out blocks/csa/sizing.json --report blocks/csa/sizing_report.md` from blocks/csa/spec.toml and the limits in csa.limits.toml. The sizing is in blocks/csa/sizing.json. Every figure below is the scalar model's (umbis/blocks/csa/model.py) from the gm/ID tables, not a simulation; the sign-off of the sizing is a separate run.
 
 ## 1. Area
 
-The floorplan that the layout writer draws for this point is 5202 um2, against 6144 um2 for the first cut (blocks/csa/first_cut.json) by the same code, -15.3%.
+The floorplan that the layout writer draws for this point is 6188 um2, against 6144 um2 for the first cut (blocks/csa/first_cut.json) by the same code, +0.7%.
 
 | Part | um2 | Share |
 |---|---|---|
-| devices | 694 | 13.3% |
-| capacitors | 299 | 5.7% |
-| resistor | 476 | 9.1% |
-| rings | 584 | 11.2% |
-| routing | 3149 | 60.5% |
-| total | 5202 | |
+| devices | 1063 | 17.2% |
+| capacitors | 299 | 4.8% |
+| resistor | 430 | 6.9% |
+| rings | 870 | 14.1% |
+| routing | 3526 | 57.0% |
+| total | 6188 | |
 
 ## 2. Predicted figures at each corner
 
@@ -23,32 +23,32 @@ Bounds are the specification's limits moved inward by the margins of blocks/csa/
 
 | Figure | Unit | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Least margin |
 |---|---|---|---|---|---|---|---|---|
-| charge gain | mV/fC | 8.585 to 11.38 | 9.878 | 8.692 | 8.711 | 11.26 | 11.17 | 0.107 |
-| DC gain | dB | >= 56 | 58.91 | 56.51 | 57.71 | 59.38 | 56.22 | 0.217 |
-| ENC | e- | <= 360 | 295.9 | 273.4 | 351.1 | 252.9 | 333.2 | 8.93 |
-| supply current | uA | <= 19 | 18.53 | 18.23 | 18.7 | 18.32 | 18.79 | 0.211 |
-| input range | fC | >= 33 | 40 | 35 | 40 | 45 | 45 | 2 |
-| nonlinearity | % | <= 1 | 0.1277 | 0.287 | 0.2487 | 0.07141 | 0.0604 | 0.713 |
-| phase margin, RST low | deg | >= 50 | 59.78 | 62.06 | 60.3 | 59.72 | 62.16 | 9.72 |
-| phase margin, RST high | deg | >= 50 | 52.58 | 57.03 | 54.41 | 50.26 | 50.15 | 0.148 |
-| least VDS above vdsat | mV | >= 20 | 50.43 | 53.09 | 60.77 | 43.29 | 45.12 | 23.3 |
-| core_out window | mV | >= 20 | 198.7 | 282.9 | 152.7 | 229.6 | 102.6 | 82.6 |
-| reset pedestal | mV | <= 10 | 2.63 | 1.374 | 1.828 | 3.661 | 4.157 | 5.84 |
-| residue after RST high | mV | <= 1 | 0.001698 | 0.02631 | 0.02575 | 3.023e-05 | 3.04e-05 | 0.974 |
-| folded branch left under mismatch | of nominal | >= 0.15 | 0.3217 | 0.3715 | 0.4322 | 0.1551 | 0.2856 | 0.00512 |
+| charge gain | mV/fC | 8.585 to 11.38 | 9.879 | 8.704 | 8.733 | 11.24 | 11.16 | 0.119 |
+| DC gain | dB | >= 56 | 59.2 | 57.34 | 59.24 | 58.54 | 56.25 | 0.254 |
+| ENC | e- | <= 360 | 298.6 | 279.5 | 356.7 | 252.2 | 330.8 | 3.33 |
+| supply current | uA | <= 19 | 17.55 | 17.14 | 17.76 | 17.35 | 17.93 | 1.07 |
+| input range | fC | >= 33 | 45 | 40 | 45 | 45 | 50 | 7 |
+| nonlinearity | % | <= 1 | 0.05205 | 0.1279 | 0.08521 | 0.0348 | 0.02361 | 0.872 |
+| phase margin, RST low | deg | >= 50 | 60.45 | 63.18 | 61.16 | 59.88 | 62.14 | 9.88 |
+| phase margin, RST high | deg | >= 50 | 53.36 | 58.03 | 55.32 | 50.72 | 50.66 | 0.664 |
+| least VDS above vdsat | mV | >= 20 | 38.6 | 38.86 | 50.05 | 29.62 | 36.1 | 9.62 |
+| core_out window | mV | >= 20 | 186.7 | 280.1 | 142.5 | 216 | 81.04 | 61 |
+| reset pedestal | mV | <= 10 | 2.629 | 1.372 | 1.827 | 3.659 | 4.156 | 5.84 |
+| residue after RST high | mV | <= 1 | 0.0003765 | 0.0084 | 0.008175 | 3.979e-06 | 4.008e-06 | 0.992 |
+| folded branch left under mismatch | of nominal | >= 0.15 | 0.3622 | 0.4438 | 0.4726 | 0.1969 | 0.2789 | 0.0469 |
 
-The area bound is <= 1.2e+04 um2 and the point has 5202 um2.
+The area bound is <= 1.2e+04 um2 and the point has 6188 um2.
 
 The model adds the wiring budget of blocks/csa/spec.toml to each net. The routing that the floorplan draws for the point is estimated from its track lengths and the kit's capacitance per length, scaled by the allowance for wiring inside the device cells (umbis/blocks/csa/wiring.py), and must stay inside the budget.
 
 | Net | Wiring estimate (fF) | Budget (fF) |
 |---|---|---|
-| IN | 48.4 | 60 |
-| OUT | 68.6 | 70 |
-| core_out | 26.0 | 35 |
-| fold_out | 53.5 | 90 |
-| fold_ref | 50.6 | 90 |
-| mir | 29.6 | 60 |
+| IN | 50.9 | 60 |
+| OUT | 48.2 | 70 |
+| core_out | 23.4 | 35 |
+| fold_out | 68.0 | 90 |
+| fold_ref | 84.9 | 90 |
+| mir | 38.4 | 60 |
 
 ## 3. Devices
 
@@ -56,28 +56,28 @@ Operating points at tt from the model. gm/ID follows from the width at the branc
 
 | Part | Model | W (um) | L (um) | nf | count | ID (uA) | gm/ID (1/V) | VDS - vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|
-| nbias | nfet_01v8_lvt | 1.5 | 3 | 1 | 2 | 1.000 | 16.7 | 428 |
-| vbp1_sink | nfet_01v8_lvt | 1.5 | 3 | 1 | 1 | 0.505 | 16.7 | 512 |
-| pbias | pfet_01v8_lvt | 2 | 2.5 | 1 | 1 | 0.505 | 9.9 | 434 |
-| vbp2_sink | nfet_01v8_lvt | 1.5 | 3 | 1 | 1 | 0.498 | 16.7 | 394 |
-| pcasc_bias | pfet_01v8_lvt | 0.42 | 3 | 2 | 1 | 0.498 | 6.9 | 458 |
-| vbn2_source | pfet_01v8_lvt | 2 | 2.5 | 1 | 1 | 0.503 | 9.9 | 377 |
-| ncasc_bias | nfet_01v8_lvt | 0.42 | 4 | 1 | 1 | 0.503 | 8.8 | 474 |
-| tail | pfet_01v8_lvt | 2 | 2.5 | 1 | 15 | 7.554 | 9.9 | 385 |
-| pair_out | pfet_01v8_lvt | 2 | 0.7 | 20 | 1 | 3.772 | 16.3 | 443 |
-| pair_ref | pfet_01v8_lvt | 2 | 0.7 | 20 | 1 | 3.782 | 16.3 | 442 |
-| fold_sink_out | nfet_01v8_lvt | 1.5 | 3 | 1 | 11 | 5.111 | 16.7 | 50 |
-| fold_sink_ref | nfet_01v8_lvt | 1.5 | 3 | 1 | 11 | 5.116 | 16.7 | 51 |
-| ncasc_out | nfet_01v8_lvt | 1.5 | 4 | 6 | 1 | 1.339 | 19.0 | 199 |
-| ncasc_ref | nfet_01v8_lvt | 1.5 | 4 | 6 | 1 | 1.335 | 19.0 | 322 |
-| pcasc_out | pfet_01v8_lvt | 2 | 0.45 | 2 | 1 | 1.339 | 14.3 | 411 |
-| pcasc_ref | pfet_01v8_lvt | 2 | 0.45 | 2 | 1 | 1.335 | 14.3 | 289 |
-| pmirror_out | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 1.339 | 8.1 | 82 |
-| pmirror_ref | pfet_01v8_lvt | 2 | 3 | 2 | 1 | 1.335 | 8.1 | 76 |
-| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 5.793 | 12.2 | 810 |
-| follower_sink | nfet_01v8_lvt | 1.5 | 3 | 1 | 12 | 5.793 | 16.9 | 177 |
+| nbias | nfet_01v8_lvt | 1.5 | 3 | 2 | 2 | 1.000 | 19.6 | 410 |
+| vbp1_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 1 | 0.516 | 19.4 | 615 |
+| pbias | pfet_01v8_lvt | 2 | 2 | 2 | 1 | 0.516 | 12.9 | 399 |
+| vbp2_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 1 | 0.503 | 19.6 | 449 |
+| pcasc_bias | pfet_01v8_lvt | 0.42 | 1.5 | 1 | 1 | 0.503 | 7.4 | 435 |
+| vbn2_source | pfet_01v8_lvt | 2 | 2 | 2 | 1 | 0.519 | 12.9 | 456 |
+| ncasc_bias | nfet_01v8_lvt | 0.42 | 6 | 2 | 1 | 0.519 | 9.9 | 463 |
+| tail | pfet_01v8_lvt | 2 | 2 | 2 | 16 | 8.269 | 12.9 | 412 |
+| pair_out | pfet_01v8_lvt | 2 | 0.85 | 24 | 1 | 4.125 | 16.2 | 466 |
+| pair_ref | pfet_01v8_lvt | 2 | 0.85 | 24 | 1 | 4.144 | 16.2 | 463 |
+| fold_sink_out | nfet_01v8_lvt | 1.5 | 3 | 2 | 12 | 5.572 | 19.7 | 67 |
+| fold_sink_ref | nfet_01v8_lvt | 1.5 | 3 | 2 | 12 | 5.583 | 19.8 | 69 |
+| ncasc_out | nfet_01v8_lvt | 1.5 | 2.5 | 8 | 1 | 1.447 | 21.5 | 187 |
+| ncasc_ref | nfet_01v8_lvt | 1.5 | 2.5 | 8 | 1 | 1.438 | 21.4 | 469 |
+| pcasc_out | pfet_01v8_lvt | 2 | 1 | 4 | 1 | 1.447 | 14.5 | 549 |
+| pcasc_ref | pfet_01v8_lvt | 2 | 1 | 4 | 1 | 1.438 | 14.5 | 267 |
+| pmirror_out | pfet_01v8_lvt | 2 | 1.2 | 3 | 1 | 1.447 | 11.8 | 42 |
+| pmirror_ref | pfet_01v8_lvt | 2 | 1.2 | 3 | 1 | 1.438 | 11.8 | 39 |
+| follower | nfet_03v3_nvt | 2 | 0.9 | 1 | 1 | 3.857 | 14.0 | 829 |
+| follower_sink | nfet_01v8_lvt | 1.5 | 3 | 2 | 8 | 3.857 | 19.8 | 197 |
 
-VREF 0.27 V; Cf two 9.7 um squares in series; Cc a 7 um square; reset resistor 9 segments of 50 um of res_xhigh_po_0p35.
+VREF 0.27 V; Cf two 9.7 um squares in series; Cc a 7 um square; reset resistor 8 segments of 50 um of res_xhigh_po_0p35.
 
 ## 4. What binds each variable
 
@@ -86,85 +86,56 @@ Each variable moved one option either way from the point, all else held, in the 
 | Variable | One option down | One option up |
 |---|---|---|
 | L of n_unit | misses branch_floor | misses dc_gain |
-| fingers of n_unit | no option (its least finger count) | area +1153 um2 |
-| L of p_unit | misses branch_floor | area +0 um2 |
-| fingers of p_unit | no option (its least finger count) | area +743 um2 |
-| L of pair | misses dc_gain, branch_floor | misses enc |
-| fingers of pair | area +0 um2 | misses branch_floor |
-| L of ncasc | misses dc_gain | misses branch_floor |
-| fingers of ncasc | misses dc_gain, branch_floor | area +1010 um2 |
-| L of pcasc | misses saturation_mv | misses dc_gain |
-| fingers of pcasc | misses dc_gain, saturation_mv | area +1 um2 |
-| L of pmirror | misses saturation_mv | misses dc_gain |
+| fingers of n_unit | misses dc_gain, branch_floor | area +1026 um2 |
+| L of p_unit | misses saturation_mv, branch_floor | misses dc_gain |
+| fingers of p_unit | misses enc, dc_gain | area +1353 um2 |
+| L of pair | misses dc_gain | misses enc |
+| fingers of pair | misses enc | no option |
+| L of ncasc | misses dc_gain | area +451 um2 |
+| fingers of ncasc | misses dc_gain | no option |
+| L of pcasc | misses saturation_mv | misses saturation_mv |
+| fingers of pcasc | misses dc_gain, saturation_mv | misses saturation_mv |
+| L of pmirror | misses saturation_mv | area +187 um2 |
 | fingers of pmirror | misses dc_gain, saturation_mv | misses saturation_mv |
-| L of follower | misses dc_gain | no option (the table's last length, below the kit's bin edge of 0.908 um) |
-| fingers of follower | no option (its least finger count) | misses dc_gain |
-| L of ncasc_bias | misses dc_gain, branch_floor | misses dc_gain |
-| fingers of ncasc_bias | no option (its least finger count) | misses dc_gain, saturation_mv, branch_floor |
+| L of follower | misses dc_gain | no option |
+| L of ncasc_bias | area +57 um2 | misses dc_gain |
+| fingers of ncasc_bias | misses enc, dc_gain, saturation_mv, window_mv | no option |
 | L of pcasc_bias | misses dc_gain, saturation_mv | misses saturation_mv |
-| fingers of pcasc_bias | misses input_range, saturation_mv | misses dc_gain, saturation_mv |
-| tail units | misses enc, dc_gain | misses saturation_mv, branch_floor |
-| follower sink units | misses dc_gain | misses supply_current |
-| fold sink units | misses saturation_mv, branch_floor | misses enc, supply_current, dc_gain |
+| fingers of pcasc_bias | no option | misses dc_gain, saturation_mv |
+| tail units | misses enc, dc_gain, saturation_mv | misses saturation_mv, branch_floor |
+| follower sink units | misses dc_gain | no option |
+| fold sink units | misses dc_gain, saturation_mv, branch_floor | misses enc, dc_gain, saturation_mv |
 
 ## 5. Square-law sizing on the same specification
 
-The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3462 um2 on this specification, so the ratio of the square-law area to the search's is 0.665.
+The thesis's square-law method (umbis/blocks/csa/square_law.py) gives 3455 um2 on this specification, so the ratio of the square-law area to the search's is 0.558.
 
 It misses charge_gain, dc_gain, enc in ngspice at one corner or more, so its area is not a design that meets the specification and the ratio does not measure a saving.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| charge_gain | 9.341 met | 7.972 missed | 8.137 missed | 10.81 met | 7.988 missed |
+| charge_gain | 9.448 met | 8.059 missed | 8.228 missed | 10.93 met | 8.08 missed |
 | dc_gain | 47 missed | 43.03 missed | 44.4 missed | 49.83 missed | 23.97 missed |
-| enc | 644.3 missed | 648.6 missed | 742.4 missed | 542.3 missed | 693.4 missed |
+| enc | 643.1 missed | 647.6 missed | 740.6 missed | 541.4 missed | 692.3 missed |
 | supply_current | 5.765 met | 5.535 met | 5.731 met | 5.826 met | 6.011 met |
-| enc_low | 644.3 missed | 648.6 missed | 742.4 missed | 542.3 missed | 693.4 missed |
+| enc_low | 643.1 missed | 647.6 missed | 740.6 missed | 541.4 missed | 692.3 missed |
 
 The method does not run the benches of input_range, nonlinearity, phase_margin, phase_margin_reset, psrr.
 
 ## 6. Area against ENC
 
-The least area that the search finds and the model confirms for each ENC limit, each held with the enc row's margin; the list goes down until a limit that no point meets. A level's area is the least of every confirmed point that holds its bound, those found for tighter bounds included, and the sizing is the point of the first row.
+The least area that the search finds and the model confirms for each ENC limit, each held with the enc row's margin; the list stops at the first limit that no point meets. A level's area is the least of every confirmed point that holds its bound, those found for tighter bounds included, and the sizing is the point of the first row.
 
 | ENC limit (e-) | Bound held (e-) | Least area (um2) | Worst ENC (e-) |
 |---|---|---|---|
-| 400 | 360 | 5202 | 351 |
-| 375 | 338 | 7074 | 337 |
-| 350 | 315 | none met | 314 at the closest point |
-
-At 350 e- the closest point of that level's search meets every check of the vectorised model, and the scalar model refused every point that did.
-
-The closest point sits on an end of its options in the variables below.
-
-| Variable | Value | End set by |
-|---|---|---|
-| L of follower | 0.9 | the table's last length, below the kit's bin edge of 0.908 um |
-| fingers of follower | 1 | its least finger count |
-| fingers of pcasc_bias | 1 | its least finger count |
-
-Points of that level that the search took as feasible and the scalar model refused:
-
-- a point of 10756 um2 that the search took as feasible missed in the model: wiring_IN (layout): model 60.9 fF, search not checked, bound <= 60 fF; wiring_fold_out (layout): model 125.8 fF, search not checked, bound <= 90 fF; wiring_fold_ref (layout): model 101.4 fF, search not checked, bound <= 90 fF; wiring_mir (layout): model 117.3 fF, search not checked, bound <= 60 fF
-- a point of 11398 um2 that the search took as feasible missed in the model: wiring_IN (layout): model 74.23 fF, search not checked, bound <= 60 fF; wiring_OUT (layout): model 86.49 fF, search not checked, bound <= 70 fF; wiring_core_out (layout): model 59.51 fF, search not checked, bound <= 35 fF; wiring_fold_out (layout): model 119 fF, search not checked, bound <= 90 fF; wiring_fold_ref (layout): model 120.4 fF, search not checked, bound <= 90 fF; wiring_mir (layout): model 150.5 fF, search not checked, bound <= 60 fF
-- a point of 13779 um2 that the search took as feasible missed in the model: area (layout): model 1.378e+04 um2, search not checked, bound <= 1.2e+04 um2; wiring_OUT (layout): model 114.9 fF, search not checked, bound <= 70 fF; wiring_fold_out (layout): model 144.4 fF, search not checked, bound <= 90 fF; wiring_fold_ref (layout): model 105.3 fF, search not checked, bound <= 90 fF
-- a point of 15908 um2 that the search took as feasible missed in the model: area (layout): model 1.591e+04 um2, search not checked, bound <= 1.2e+04 um2; wiring_OUT (layout): model 83.83 fF, search not checked, bound <= 70 fF; wiring_core_out (layout): model 37.71 fF, search not checked, bound <= 35 fF; wiring_fold_out (layout): model 149.5 fF, search not checked, bound <= 90 fF; wiring_fold_ref (layout): model 110.1 fF, search not checked, bound <= 90 fF
+| 400 | 360 | 6188 | 357 |
+| 375 | 338 | 8250 | 331 |
+| 350 | 315 | none met | 315 at the point of least violation |
 
 ## 7. The search
 
-Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 76367 points evaluated at every corner. 0 pool points met every check; 6 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 5202 um2.
+Pool of 2000 points drawn from seed 20261223, 8 climbs of at most 60 moves, 56703 points evaluated at every corner. 0 pool points met every check; 5 climbs ended feasible, and the model took 1 of them in area order before one met every bound, at 6188 um2.
 
-The options of the search follow from the specification as the table shows. The unit budget is 39 sink units of 0.5 uA: the supply bound of 19 uA less IBIAS (1 uA) and 3 bias legs, each unit counted at 85% of nominal, with the other sinks at their least. The pool is drawn from the part of each option list that the search's own pool lists hold, and the climbs move over every option.
-
-| Variable | Options | End set by |
-|---|---|---|
-| tail units | 1 to 36 | least: the tail whose pair, at the white-noise limit of weak inversion, just meets the ENC bound with the detector alone (0.314 uA); most: the unit budget |
-| fold sink units | more than half the tail, up to 19 | the unit budget |
-| follower sink units | 1 to 35 | the unit budget |
-| fingers of pair | 2 to 64 | the tables' last count, 64; the gate capacitance of 64 fingers stays below the detector's 1 pF, which 540 fingers reach |
-| fingers of the other groups | their own lists, then the tables' counts up to 64 | the tables' last finger count |
-| lengths | the whole grid of each group's table | the tables' own grids, inside the kit's model bins |
-
-Points of the main search that its vectorised model took as feasible and the scalar model did not, each missed check with the scalar model's worst figure and corner beside the search's worst-corner figure:
+Points of the main search that its vectorised stage took as feasible and the model did not:
 
 - none
