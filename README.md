@@ -7,8 +7,10 @@ block is a charge-sensitive amplifier (CSA) for a beam monitor. A photodiode
 transimpedance amplifier and a gm-C shaper follow.
 
 The committed CSA sizing (blocks/csa/sizing.json) is the point that the
-sizing search returns from blocks/csa/spec.toml, and the block is drawn,
-extracted and signed off from it. blocks/csa/first_cut.json keeps the first
+sizing search returned from blocks/csa/spec.toml on commit 6e6a267, and the
+block is drawn, extracted and signed off from it. The search of this commit,
+whose options follow the specification, returns a smaller point that misses
+a corner crossing with mismatch, so it is not committed (Section 6.3). blocks/csa/first_cut.json keeps the first
 gm/ID pass, made by hand with quick ngspice runs, for comparison.
 
 ## 1. Set-up and commands
@@ -434,6 +436,87 @@ track, and the spacing of parts, groups and channels came down to the
 kit's rules. The same code draws the first search point in 3,637 um2
 against 4,473 um2 before.
 
+### 6.3 The search with options from the specification
+
+With its options taken from the specification, `make size` on commit
+c3bbc83 returns a point of 5,202 um2 in place of the committed 6,188 um2.
+The follower sink has 12 units (past the old end of 8), the tail 15 and the
+fold sinks 11, the pair 20 fingers of 0.7 um (24 of 0.85 um before), and
+the mirror units one finger each. The point was committed as f694750,
+drawn and signed off in the sign-off run of that commit, and taken out
+again in the next commit. Its sign-off ended in SIGNOFF PASS (spec 13 of 13,
+faults 5 of 5), with its least margins at charge_gain (11.39 mV/fC at
+ff_cold), phase_margin_reset (52.4 deg at ff_hot) and supply_current
+(18.82 uA at ff_hot), and ENC 339 e- and PSRR 31.2 dB at their worst.
+
+The crossings of that run's extraction (`umbis crossings`, with 40
+mismatch samples at the three tightest) are where it falls short. At sf,
+1.14 V, 85 C sample 16 gives an open-loop gain of 49.82 dB against the
+dc_gain row's 50 dB (53.26 dB nominal there, 50.59 dB in the next worst
+sample). At ss, 1.14 V, -20 C with low passives the input range reads
+exactly 30 fC in the nominal run and in 26 of 40 samples, and over the
+samples the nonlinearity reaches 1.86 % against 2 % and the supply current
+19.89 uA against 20 uA. The committed point gave 50.86 dB at the first of
+these crossings in its worst sample. The committed sizing therefore stays
+the 6,188 um2 point, whose crossings (doc/csa_crossings.md) meet every row.
+
+Holding the dc_gain row with more margin does not serve as a fix. With
+7 dB in place of 6 dB the search returns 7,288 um2, more than the committed
+point, and with 6.5 dB it returns another point of 5,203 um2 whose input
+range margin is again 2 fC at the search's bound. The search sees neither
+the crossings nor mismatch beyond the folded branch's floor, so the margins
+stand in for both, and the point it returns sits on whichever row they
+leave thinnest. The input range and the open-loop gain at the crossings,
+with mismatch, must enter the search before its point can be committed.
+
+blocks/csa/sizing.json and blocks/csa/sizing_report.md are therefore the
+files that `make size` wrote on commit 6e6a267, and the report has neither
+the option table nor the end of the area front that Section 6 describes. A
+run of `make size` on this commit overwrites both with the 5,202 um2 point.
+
+### 6.4 A variant specification
+
+tests/cases/variant_spec.toml, with its limits in
+tests/cases/variant.limits.toml, asks for a CSA behind a 2 pF detector with
+CR-RC2 shaping of 0.5 us peaking, a charge gain of 5 mV/fC within 15 %, an
+input range of 60 fC and an ENC of at most 900 e-, at the CSA's five corners.
+Its wiring budgets are larger than the CSA's, because the first run with the
+CSA's budgets ended with five points that the search took as feasible, from
+10,122 to 16,032 um2, each refused by the model on its wiring. `umbis size`
+on commit c3bbc83 sized it in 522 s on four cores (tests/cases/variant_sizing.json,
+9,350 um2, with its report tests/cases/variant_sizing_report.md). The pair
+has 48 fingers, twice the end of the pair's option list before the options
+followed the specification. The area front stops at 875 e-, where the
+closest point misses the supply bound by 0.1 %.
+
+`umbis predict --spec tests/cases/variant_spec.toml --sizing
+tests/cases/variant_sizing.json --check` ran the model beside ngspice on the
+variant's schematic at its own conditions, and no figure of 115 differed by
+more than 20 %. The charge and loop benches, which the check does not run,
+were run once on the same schematic through the bench runner of `umbis
+crossings`. The table below gives both at the corner where each row has its
+least margin in ngspice.
+
+| Figure | Corner | Model | ngspice | Difference |
+|---|---|---|---|---|
+| charge gain (mV/fC) | ss_cold | 4.418 | 4.420 | -0.04 % |
+| charge gain (mV/fC) | ff_cold | 5.685 | 5.688 | -0.05 % |
+| DC gain (dB) | ff_hot | 56.18 | 56.58 | -0.40 dB |
+| ENC (e-) | ss_hot | 772.3 | 728.0 | +6.1 % |
+| supply current (uA) | ff_hot | 18.98 | 19.00 | -0.1 % |
+| phase margin, RST low (deg) | ff_cold | 65.81 | 66.05 | -0.4 % |
+| phase margin, RST high (deg) | ff_cold | 57.57 | 58.05 | -0.8 % |
+
+gm of the 20 devices differed by 0.25 % in the median and -1.81 % at worst
+(ncasc_out at tt). tests/test_variant.py runs the same check in CI. The
+linearity bench did not finish on the variant's schematic: at tt, ss_hot,
+ff_cold and ff_hot it stops on a timestep too small (node vref#branch), each
+time 7 to 9 us after a reset release, where nothing switches. Gear
+integration and a tighter abstol did not clear it at tt, and a 10 ns step
+cap cleared it at tt and ff_cold but not at ss_hot. Its cause is not known,
+so the variant's input range and nonlinearity were not measured in ngspice.
+The CSA's own linearity runs are not affected.
+
 ## 7. CSA datasheet and views
 
 doc/csa_datasheet.rst is the CSA's datasheet, generated by `umbis datasheet`
@@ -550,10 +633,10 @@ the same six cores.
 
 On commit c3bbc83, where the search's options first follow the
 specification, `make size` ran once, pinned to four cores with `taskset -c
-4-7` (four worker processes), while the variant of Section 6.3 was sized on
-the other four. It wrote the committed blocks/csa/sizing.json and
-blocks/csa/sizing_report.md, and a run of the same code by a helper
-session, also on four cores, had found the same point. The climbs evaluate
+4-7` (four worker processes), while the variant of Section 6.4 was sized on
+the other four. It wrote the 5,202 um2 point of Section 6.3, which is not
+committed, and a run of the same code on commit e871193, also on four
+cores, had found the same point. The climbs evaluate
 more points than before (76,367 against 56,703), because they can move
 further. These are single runs, not medians.
 
