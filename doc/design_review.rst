@@ -357,3 +357,71 @@ signoff/csa.toml --only faults` on commit c064c51 (four faults) and
      - The layout writer places the input pair without its n-tap ring.
      - `umbis guard-ring`
      - Caught: no closed n-tap ring encloses the pair's 48 gates.
+
+7. Cases from the sizing of other specifications
+================================================
+
+A specification held out from the project, with another detector
+capacitance, peaking time and gain, was refused by `umbis size` on commit
+095f5be although a point exists. The cases below came from that refusal
+and from the runs made to repair it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Only the search's vectorised stage read the specification's
+       conditions. The model that confirms its points fixed the detector at
+       1 pF, the load at 0.5 pF and the shaper at CR-RC2 of 1 us, and read
+       phase margins of 36 to 44 deg at the other detector where ngspice
+       read 52 to 59 deg. Every bench fixed the same conditions, the
+       current and finger options were fixed lists, shortfalls were clipped
+       at one bound, so the refusal named no row ("none alone", violation
+       0.0000), and the nonlinearity fit ended at 30 fC whatever the range
+       row said.
+     - Blocks the sizing of any specification but the CSA's own.
+     - The conditions are one object of the specification, which the
+       search, the confirming model, `umbis predict --spec`, `umbis
+       square-law --spec` and the report take. The benches read them from
+       benches/csa/conditions.spice, which `umbis conditions` writes from
+       the specification. The options follow from the supply, noise and
+       detector bounds. A refusal names each row that no point met with the
+       best figure reached, and each point that the two models judge
+       differently with both figures.
+     - tests/test_conditions.py holds that each condition moves the
+       confirming model's figures in the expected sense, the ENC exactly
+       with the input capacitance. tests/test_bench_conditions.py holds the
+       include and its shaper of orders 1 to 3. The sign-off of the CSA
+       with the include gave the same values, to the last printed digit, as
+       the run of commit 095f5be. tests/test_variant.py holds the 2 pF
+       variant of tests/cases/variant_spec.toml, sized by `umbis size` at
+       9,350 um2, against ngspice at its own conditions at the five corners
+       (no difference above 20 %, ENC +6.2 % at worst).
+   * - 23
+     - With the options free, the search returns a CSA of 5,202 um2 that
+       passes the sign-off but misses dc_gain at sf, 1.14 V, 85 C in one of
+       40 mismatch samples (49.82 dB), and holds the input range at exactly
+       30 fC at ss, 1.14 V, -20 C with low passives.
+     - Blocks committing the search's point.
+     - None yet. The committed sizing stays the 6,188 um2 point of commit
+       6e6a267. Holding dc_gain with 7 dB gives 7,288 um2 and with 6.5 dB
+       another 5,203 um2 point, so a margin does not stand in for the
+       crossings and mismatch, which the search must evaluate.
+     - The sign-off run of commit f694750 and the crossing runs on its
+       extraction (README Section 6.3).
+   * - 24
+     - The linearity bench stops on a timestep too small (node
+       vref#branch) on the variant's schematic at tt, ss_hot, ff_cold and
+       ff_hot, 7 to 9 us after a reset release.
+     - The variant's input range and nonlinearity cannot be measured in
+       ngspice.
+     - None yet. Gear integration and a tighter abstol did not clear it,
+       and a 10 ns step cap cleared it at two corners of three tried.
+     - The runs named in README Section 6.4. It is not a test, because a
+       stalled run takes several minutes.
