@@ -199,8 +199,7 @@ The prediction check (`umbis predict --check`, `make predict`) sets the gm of
 every device beside an ngspice operating point of the schematic, and the
 supply current, DC gain and ENC beside the supply, openloop and noise
 benches. A difference above 20 % is a miss, which the check prints with
-MISS and which does not fail CI. The lock of signoff/pending admits no row
-for it, so a miss is named in the closing note of the work that found it. On commit 5e96408 no figure missed,
+MISS and which does not fail CI. On commit 5e96408 no figure missed,
 and the table below gives the median and worst difference of each kind over
 the five corners. tests/test_model.py runs the same check in CI.
 
