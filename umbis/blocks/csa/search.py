@@ -11,6 +11,7 @@ import numpy as np
 
 from umbis import UmbisError, kit, lut
 from umbis.blocks.csa import model
+from umbis.enc import ELECTRON_CHARGE as ELECTRON
 
 NBIAS_UNITS = 2
 SWITCH = {"model": kit.NFET_LVT, "w": 0.42, "l": 0.15, "nf": 1, "count": 1}
@@ -143,7 +144,6 @@ UNIT_FLOOR = 0.85
 BIAS_LEGS  = 3
 TABLE_FINGERS = lut.FINGERS
 BOLTZMANN = 1.380649e-23
-ELECTRON  = 1.602176634e-19
 
 
 @dataclass(frozen=True)
