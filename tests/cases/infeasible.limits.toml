@@ -4,9 +4,10 @@
 #
 # Test input of tests/test_size.py: the binding rows of the CSA with the
 # supply current held to 3 uA. Every point of the search draws IBIAS (1 uA),
-# three bias legs of one 0.5 uA unit each and a tail of at least 8 units
-# (4 uA), so none comes near. Only the tt corner is listed, so that the test
-# runs quickly.
+# three bias legs of one 0.5 uA unit each, a tail, two fold sinks of more
+# than half of it and a follower sink, and the least that any point reached
+# in one run on commit e871193 was 4.09 uA. Only the tt corner is listed, so
+# that the test runs quickly.
 
 kind = "analog"
 kit  = "sky130"
