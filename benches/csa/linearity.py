@@ -27,6 +27,17 @@ class LinearityError(Exception):
 # Reading the run
 # ----------------------------------------------------------------------------
 
+def number(name, text):
+    """A printed figure as a finite float."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise LinearityError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise LinearityError(f"{name} is not a number: {text!r}")
+    return value
+
+
 def read_figures(text, charges=CHARGES_FC):
     """Returns {kind: {charge in fC: volts}} for the peaks and baselines of either sign."""
     found = {kind: {} for kind in KINDS}
@@ -38,12 +49,7 @@ def read_figures(text, charges=CHARGES_FC):
         name = f"{kind}_{label}fc"
         if not label.isdigit():
             raise LinearityError(f"{name} names no whole charge in fC")
-        try:
-            value = float(value_text)
-        except ValueError:
-            raise LinearityError(f"{name} is not a number: {value_text!r}") from None
-        if not math.isfinite(value):
-            raise LinearityError(f"{name} is not a number: {value_text!r}")
+        value = number(name, value_text)
         charge = int(label)
         if charge in found[kind]:
             raise LinearityError(f"{name} is printed twice")
@@ -76,13 +82,7 @@ def read_top_charge(text, charges=CHARGES_FC):
         raise LinearityError("deviation_top_fc is missing")
     if len(found) > 1:
         raise LinearityError("deviation_top_fc is printed twice")
-    value_text = found[0].strip()
-    try:
-        value = float(value_text)
-    except ValueError:
-        raise LinearityError(f"deviation_top_fc is not a number: {value_text!r}") from None
-    if not math.isfinite(value):
-        raise LinearityError(f"deviation_top_fc is not a number: {value_text!r}")
+    value = number("deviation_top_fc", found[0].strip())
 
     # The deck prints q_range in fC to 7 digits
     charge = min(charges, key=lambda charge: abs(charge - value))
