@@ -444,7 +444,7 @@ The follower sink has 12 units (past the old end of 8), the tail 15 and the
 fold sinks 11, the pair 20 fingers of 0.7 um (24 of 0.85 um before), and
 the mirror units one finger each. The point was committed as f694750,
 drawn and signed off in the sign-off run of that commit, and taken out
-again in the next commit. Its sign-off ended in SIGNOFF PASS (spec 13 of 13,
+again in commit ae7b255. Its sign-off ended in SIGNOFF PASS (spec 13 of 13,
 faults 5 of 5), with its least margins at charge_gain (11.39 mV/fC at
 ff_cold), phase_margin_reset (52.4 deg at ff_hot) and supply_current
 (18.82 uA at ff_hot), and ENC 339 e- and PSRR 31.2 dB at their worst.
