@@ -228,23 +228,11 @@ def test_mismatched_table_fails(sizing_tables, tmp_path):
         model.load_tables(SIZING, CORNERS["tt"], tmp_path)
 
 
-def test_predictions_against_ngspice(sizing_tables, tmp_path, summary):
+def test_predictions_against_ngspice(sizing_tables, tmp_path, prediction_check):
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; run make schematic first")
-    comparisons = []
-    for corner in CORNERS.values():
-        tables = model.load_tables(SIZING, corner, sizing_tables)
-        prediction, found = predictions.check(SIZING, corner, tables, NETLIST, tmp_path / corner.name,
-                                             CONDITIONS)
-        comparisons += found
-        for item in found:
-            if item.kind != "gm" or item.missed:
-                summary.append(f"prediction at {corner.name}: {item.item} model {item.predicted:.4g}, ngspice "
-                               f"{item.simulated:.4g} {item.unit} ({item.error:+.1%})"
-                               + ("  MISS" if item.missed else ""))
-    for kind, (median, worst) in checks.error_summary(comparisons).items():
-        summary.append(f"prediction {kind}: median {median:.2%}, worst {worst.error:+.2%} "
-                       f"({worst.item} at {worst.corner})")
+    comparisons = prediction_check("prediction", SIZING, CORNERS.values(), sizing_tables, NETLIST, tmp_path,
+                                   CONDITIONS)
     assert {item.kind for item in comparisons} == {"gm", "supply", "dc_gain", "enc"}
     assert len([item for item in comparisons if item.kind == "gm"]) == 5 * 20
 

@@ -6,9 +6,8 @@ import dataclasses
 
 import pytest
 
-from umbis import PROJECT_ROOT, checks, kit
+from umbis import PROJECT_ROOT, kit
 from umbis.blocks.csa import model
-from umbis.blocks.csa import prediction as predictions
 from umbis.blocks.csa.devices import load_sizing
 from umbis.blocks.csa.schematic import write_schematic
 from umbis.blocks.csa.spec import csa_conditions, load_spec
@@ -35,21 +34,10 @@ def test_sizing_was_made_for_the_variant():
     assert SPEC.detector_f == 2e-12 and SPEC.peaking_s == 0.5e-6
 
 
-def test_predictions_against_ngspice_at_the_variant_conditions(variant, tmp_path, summary):
+def test_predictions_against_ngspice_at_the_variant_conditions(variant, tmp_path, prediction_check):
     netlist, tables = variant
-    comparisons = []
-    for corner in CORNERS.values():
-        found = predictions.check(SIZING, corner, model.load_tables(SIZING, corner, tables), netlist,
-                                  tmp_path / corner.name, SPEC.conditions)[1]
-        comparisons += found
-        for item in found:
-            if item.kind != "gm" or item.missed:
-                summary.append(f"variant at {corner.name}: {item.item} model {item.predicted:.4g}, ngspice "
-                               f"{item.simulated:.4g} {item.unit} ({item.error:+.1%})"
-                               + ("  MISS" if item.missed else ""))
-    for kind, (median, worst) in checks.error_summary(comparisons).items():
-        summary.append(f"variant {kind}: median {median:.2%}, worst {worst.error:+.2%} "
-                       f"({worst.item} at {worst.corner})")
+    comparisons = prediction_check("variant", SIZING, CORNERS.values(), tables, netlist, tmp_path,
+                                   SPEC.conditions)
     # A difference above 20 % is printed as a MISS and fails nothing, as for the CSA
     assert {item.kind for item in comparisons} == {"gm", "supply", "dc_gain", "enc"}
     assert len([item for item in comparisons if item.kind == "gm"]) == 5 * 20
