@@ -148,12 +148,13 @@ model-compare: venv $(CSA_DIR)/csa.osdi
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-# The shielding check and the model comparison read the sign-off's extracted
-# netlist, so they run after it.
+# The shielding check, the reset runs with the resistor's drift and the model
+# comparison read the sign-off's extracted netlist, so they run after it.
 csa: venv schematic symbol conditions layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
+	$(UMBIS) reset-temperature --sweep --workers $(WORKERS)
 	$(MAKE) --no-print-directory model-compare
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
@@ -164,6 +165,7 @@ check: venv schematic symbol conditions layout
 	$(UMBIS) area
 	signoff run signoff/csa.toml
 	$(UMBIS) shielding
+	$(UMBIS) reset-temperature --sweep --workers $(WORKERS)
 	$(MAKE) --no-print-directory model-compare
 
 clean:

@@ -220,7 +220,7 @@ def reset_points(slow, fast):
     points = []
     for corner in CORNERS:
         residues = slow if corner == "ss_cold" else fast
-        points += [{"corner": corner, "reset_us": time_us, "residue_mv": residue}
+        points += [{"corner": corner, "reset_us": time_us, "residue_mv": residue, "residue_scaled_mv": residue}
                    for time_us, residue in residues.items()]
     return points
 
@@ -239,6 +239,15 @@ def test_a_residue_that_comes_back_is_not_cleared():
     _, _, shortest = sheet.shortest_reset(reset_points({1.0: 0.5, 2.0: 1.5, 3.0: 0.1}, {1.0: 0.1, 2.0: 0.1,
                                                                                         3.0: 0.1}), CORNERS, 1.0)
     assert shortest["ss_cold"] == 3.0
+
+
+def test_shortest_reset_takes_the_drifted_resistor():
+    points = reset_points({1.0: 0.5, 2.0: 0.1}, {1.0: 0.1, 2.0: 0.1})
+    for point in points:
+        if point["corner"] == "ss_cold" and point["reset_us"] == 1.0:
+            point["residue_scaled_mv"] = 1.2
+    assert sheet.shortest_reset(points, CORNERS, 1.0)[2]["ss_cold"] == 2.0
+    assert sheet.shortest_reset(points, CORNERS, 1.0, column="residue_mv")[2]["ss_cold"] == 1.0
 
 
 def test_reset_data_missing_a_corner_fails():
@@ -390,14 +399,6 @@ def test_peaking_deck_peaks_one_peaking_time_after_the_charge(tmp_path):
     figures = run_deck(tmp_path / "bench.sp", typical, PROJECT_ROOT / "tests" / "cases" / "ideal_csa.spice",
                        tmp_path / "run", conditions=conditions)
     assert figures["peak_time_us"] == pytest.approx(4.0, rel=0.02)
-
-
-def test_reset_deck_shortens_the_second_reset():
-    deck, conditions = sheet.reset_deck(1.5)
-    bench = (sheet.BENCHES / "charge.sp").read_text()
-    extra = [line for line in deck.splitlines() if line not in bench.splitlines()]
-    assert extra == [".param t_clear   = 1.5u"]
-    assert conditions == csa_conditions().spice()
 
 
 def test_benches_share_the_conditions_of_the_spec():

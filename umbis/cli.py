@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import shutil
 import sys
@@ -257,6 +258,46 @@ def shielding(arguments):
         print(f"MISS: {name} charge gain {value:.3f} mV/fC at {label}")
     if misses:
         raise UmbisError(f"{len(misses)} charge gains are outside the charge_gain row")
+
+
+def reset_temperature(arguments):
+    from umbis.blocks.csa import reset_temperature as method
+    from umbis.spice import cores
+
+    if arguments.workers is not None and arguments.workers < 1:
+        raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+    if not arguments.netlist.is_file():
+        raise UmbisError(f"extracted netlist {arguments.netlist} does not exist; run signoff run signoff/csa.toml first")
+    times = method.SWEEP_US if arguments.sweep else ()
+    judged, points, margins, factors, reset_us = method.check(arguments.netlist, workers=arguments.workers or cores(),
+                                                              times_us=times)
+
+    print(f"{'corner':<8} {'factor':>7}  xhigh_po body with the kit's tc1 and tc2 against ngspice's")
+    for corner, factor in factors.items():
+        print(f"{corner:<8} {factor:>7.4f}")
+    if arguments.sweep:
+        print()
+        print("residue in mV after the second reset, as simulated / scaled")
+        corners = list(factors)
+        print(f"{'reset us':>8} " + " ".join(f"{corner:>17}" for corner in corners))
+        for time_us in sorted({key[1] for key in points}):
+            cells = [f"{points[(corner, time_us, 'simulated')]['residue_mv']:>8.4g} /"
+                     f"{points[(corner, time_us, 'scaled')]['residue_mv']:>7.4g}" for corner in corners]
+            print(f"{time_us:>8g} " + " ".join(cells))
+    print()
+    print(f"{'figure':<20} {'corner':<8} {'simulated':>10} {'scaled':>10}  bound")
+    for item in judged:
+        bound = f"<= {item.greatest:g}" if math.isinf(item.least) else (
+            f">= {item.least:g}" if math.isinf(item.greatest) else f"{item.least:g} to {item.greatest:g}")
+        flag = "MISS" if item.missed else ""
+        print(f"{item.name:<20} {item.corner:<8} {item.simulated:>10.4g} {item.scaled:>10.4g}  "
+              f"{bound + ' ' + item.unit:<20} {flag}".rstrip())
+    misses = [item for item in judged if item.missed]
+    print(f"umbis reset-temperature: residue after {reset_us:g} us of RST high and "
+          f"{len({item.name for item in judged}) - 1} rows, {len(misses)} of {len(judged)} figures miss "
+          "with the scaled resistor")
+    if misses:
+        raise UmbisError(f"{len(misses)} figures miss with the xhigh_po body scaled for temperature")
 
 
 def summarise(comparisons, prefix, what):
@@ -600,6 +641,14 @@ def parser():
     command.add_argument("--crossings", action="store_true", help="also run the corner crossings")
     command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
     command.set_defaults(run=shielding)
+
+    command = commands.add_parser("reset-temperature",
+                                  help="charge and RST-high loop runs with the reset resistor's drift put back")
+    command.add_argument("--netlist", type=Path, default=Path("build/signoff/csa/netlists/csa.spice"),
+                         help="extracted csa netlist (default: the sign-off's)")
+    command.add_argument("--sweep", action="store_true", help="also shorten the second reset over the sweep's times")
+    command.add_argument("--workers", type=int, default=None, help="ngspice runs at once")
+    command.set_defaults(run=reset_temperature)
 
     command = commands.add_parser("predict", help="predict the CSA's figures from the gm/ID tables")
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")

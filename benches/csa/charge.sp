@@ -7,6 +7,12 @@ csa charge gain
 * node gets a 1e15 ohm shunt to keep the operating point solvable.
 .option rshunt=1e15
 
+* Under trapezoidal integration the baseline after the first reset came out
+* 0.4 mV off the later ones at ff_hot, which read as a residue that never
+* decayed. Gear integration and a 2 ns step both remove it, and gear is
+* taken because it keeps the 20 ns step.
+.option method=gear
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -93,17 +93,27 @@ def mim_capacitance(corner, width_um, length_um):
     return area * (width_um * 1e-6 + edge) * (length_um * 1e-6 + edge)
 
 
-def reset_resistance(sizing, corner, folder=None):
-    """The reset resistor's value at the corner, from one ngspice operating point."""
+def reset_resistance(sizing, corner, folder=None, drift=True):
+    """The reset resistor's value at the corner, from one ngspice operating point.
+
+    ngspice leaves out the temperature coefficients of the xhigh_po body, so
+    with drift each segment is lengthened by the kit's tc1 and tc2 at the
+    corner's temperature; without it the value is ngspice's own.
+    """
     from umbis.spice import corner_header, parse_figures, run_text
+    from umbis.temperature import body_coefficients
 
     resistor = sizing.reset_resistor
     if resistor is None:
         return 0.0
-    lines = ["* reset resistor", corner_header(corner), "v1 a 0 dc 0.1"]
+    header = corner_header(corner)
+    length = resistor.segment_length
+    if drift:
+        length = body_coefficients(corner, header=header).length(length, corner.temp)
+    lines = ["* reset resistor", header, "v1 a 0 dc 0.1"]
     nodes = ["a"] + [f"n{index}" for index in range(1, resistor.segments)] + ["0"]
     for index in range(resistor.segments):
-        lines.append(f"x{index} {nodes[index]} {nodes[index + 1]} 0 {resistor.model} l={resistor.segment_length:g}")
+        lines.append(f"x{index} {nodes[index]} {nodes[index + 1]} 0 {resistor.model} l={length:.6f}")
     lines += [".control", "op", "let resistance = -0.1/v1#branch", "print resistance", ".endc", ".end", ""]
     figures = parse_figures(run_text("\n".join(lines), f"reset resistor at {corner.name}", folder),
                             "reset resistor")

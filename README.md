@@ -29,8 +29,8 @@ Two commands do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
-| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, `umbis shielding`, then `make model-compare`. |
-| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off, `umbis shielding` and `make model-compare`. This is what CI runs, through .ci/run. |
+| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, `umbis shielding`, `umbis reset-temperature --sweep`, then `make model-compare`. |
+| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off, `umbis shielding`, `umbis reset-temperature --sweep` and `make model-compare`. This is what CI runs, through .ci/run. |
 
 The `umbis` command, which the venv holds as .venv/bin/umbis, has the
 subcommands below. Each refuses a bad path or count with a one-line error
@@ -54,6 +54,7 @@ and a non-zero exit.
 | `umbis veriloga` | Writes the Verilog-A model blocks/csa/csa.va from the tt figures of a sign-off run (`make veriloga`, which also compiles it with OpenVAF). `make model-compare` runs the compiled model beside the run's extracted netlist at tt. |
 | `umbis datasheet` | Writes doc/csa_datasheet.rst and its figures from a sign-off run's values.csv. `--measure` reruns the peaking sweep, noise spectrum and reset sweep on its extracted netlist (`make datasheet`). |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
+| `umbis reset-temperature` | Runs the charge bench and the RST-high loop bench at every corner on the sign-off's extracted netlist and on a copy whose xhigh_po segments are lengthened by the kit's tc1 and tc2 at the corner's temperature, prints both, and fails when the copy misses the charge_gain or phase_margin_reset row or the sizing's residue bound. `--sweep` also shortens the second reset over the datasheet's times. |
 
 ## 2. Results after a run
 
