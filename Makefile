@@ -23,7 +23,27 @@ PYTHON311 := $(shell for candidate in $$(ls -d /root/.pyenv/versions/3.11*/bin/p
                      done)
 endif
 
-.PHONY: venv lut size predict area schematic symbol conditions layout csa check clean
+.PHONY: venv lut size predict predictions area schematic symbol conditions layout hand csa check clean
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+
+# Every goal that runs ngspice, Magic or the sign-off on the kit stops here,
+# before the venv is built, when PDK_ROOT holds no sky130A. Without the check
+# make csa ran for many minutes before it failed.
+KIT_GOALS := lut size predict predictions layout area hand csa check datasheet model-compare \
+             $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef \
+             $(CSA_DIR)/hand_analysis.rst
+
+ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A, such as /opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A)
+endif
+endif
 
 # ----------------------------------------------------------------------------
 # Project venv
@@ -84,6 +104,14 @@ $(CSA_DIR)/csa.tcl $(CSA_DIR)/csa.mag $(CSA_DIR)/csa.gds $(CSA_DIR)/csa.lef &: $
 area: venv layout
 	$(UMBIS) area
 
+# The core in the thesis's hand form. signoff/csa.toml holds the committed
+# doc/hand_analysis.rst to this one.
+hand: $(CSA_DIR)/hand_analysis.rst
+
+$(CSA_DIR)/hand_analysis.rst: $(CSA_DIR)/csa.spice $(SIZING) blocks/csa/spec.toml benches/csa/openloop.sp \
+                              benches/csa/noise.sp $(SOURCES) $(VENV)/.installed
+	$(UMBIS) hand --netlist $(CSA_DIR)/csa.spice --sizing $(SIZING) --corner tt --out $@
+
 # ----------------------------------------------------------------------------
 # Sizing search
 # ----------------------------------------------------------------------------
@@ -107,6 +135,14 @@ size: venv
 # The model's figures at every corner beside ngspice runs of the schematic.
 predict: venv schematic
 	$(UMBIS) predict --check --workers $(WORKERS)
+
+# The same beside the last sign-off's extracted figures, as a document. csa
+# and check hold the committed doc/csa_predictions.md to it after the sign-off.
+PREDICTIONS  = $(PY) -m umbis.blocks.csa.prediction_report --values $(SIGNOFF_VALUES) --workers $(WORKERS) \
+               --out $(CSA_DIR)/csa_predictions.md
+
+predictions: venv schematic
+	$(PREDICTIONS)
 
 # ----------------------------------------------------------------------------
 # Datasheet
@@ -148,21 +184,23 @@ model-compare: venv $(CSA_DIR)/csa.osdi
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-# The shielding check and the model comparison read the sign-off's extracted
-# netlist, so they run after it.
-csa: venv schematic symbol conditions layout
+# The prediction document, the shielding check and the model comparison read
+# the sign-off's results, so they run after it.
+csa: venv schematic symbol conditions layout hand
 	$(UMBIS) area
 	signoff run signoff/csa.toml
+	$(PREDICTIONS) --committed doc/csa_predictions.md
 	$(UMBIS) shielding
 	$(MAKE) --no-print-directory model-compare
 
 # pytest exits with 5 when it collected nothing, which must fail like any error.
-check: venv schematic symbol conditions layout
+check: venv schematic symbol conditions layout hand
 	@$(PY) -m pytest tests/; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
 	$(UMBIS) area
 	signoff run signoff/csa.toml
+	$(PREDICTIONS) --committed doc/csa_predictions.md
 	$(UMBIS) shielding
 	$(MAKE) --no-print-directory model-compare
 

@@ -5,13 +5,15 @@
 import errno
 import json
 import shutil
+import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from umbis import UmbisError, cli
-from umbis.blocks.csa import crossings, layout
+from umbis import PROJECT_ROOT, UmbisError, cli
+from umbis.blocks.csa import crossings, layout, schematic
 from umbis.blocks.csa.crossings import CROSSINGS, run_crossings
 
 CASE = Path(__file__).parent / "cases" / "csa_sizing.json"
@@ -57,6 +59,37 @@ def test_schematic_out_under_a_file(tmp_path, capsys):
 def test_schematic_out_is_a_folder(tmp_path, capsys):
     refused(capsys, "schematic", tmp_path, "--sizing", CASE, "--out", tmp_path)
     assert tmp_path.is_dir()
+
+
+def test_schematic_out_in_a_read_only_folder(tmp_path):
+    # Root writes through a folder's mode bits, so the folder is mounted
+    # read-only in a mount namespace of its own. A failed mount exits 97.
+    folder = tmp_path / "read_only"
+    folder.mkdir()
+    out = folder / "csa.spice"
+    script = (f'mount --bind -o ro "{folder}" "{folder}" || exit 97\n'
+              f'exec "{sys.executable}" -m umbis.cli schematic --sizing "{CASE}" --out "{out}"\n')
+    run = subprocess.run(["unshare", "--mount", "--propagation", "private", "sh", "-c", script],
+                         cwd=PROJECT_ROOT, capture_output=True, text=True)
+    assert run.returncode != 97, f"the read-only mount failed: {run.stderr}"
+    assert run.returncode == 1, run.stderr
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0] == f"umbis schematic: error: cannot write --out {out}, because {folder} is not writable"
+    assert run.stdout == ""
+    assert list(folder.iterdir()) == []
+
+
+def test_schematic_failed_write_reports_through_a_failed_clean_up(tmp_path, monkeypatch):
+    def read_only(*_, **__):
+        raise OSError(errno.EROFS, "Read-only file system")
+
+    monkeypatch.setattr(Path, "write_text", read_only)
+    monkeypatch.setattr(Path, "unlink", read_only)
+    with pytest.raises(UmbisError, match="Read-only file system"):
+        schematic.write_schematic(CASE, tmp_path / "csa.spice")
+    monkeypatch.undo()
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_layout_out_dir_is_a_file(tmp_path, capsys):

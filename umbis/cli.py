@@ -52,6 +52,7 @@ def check_output_file(path, option):
 def schematic(arguments):
     from umbis.blocks.csa.schematic import write_schematic
 
+    check_output_file(arguments.out, "--out")
     path = write_schematic(arguments.sizing, arguments.out)
     print(f"umbis schematic: wrote {path}")
 
@@ -204,8 +205,7 @@ def hand_analysis(arguments):
     if arguments.corner not in corners:
         raise UmbisError(f"unknown corner {arguments.corner}; signoff/csa.limits.toml has {', '.join(corners)}")
     check_output_file(arguments.out, "--out")
-    command = (f"umbis hand --netlist {arguments.netlist} --sizing {arguments.sizing} "
-               f"--corner {arguments.corner} --out {arguments.out}")
+    command = f"umbis hand --netlist {arguments.netlist} --sizing {arguments.sizing} --corner {arguments.corner}"
     rows = generate(arguments.netlist, arguments.sizing, corners[arguments.corner], arguments.out, command,
                     Path("build") / "hand" / arguments.corner)
     for row in rows:
@@ -589,7 +589,8 @@ def parser():
     command.add_argument("--netlist", type=Path, default=BUILD / "csa.spice", help="csa netlist")
     command.add_argument("--sizing", type=Path, default=SIZING, help=f"sizing file (default {SIZING})")
     command.add_argument("--corner", default="tt", help="corner of signoff/csa.limits.toml (default tt)")
-    command.add_argument("--out", type=Path, default=Path("doc/hand_analysis.rst"), help="document to write")
+    command.add_argument("--out", type=Path, default=Path("build/hand/hand_analysis.rst"),
+                         help="document to write (default build/hand/hand_analysis.rst)")
     command.set_defaults(run=hand_analysis)
 
     command = commands.add_parser("shielding", help="charge gain with and without the MIMs' shielded overlap")

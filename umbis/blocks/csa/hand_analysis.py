@@ -2,8 +2,8 @@
 # hand_analysis.py : CSA figures in the thesis's hand form
 # ----------------------------------------------------------------------------
 
+import hashlib
 import math
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -539,7 +539,9 @@ def render(rows, found, corner, run):
         "20 % (1.58 dB for a gain), and its note gives the reason found.",
         "",
         f"The figures come from the run named in the first line, at the {corner.name} corner ({corner.process},",
-        f"{corner.vdd:g} V, {corner.temp:g} C). {misses} of {len(rows)} rows miss.",
+        f"{corner.vdd:g} V, {corner.temp:g} C). {misses} of {len(rows)} rows miss. That line names the command and",
+        "the sizing file with the start of its SHA-256 digest, and no commit, so that the copy in doc/ stays equal",
+        "to the one that ``make hand`` builds until the design or this program changes.",
         "",
         "2. Operating point",
         "==================",
@@ -603,16 +605,18 @@ def render(rows, found, corner, run):
     return "\n".join(lines) + "\n"
 
 
-def describe_run(command):
-    """The command and the commit that a generated file names."""
+def describe_run(command, sizing_path):
+    """The command and the sizing that a generated file names.
+
+    No commit is named, because the committed copy would then differ from a
+    rebuilt one on every commit. The digest of the sizing file stands in.
+    """
+    sizing_path = Path(sizing_path)
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT_ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=PROJECT_ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise HandAnalysisError("the commit of this run cannot be read from git") from None
-    return f"``{command}`` on commit {commit}" + (" with uncommitted changes" if dirty else "")
+        digest = hashlib.sha256(sizing_path.read_bytes()).hexdigest()
+    except OSError as error:
+        raise HandAnalysisError(f"sizing {sizing_path} cannot be read ({error.strerror})") from None
+    return f"``{command}`` from {sizing_path} (SHA-256 {digest[:12]})"
 
 
 def generate(netlist, sizing_path, corner, out, command, folder):
@@ -623,7 +627,7 @@ def generate(netlist, sizing_path, corner, out, command, folder):
     found, _ = devices(simulated, sizing, corner.vdd)
     noise = device_noise(found, corner, folder / "devices")
     rows = figures(found, noise, simulated, sizing, corner)
-    text = render(rows, found, corner, describe_run(command))
+    text = render(rows, found, corner, describe_run(command, sizing_path))
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

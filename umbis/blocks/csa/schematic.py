@@ -2,6 +2,7 @@
 # schematic.py : CSA schematic generator and netlist writer
 # ----------------------------------------------------------------------------
 
+import contextlib
 import copy
 import io
 import os
@@ -176,12 +177,14 @@ def write_schematic(sizing_path, out_path):
     place = next(path for path in out_path.parents if path.exists())
     if not place.is_dir():
         raise UmbisError(f"cannot write the netlist {out_path}, because {place} is a file, not a folder")
+    if not os.access(place, os.W_OK | os.X_OK):
+        raise UmbisError(f"cannot write the netlist {out_path}, because {place} is not writable")
 
     try:
         sizing = load_sizing(sizing_path)
         text = netlist(sizing, f"{CELL} : charge-sensitive amplifier from {sizing_path}")
     except Exception:
-        out_path.unlink(missing_ok=True)
+        _discard(out_path)
         raise
 
     temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}")
@@ -190,9 +193,19 @@ def write_schematic(sizing_path, out_path):
         temporary.write_text(text)
         os.replace(temporary, out_path)
     except OSError as error:
-        temporary.unlink(missing_ok=True)
+        _discard(temporary)
         raise UmbisError(f"cannot write the netlist {out_path} ({error.strerror})") from None
     except BaseException:
-        temporary.unlink(missing_ok=True)
+        _discard(temporary)
         raise
     return out_path
+
+
+def _discard(path):
+    """Removes path if it is there.
+
+    A read-only file system refuses even the removal of a missing file, and
+    that error must not hide the one being reported.
+    """
+    with contextlib.suppress(OSError):
+        path.unlink(missing_ok=True)
