@@ -30,13 +30,20 @@ by its row in signoff/pending.
        saturation and the DC gain collapses.
      - Blocks dc_gain and charge_gain at a CI corner.
      - The core_out window is budgeted at both ends at every corner with one
-       VREF (0.27 V in the first cut), weak-inversion output devices and a
-       narrow, long follower (0.7/0.9 um) whose VGS stays positive.
-     - The openloop bench at ff_hot in the sign-off run (56.3 dB after
-       extraction in the CI check on commit 1b430e2), and the crossing runs of
-       `umbis crossings` on that extraction (51.9 dB at sf, 1.26 V, 85 C, and
-       52.9 dB at sf, 1.14 V, 85 C, doc/csa_crossings.md). The sizing's window
-       test is pending (umbis:sizing).
+       VREF of 0.27 V, weak-inversion output devices and a long native
+       follower whose VGS stays positive. The first cut had a 0.7/0.9 um
+       follower. The committed sizing has a 2.0/0.9 um follower of one
+       finger, and the search holds core_out at least 20 mV from either end
+       of its window at every corner. On the schematic of commit 5452653
+       the follower's VGS is 41 mV at ff_hot and 193 mV at most (ss_cold),
+       read from the operating point of the hand-analysis deck.
+     - The openloop bench at ff_hot in the sign-off run (57.2 dB after
+       extraction in the sign-off run of commit 5452653, against 56.3 dB for
+       the first cut on commit 1b430e2), and the crossing runs of
+       `umbis crossings` on the extraction of commit 6e6a267, whose sizing
+       is the committed one (53.6 dB at sf, 1.26 V, 85 C, and 53.8 dB at sf,
+       1.14 V, 85 C, doc/csa_crossings.md). tests/test_search.py holds the
+       search's window bound just inside and just past its limit.
    * - 2
      - With RST low, IN has no DC path but leakage, so op, ac and noise
        benches linearise a saturated amplifier, or read the ENC low with
@@ -54,13 +61,18 @@ by its row in signoff/pending.
      - One 7 um MIM square spends 1.321 of the 1.353 gain window on its own
        spread, so the gain reads 8.46 mV/fC at ss with high passives.
      - Blocks charge_gain.
-     - Cf is two 9.85 um squares in series, centred both on the sign-off
+     - Cf is two squares in series, centred both on the sign-off
        extraction and on a copy without the overlap that the top plate
-       shields (Section 5, case 20).
+       shields (Section 5, case 20). The first cut had 9.85 um squares. The
+       committed sizing has 9.7 um squares, whose side the search sets so
+       that the charge gain sits in the middle of its window over the
+       capacitor corners.
      - The charge bench at every corner and over 40 samples in the sign-off
-       run (8.68 to 11.24 mV/fC after extraction on commit 1b430e2), and
-       `umbis shielding` after it. The sizing test of the two capacitor
-       corners is pending (umbis:sizing).
+       run (8.76 to 11.35 mV/fC at the corners and 9.87 to 10.01 mV/fC over
+       the samples after extraction in the sign-off run of commit 5452653,
+       against 8.68 to 11.24 mV/fC for the first cut on commit 1b430e2), and
+       `umbis shielding` after it. tests/test_search.py holds the centring of
+       Cf between the gains of the two capacitor corners.
    * - 4
      - Charges injected after one reset sum to 33 fC and saturate OUT, so
        range_fc reads about 10 fC.
@@ -75,11 +87,15 @@ by its row in signoff/pending.
      - Without compensation the RST-low margin is 30 to 46 deg, and with RST
        high and a 3 kohm switch it is negative.
      - Blocks phase_margin.
-     - A 10 um MIM square at core_out and a 600 um xhigh_po resistor (about
-       4.4 Mohm) in series with the reset switch.
+     - A MIM square at core_out and an xhigh_po resistor in series with the
+       reset switch. The first cut had a 10 um square and a 600 um resistor
+       (about 4.4 Mohm). The committed sizing has a 7 um square and a
+       400 um resistor in 8 segments of 50 um, 2.96 Mohm at tt and 2.51 to
+       3.42 Mohm over the corners in `umbis predict` on commit 5452653.
      - The loop command in the sign-off run, with RST low and high, at every
-       corner after extraction (least margins 65.7 deg and 57.1 deg on commit
-       1b430e2).
+       corner after extraction (least phase margins 61.2 deg at ff_cold and
+       52.5 deg at ff_hot in the sign-off run of commit 5452653, against
+       65.7 deg and 57.1 deg for the first cut on commit 1b430e2).
    * - 6
      - Cf joins OUT and IN inside the flat extracted cell, so a probe in a
        plain deck measures the wrong transfer, and an unlabelled core_out
@@ -186,9 +202,12 @@ after the plan was fixed. Each changed the design or a bench.
        gate-to-body capacitance, and the rejection at 10 kHz was 15 to 17 dB.
      - Misses the psrr stretch row by 23 dB.
      - The pair sits in an n-well of its own, tied to its source (tail) by
-       its n-tap ring. The rejection is 40.0 to 41.7 dB after extraction on
-       commit 1b430e2, at a cost of about 0.5 dB of DC gain and 2 to 4 % of
-       ENC.
+       its n-tap ring. The first cut gave 40.0 to 41.7 dB after extraction
+       on commit 1b430e2, at a cost of about 0.5 dB of DC gain and 2 to 4 %
+       of ENC. The committed sizing keeps the tied well and gives 24.1 dB
+       (ff_hot) to 27.3 dB (ss_cold) after extraction in the sign-off run of
+       commit 5452653, so it misses the stretch row again, by 15.9 dB. The
+       sizing search has no PSRR in its model.
      - The psrr bench at every corner in the sign-off run.
    * - 15
      - RST ran beside IN in the first layout (1.0 fF), so the extracted

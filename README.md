@@ -17,7 +17,8 @@ gm/ID pass, made by hand with quick ngspice runs, for comparison.
 
 The project needs the machine's tools: ngspice 45, Magic 8.3, Netgen, KLayout,
 xschem 3.4, OpenVAF and the command `signoff`. PDK_ROOT must name the folder that holds sky130A
-(for example /opt/pdk). The Makefile builds its own venv (`.venv`, from
+(for example /opt/pdk), and every make goal that needs the kit stops at once
+with a one-line error where it does not. The Makefile builds its own venv (`.venv`, from
 requirements.txt) from a Python 3.11 that it looks for in
 /root/.pyenv/versions/3.11*/bin and then on PATH, leaving out pyenv's shims,
 so it also works with an empty HOME. Another interpreter can be named with
@@ -29,8 +30,8 @@ Two commands do all the set-up and run the work.
 
 | Command | What it does |
 |---|---|
-| `make csa` | Builds the venv, the CSA netlist, the layout and its views from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, `umbis shielding`, then `make model-compare`. |
-| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off, `umbis shielding` and `make model-compare`. This is what CI runs, through .ci/run. |
+| `make csa` | Builds the venv, the CSA netlist, the layout and its views and the hand analysis from blocks/csa/sizing.json, runs `umbis area`, `signoff run signoff/csa.toml`, the prediction document (Section 5), `umbis shielding`, then `make model-compare`. |
+| `make check` | Builds the same, runs the tests (`pytest tests/`), then `umbis area`, the sign-off, the prediction document, `umbis shielding` and `make model-compare`. This is what CI runs, through .ci/run. |
 
 The `umbis` command, which the venv holds as .venv/bin/umbis, has the
 subcommands below. Each refuses a bad path or count with a one-line error
@@ -43,7 +44,7 @@ and a non-zero exit.
 | `umbis conditions` | Writes the bench conditions include build/csa/conditions.spice from blocks/csa/spec.toml (`make conditions`), or from the specification given with `--spec`. |
 | `umbis layout` | Writes the Magic script and runs Magic for build/csa/csa.mag, .gds and .lef. |
 | `umbis lut` | Sweeps the gm/ID tables into build/lut/ (`make lut`). `--check` compares random lookups with ngspice, and `--plot` draws the tt tables under build/lut/plots/. |
-| `umbis hand` | Writes doc/hand_analysis.rst, the CSA core's figures in the thesis's square-law form beside ngspice. |
+| `umbis hand` | Writes the CSA core's figures in the thesis's square-law form beside ngspice, to build/hand/hand_analysis.rst unless `--out` names another file. `make hand` writes build/csa/hand_analysis.rst, to which the sign-off holds doc/hand_analysis.rst. |
 | `umbis predict` | Prints the model's figures at the five corners from the sizing's own gm/ID tables, which it sweeps into build/lut/csa/ where they are missing. `--check` sets them beside ngspice on the schematic (`make predict`), and `--signoff VALUES` beside the extracted figures of a sign-off run. |
 | `umbis size --out FILE` | Searches the CSA sizing of least floorplan area that meets blocks/csa/spec.toml at the five corners, on the full tables of `umbis lut`, and writes it with blocks/csa/sizing_report.md (`make size`). |
 | `umbis square-law` | Sizes the CSA by the thesis's square-law method on the same specification and runs it in ngspice. |
@@ -103,7 +104,9 @@ released while signoff/pending holds the rows of the later blocks.
 blocks/csa/sizing_report.md gives the model's figures and what binds each
 size, doc/design_review.rst the review findings and their
 cover, doc/csa_crossings.md the benches at the corner crossings and
-doc/hand_analysis.rst the core in the thesis's hand form.
+doc/hand_analysis.rst the core in the thesis's hand form. A [[rebuilt]]
+entry of signoff/csa.toml holds doc/hand_analysis.rst to the copy that `make
+hand` builds, so the hand analysis follows the committed sizing.
 blocks/csa/first_cut.md keeps the reasons behind the first cut.
 
 The sign-off's fault check plants the four faults of the specification from
@@ -199,43 +202,21 @@ The prediction check (`umbis predict --check`, `make predict`) sets the gm of
 every device beside an ngspice operating point of the schematic, and the
 supply current, DC gain and ENC beside the supply, openloop and noise
 benches. A difference above 20 % is a miss, which the check prints with
-MISS and which does not fail CI. On commit 5e96408 no figure missed,
-and the table below gives the median and worst difference of each kind over
-the five corners. tests/test_model.py runs the same check in CI.
+MISS and which does not fail CI. tests/test_model.py runs the same check in
+CI.
 
-| Kind | Median | Worst |
-|---|---|---|
-| gm of 20 devices | 0.18 % | -2.84 % (pcasc_ref at ff_hot) |
-| supply current | 0.20 % | -0.31 % (ss_cold) |
-| DC gain | 2.28 % | -10.8 %, that is -0.99 dB (ff_hot) |
-| ENC | 4.47 % | +6.1 % (ff_hot) |
-
-The model's figures are set beside the extracted sign-off figures of the CI
-check on commit 1b430e2 in the table below. The model's rows are from
-commit 5e96408, except its input range, which is from `umbis predict` on
-commit 09dd53b, where the model first follows OUT's swing.
-
-| Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| charge gain (mV/fC) | model | 9.90 | 8.73 | 8.72 | 11.31 | 11.14 |
-| | sign-off | 9.84 | 8.69 | 8.68 | 11.24 | 11.18 |
-| open-loop gain (dB) | model | 62.6 | 64.1 | 62.6 | 61.9 | 55.0 |
-| | sign-off | 62.8 | 64.3 | 63.0 | 62.0 | 56.3 |
-| ENC (e-) | model | 252 | 226 | 291 | 217 | 291 |
-| | sign-off | 244 | 220 | 282 | 212 | 278 |
-| supply current (uA) | model | 16.75 | 16.61 | 16.88 | 16.63 | 16.87 |
-| | sign-off | 16.79 | 16.66 | 16.92 | 16.66 | 16.89 |
-| phase margin, RST low (deg) | model | 66.8 | 66.6 | 66.1 | 67.3 | 69.8 |
-| | sign-off | 66.8 | 66.2 | 65.7 | 67.6 | 69.3 |
-| phase margin, RST high (deg) | model | 60.2 | 62.2 | 60.7 | 59.0 | 58.9 |
-| | sign-off | 60.2 | 62.5 | 60.8 | 58.7 | 57.1 |
-| input range (fC) | model | 45 | 40 | 40 | 45 | 45 |
-| | sign-off | 45 | 40 | 45 | 50 | 50 |
-| reset pedestal (mV) | model | 2.6 | 1.4 | 1.8 | 3.7 | 4.1 |
-| | sign-off | 3.3 | 1.9 | 2.3 | 4.9 | 5.5 |
-
-At ff_hot the model puts the p cascode of the mirror's reference side 46 mV
-below its saturation voltage, which is where the DC gain falls to 55 to 56 dB.
+doc/csa_predictions.md gives the check's median and worst difference of
+each kind, and sets the model, with the specification's wiring budget,
+beside the extracted figures of the sign-off at the five corners. `make
+predictions` writes it from the sign-off's values.csv, and `make csa` and
+`make check` rebuild it after every sign-off and stop where it differs from
+the committed copy. On commit 5452653, with the values of its sign-off run,
+no figure of 115 on the schematic and none of 40 after extraction differed
+by more than 20 %. The supply current at tt was 17.55 uA in the model and 17.59 uA after
+extraction. The largest differences were in the input range (40 fC in the
+model against 45 fC at ss_cold) and the nonlinearity (+18 % at ff_hot).
+The DC gain is lowest at ff_hot in both (56.25 dB in the model, 57.21 dB
+after extraction).
 
 ## 6. CSA sizing search
 
@@ -522,7 +503,7 @@ The CSA's own linearity runs are not affected.
 doc/csa_datasheet.rst is the CSA's datasheet, generated by `umbis datasheet`
 from the sign-off run of commit c91ea63. It gives the pins, the operating
 conditions (VREF 0.27 V, IBIAS 1 uA, RST high for at least 4 us, electrons
-into IN), the figures at the five corners against their limits, the
+drawn out of IN), the figures at the five corners against their limits, the
 mismatch statistics, the crossings of doc/csa_crossings.md, the area and a
 picture of the layout, with plots of linearity, noise and ENC against
 peaking time under doc/figures/. The measured data behind the plots sit
@@ -570,7 +551,7 @@ The table lists the folders.
 | benches/mim/ | The extraction of one isolated MIM square with full and strip metal4 |
 | signoff/ | csa.toml, the locked csa.limits.toml and the open items (pending) |
 | tests/ | pytest tests. tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ deliberate-bug patches |
-| doc/ | csa_datasheet.rst with its figures and data under doc/figures/, design_review.rst, the crossing runs and the hand analysis |
+| doc/ | csa_datasheet.rst with its figures and data under doc/figures/, design_review.rst, the crossing runs, the hand analysis and the model's predictions |
 
 ## 9. Run times
 
