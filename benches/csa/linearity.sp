@@ -34,7 +34,7 @@ VRST  rst   0      pulse({vdd} 0 {t_reset} 5n 5n {t_cycle - t_reset - 5n} {t_cyc
 * not read off the end of the sweep. They are 5 fC apart from 30 fC up to
 * resolve the range there.
 
-* Electrons, drawn out of IN
+* Electrons arriving at IN, a current drawn out of IN
 IQ1   in    0      pulse(0 50n   {t_first}                5n 5n 15n 1)
 IQ5   in    0      pulse(0 250n  {t_first + 1*t_cycle}    5n 5n 15n 1)
 IQ10  in    0      pulse(0 500n  {t_first + 2*t_cycle}    5n 5n 15n 1)
@@ -50,7 +50,7 @@ IQ65  in    0      pulse(0 3.25u {t_first + 11*t_cycle}   5n 5n 15n 1)
 IQ70  in    0      pulse(0 3.5u  {t_first + 12*t_cycle}   5n 5n 15n 1)
 IQ80  in    0      pulse(0 4u    {t_first + 13*t_cycle}   5n 5n 15n 1)
 
-* Holes, pushed into IN
+* Holes arriving at IN, a current pushed into IN
 IH1   0     in     pulse(0 50n   {t_first + 14*t_cycle}   5n 5n 15n 1)
 IH5   0     in     pulse(0 250n  {t_first + 15*t_cycle}   5n 5n 15n 1)
 IH10  0     in     pulse(0 500n  {t_first + 16*t_cycle}   5n 5n 15n 1)
