@@ -511,10 +511,12 @@ def veriloga(arguments):
     from umbis.blocks.csa import veriloga as method
 
     check_output_file(arguments.out, "--out")
-    found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist)
+    found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist,
+                                     second_spectrum_path=arguments.second_spectrum, residues_path=arguments.residues)
     run = method.run_name(arguments.commit, arguments.values)
     write_text_atomically(arguments.out, method.model_text(found, sources, run))
-    print(f"umbis veriloga: Cf {found.cf * 1e15:.2f} fF, poles {found.f1 / 1e3:.1f} kHz and "
+    print(f"umbis veriloga: Cf {found.cf * 1e15:.2f} fF, Cin {found.cin * 1e15:.1f} fF, reset "
+          f"{found.r_reset / 1e6:.4g} Mohm, poles {found.f1 / 1e3:.1f} kHz and "
           f"{found.f2 / 1e6:.2f} MHz, knees {found.swing_rise:.3f} and {found.swing_fall:.3f} V, "
           f"noise fit {sources.fitted_enc:.1f} e- against {sources.spectrum_enc:.1f} e- of the spectrum")
     print(f"umbis veriloga: wrote {arguments.out} from the run of {run}")
@@ -670,8 +672,13 @@ def parser():
     command.add_argument("--spectrum", type=Path, default=None,
                          help="tt noise spectrum of the extracted netlist (default: run the noise bench's "
                               ".noise on the run's netlists/csa.spice)")
+    command.add_argument("--second-spectrum", type=Path, default=None,
+                         help="tt noise spectrum of the extracted netlist with 0.5 pF on IN (default: run it)")
+    command.add_argument("--residues", type=Path, default=None,
+                         help="CSV of reset_us,residue_mv of the charge bench on the extracted netlist with its "
+                              "second reset cut to 0.5 and 1.5 us (default: run them)")
     command.add_argument("--netlist", type=Path, default=None,
-                         help="extracted netlist for the spectrum (default: the run's netlists/csa.spice)")
+                         help="extracted netlist for the spectra and residues (default: the run's netlists/csa.spice)")
     command.add_argument("--out", type=Path, default=Path("blocks/csa/csa.va"),
                          help="model to write (default blocks/csa/csa.va)")
     command.set_defaults(run=veriloga)

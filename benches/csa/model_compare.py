@@ -6,6 +6,7 @@
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # The checkout's own umbis goes first, ahead of the one the venv points at.
@@ -23,26 +24,104 @@ WRAPPER = BENCHES / "csa_model.spice"
 CORNER  = "tt"
 LIMIT   = 0.05
 
+
+@dataclass(frozen=True)
+class Point:
+    """A bench run at the bench conditions, or with one of them moved."""
+    bench:       str
+    detector_pf: float = None
+    peaking_us:  float = None
+    charge_fc:   float = None
+    reset_us:    float = None
+
+
+# Runs, the first four at the conditions that the model was fitted at
+POINTS = {
+    "linearity":     Point("linearity"),
+    "charge":        Point("charge"),
+    "noise":         Point("noise"),
+    "supply":        Point("supply"),
+    "noise_0.25pF":  Point("noise", detector_pf=0.25),
+    "noise_3pF":     Point("noise", detector_pf=3),
+    "charge_0.25pF": Point("charge", detector_pf=0.25),
+    "charge_3pF":    Point("charge", detector_pf=3),
+    "noise_0.5us":   Point("noise", peaking_us=0.5),
+    "noise_2us":     Point("noise", peaking_us=2),
+    "charge_3fC":    Point("charge", charge_fc=3),
+    "charge_30fC":   Point("charge", charge_fc=30),
+    "reset_1us":     Point("charge", reset_us=1),
+}
+FITTED = ("linearity", "charge", "noise", "supply")
+
 # Figures held to the limit, then figures printed beside them
 JUDGED = (
-    ("charge gain",    "charge",    "gain_mv_fc",     "mV/fC"),
-    ("ENC",            "noise",     "enc_e",          "e-"),
-    ("input range",    "linearity", "range_fc",       "fC"),
-    ("supply current", "supply",    "idd_ua",         "uA"),
+    ("charge gain",              "charge",        "gain_mv_fc",     "mV/fC"),
+    ("ENC",                      "noise",         "enc_e",          "e-"),
+    ("input range",              "linearity",     "range_fc",       "fC"),
+    ("supply current",           "supply",        "idd_ua",         "uA"),
+    ("ENC, 0.25 pF",             "noise_0.25pF",  "enc_e",          "e-"),
+    ("ENC, 3 pF",                "noise_3pF",     "enc_e",          "e-"),
+    ("charge gain, 0.25 pF",     "charge_0.25pF", "gain_mv_fc",     "mV/fC"),
+    ("charge gain, 3 pF",        "charge_3pF",    "gain_mv_fc",     "mV/fC"),
+    ("ENC, 0.5 us peaking",      "noise_0.5us",   "enc_e",          "e-"),
+    ("ENC, 2 us peaking",        "noise_2us",     "enc_e",          "e-"),
+    ("charge gain, 3 fC",        "charge_3fC",    "gain_mv_fc",     "mV/fC"),
+    ("charge gain, 30 fC",       "charge_30fC",   "gain_mv_fc",     "mV/fC"),
+    ("residue, 1 us RST high",   "reset_1us",     "residue_mv",     "mV"),
 )
 SHOWN = (
-    ("hole range",     "linearity", "range_holes_fc", "fC"),
-    ("nonlinearity",   "linearity", "deviation_pct",  "%"),
-    ("reset pedestal", "charge",    "pedestal_mv",    "mV"),
-    ("reset residue",  "charge",    "residue_mv",     "mV"),
+    ("hole range",               "linearity",     "range_holes_fc", "fC"),
+    ("nonlinearity",             "linearity",     "deviation_pct",  "%"),
+    ("reset pedestal",           "charge",        "pedestal_mv",    "mV"),
+    ("residue, 4 us RST high",   "charge",        "residue_mv",     "mV"),
 )
 
 
-def run_bench(bench, netlist, folder, osdi=None):
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise UmbisError(f"benches/csa/charge.sp no longer holds {old.strip()!r} once, so it cannot be edited")
+    return text.replace(old, new)
+
+
+def charge_deck(charge_fc):
+    """The charge bench with its measured step of charge_fc in place of 10 fC."""
+    text = (BENCHES / "charge.sp").read_text()
+    text = replace_once(text, "pulse(0 0.5u          {t_measure}", f"pulse(0 {charge_fc / 20:g}u {{t_measure}}")
+    return replace_once(text, "let gain_mv_fc = (step-base)*1e3/10", f"let gain_mv_fc = (step-base)*1e3/{charge_fc:g}")
+
+
+def deck_text(point):
+    """Deck text and conditions include of one point."""
+    from umbis.blocks.csa.datasheet import DatasheetError, reset_deck
+
+    conditions = csa_conditions()
+    if point.detector_pf is not None:
+        conditions = replace(conditions, detector_f=point.detector_pf * 1e-12)
+    if point.peaking_us is not None:
+        conditions = replace(conditions, peaking_s=point.peaking_us * 1e-6)
+    if point.charge_fc is not None:
+        return charge_deck(point.charge_fc), conditions.spice()
+    if point.reset_us is not None:
+        try:
+            return reset_deck(point.reset_us)
+        except DatasheetError as error:
+            raise UmbisError(str(error)) from None
+    return (BENCHES / f"{point.bench}.sp").read_text(), conditions.spice()
+
+
+def run_point(name, netlist, folder, osdi=None):
+    point = POINTS[name]
     corner = next(corner for corner in corners() if corner.name == CORNER)
-    figures = run_deck(BENCHES / f"{bench}.sp", corner, netlist, folder, osdi=osdi,
-                       conditions=csa_conditions().spice())
-    if bench == "linearity":
+    text, conditions = deck_text(point)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{point.bench}.sp"
+    deck.write_text(text)
+    figures = run_deck(deck, corner, netlist, folder, osdi=osdi, conditions=conditions)
+    if point.bench == "linearity":
         post = bench_module("linearity")
         try:
             figures.update(post.figures(folder))
@@ -58,15 +137,16 @@ def difference(model, extracted):
 
 
 def judge(results):
-    """Rows of (label, unit, extracted, model, difference), the difference None where not judged."""
+    """Rows of (label, unit, extracted, model, difference, fitted), the difference None where not judged."""
     rows = []
     for figures, judged in ((JUDGED, True), (SHOWN, False)):
-        for label, bench, name, unit in figures:
-            extracted = results.get((bench, "extracted"), {}).get(name)
-            model = results.get((bench, "model"), {}).get(name)
+        for label, point, name, unit in figures:
+            extracted = results.get((point, "extracted"), {}).get(name)
+            model = results.get((point, "model"), {}).get(name)
             if extracted is None or model is None:
-                raise UmbisError(f"the {bench} bench printed no {name}")
-            rows.append((label, unit, extracted, model, difference(model, extracted) if judged else None))
+                raise UmbisError(f"the {point} run printed no {name}")
+            rows.append((label, unit, extracted, model, difference(model, extracted) if judged else None,
+                         point in FITTED))
     return rows
 
 
@@ -86,17 +166,16 @@ def main():
         if not path.is_file():
             sys.exit(f"model_compare.py: {what} {path} does not exist")
 
-    # Each bench runs once on each side, the model through the wrapper that
+    # Each point runs once on each side, the model through the wrapper that
     # takes the subcircuit's place.
-    benches = sorted({bench for _, bench, _, _ in JUDGED + SHOWN})
-    jobs = [(bench, side) for bench in benches for side in ("extracted", "model")]
+    jobs = [(point, side) for point in POINTS for side in ("extracted", "model")]
 
     def job(item):
-        bench, side = item
-        folder = arguments.folder / side / bench
+        point, side = item
+        folder = arguments.folder / side / point
         if side == "model":
-            return run_bench(bench, WRAPPER, folder, osdi=arguments.osdi)
-        return run_bench(bench, arguments.netlist, folder)
+            return run_point(point, WRAPPER, folder, osdi=arguments.osdi)
+        return run_point(point, arguments.netlist, folder)
 
     try:
         with ThreadPoolExecutor(arguments.workers) as pool:
@@ -111,17 +190,17 @@ def main():
 
     # Table
     print(f"model_compare.py: {arguments.osdi} against {arguments.netlist} at {CORNER}")
-    print(f"{'figure':<16} {'unit':<6} {'extracted':>11} {'model':>11} {'difference':>11}")
+    print(f"{'figure':<24} {'unit':<6} {'extracted':>11} {'model':>11} {'difference':>11}  point")
     failed = []
-    for label, unit, extracted, model, share in rows:
+    for label, unit, extracted, model, share, fitted in rows:
         if share is None:
             note = f"{'':>11}  not judged"
         else:
-            note = f"{share:+11.2%}"
+            note = f"{share:+11.2%}  {'fitted' if fitted else 'not fitted'}"
             if abs(share) > LIMIT:
                 failed.append(label)
-                note += f"  over {LIMIT * 100:g} %"
-        print(f"{label:<16} {unit:<6} {extracted:>11.5g} {model:>11.5g} {note}")
+                note += f", over {LIMIT * 100:g} %"
+        print(f"{label:<24} {unit:<6} {extracted:>11.5g} {model:>11.5g} {note}")
 
     if failed:
         sys.exit(f"model_compare.py: {', '.join(failed)} differ by more than {LIMIT * 100:g} %")

@@ -4,11 +4,12 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from umbis import PROJECT_ROOT, UmbisError
 from umbis.blocks.csa.model import NOISE_BAND, bench_module
@@ -40,6 +41,12 @@ RANGE_TOLERANCE = 0.02
 NOISE_FIT_HZ = (NOISE_BAND[0], 1e7)
 RESET_FIT_HZ = (1e3, 1e7)
 SHARPNESS    = (1.0, 30.0)
+RESISTANCE   = (0.25, 4.0)
+
+# Fit runs on the extracted netlist
+SECOND_DETECTOR_F = 0.5e-12
+RESET_FIT_US      = (0.5, 1.5)
+RESIDUE_COLUMNS   = ["reset_us", "residue_mv"]
 
 # Model constants, which no sign-off figure sets
 RST_THRESHOLD_V = 0.6
@@ -177,8 +184,35 @@ def read_spectrum(path):
     return frequencies, density
 
 
+def read_residues(path):
+    """{RST high time in us: residue in mV} of the shortened-reset runs, one row per time of RESET_FIT_US."""
+    lines = [line for line in read_text(path, "reset residues").splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines or [word.strip() for word in lines[0].split(",")] != RESIDUE_COLUMNS:
+        raise VerilogAError(f"{path} does not start with the columns {', '.join(RESIDUE_COLUMNS)}")
+    found = {}
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            reset_us, residue_mv = (float(word) for word in words)
+        except ValueError:
+            raise VerilogAError(f"{path}: cannot read {line.strip()!r} as two numbers") from None
+        if not math.isfinite(residue_mv) or residue_mv <= 0:
+            raise VerilogAError(f"{path}: the residue after {reset_us:g} us must be above zero, not {residue_mv:g} mV")
+        if reset_us in found:
+            raise VerilogAError(f"{path}: {reset_us:g} us is given twice")
+        found[reset_us] = residue_mv
+    if sorted(found) != sorted(RESET_FIT_US):
+        raise VerilogAError(f"{path} gives residues after {', '.join(f'{time:g}' for time in sorted(found)) or 'no time'}"
+                            f" us, not {', '.join(f'{time:g}' for time in RESET_FIT_US)} us")
+    early, late = min(found), max(found)
+    if found[late] >= found[early]:
+        raise VerilogAError(f"{path}: the residue does not fall from {early:g} to {late:g} us")
+    return found
+
+
 # ----------------------------------------------------------------------------
-# Spectrum of the extracted netlist
+# Runs on the extracted netlist
 # ----------------------------------------------------------------------------
 
 SPECTRUM_CONTROL = """
@@ -195,9 +229,9 @@ wrdata spectrum.txt inoise_spectrum onoise_spectrum
 """
 
 
-def simulate_spectrum(netlist, folder):
-    """Runs the noise bench's .noise on a netlist at tt, under the CSA's bench conditions, and returns the
-    spectrum file it wrote."""
+def simulate_spectrum(netlist, folder, detector_f=None):
+    """Runs the noise bench's .noise on a netlist at tt, under the CSA's bench conditions with the
+    detector capacitance given, and returns the spectrum file it wrote."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise VerilogAError(f"extracted netlist {netlist} does not exist")
@@ -208,14 +242,48 @@ def simulate_spectrum(netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "noise_spectrum.sp"
     deck.write_text(source.split("\n.control")[0] + SPECTRUM_CONTROL.format(low=NOISE_BAND[0], high=NOISE_BAND[1]))
-    corner = next(corner for corner in corners() if corner.name == CORNER)
+    conditions = csa_conditions()
+    if detector_f is not None:
+        conditions = replace(conditions, detector_f=detector_f)
     spectrum = folder / "spectrum.txt"
     spectrum.unlink(missing_ok=True)
     try:
-        run_deck(deck, corner, netlist, folder, conditions=csa_conditions().spice())
+        run_deck(deck, typical(), netlist, folder, conditions=conditions.spice())
     except SpiceError as error:
         raise VerilogAError(str(error)) from None
     return spectrum
+
+
+def simulate_residues(netlist, folder):
+    """Runs the charge bench on a netlist at tt with its second reset cut to each time of RESET_FIT_US,
+    and returns the residues file it wrote."""
+    from umbis.blocks.csa.datasheet import DatasheetError, reset_deck
+
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise VerilogAError(f"extracted netlist {netlist} does not exist")
+    folder = Path(folder)
+    lines = [",".join(RESIDUE_COLUMNS)]
+    for reset_us in RESET_FIT_US:
+        run = folder / f"reset_{reset_us:g}us"
+        run.mkdir(parents=True, exist_ok=True)
+        try:
+            text, conditions = reset_deck(reset_us)
+            deck = run / "charge_reset.sp"
+            deck.write_text(text)
+            figures = run_deck(deck, typical(), netlist, run, conditions=conditions)
+        except (DatasheetError, SpiceError) as error:
+            raise VerilogAError(str(error)) from None
+        if "residue_mv" not in figures:
+            raise VerilogAError(f"the {reset_us:g} us reset run printed no residue_mv; see {run / 'run.log'}")
+        lines.append(f"{reset_us:g},{figures['residue_mv']:.6g}")
+    residues = folder / "residues.csv"
+    residues.write_text("\n".join(lines) + "\n")
+    return residues
+
+
+def typical():
+    return next(corner for corner in corners() if corner.name == CORNER)
 
 
 # ----------------------------------------------------------------------------
@@ -378,6 +446,82 @@ def reset_zero(frequencies, reset_low, reset_high):
     return math.exp(zero)
 
 
+def spectrum_enc(spectrum):
+    """ENC of an input-referred noise current spectrum behind the bench's shaper."""
+    conditions = csa_conditions()
+    frequencies, density = spectrum
+    reference = 1e-12
+    series = density**2 / (2 * np.pi * frequencies * reference) ** 2
+    try:
+        return enc_from_spectrum(frequencies, series, reference, conditions.peaking_s, conditions.shaper_order)
+    except EncError as error:
+        raise VerilogAError(f"a noise spectrum gives no ENC ({error})") from None
+
+
+def input_capacitance(enc, detector, second_enc, second_detector):
+    """Capacitance C0 at IN besides the detector, from the ENC at two detectors, taking ENC to follow
+    Cdet + C0."""
+    if detector == second_detector:
+        raise VerilogAError("the two spectra must be taken at different detector capacitances")
+    ratio = enc / second_enc
+    if (ratio - 1) * (detector - second_detector) <= 0:
+        raise VerilogAError(f"the ENC of {enc:.4g} e- at {detector * 1e12:g} pF and {second_enc:.4g} e- at "
+                            f"{second_detector * 1e12:g} pF does not rise with the detector capacitance")
+    total = (detector - ratio * second_detector) / (ratio - 1)
+    if total <= 0:
+        raise VerilogAError(f"the ENC of {enc:.4g} e- at {detector * 1e12:g} pF and {second_enc:.4g} e- at "
+                            f"{second_detector * 1e12:g} pF leaves no capacitance at IN besides the detector")
+    return total
+
+
+def model_residue(reset_s, charge, cf, grounded, a0, f1, f2, r_reset):
+    """Residue in volts at OUT that the model leaves after RST is high for reset_s, starting from charge
+    on Cf and settled with RST low again. grounded is the capacitance from IN to ground, the detector's
+    included.
+
+    With RST high the model is linear in v(IN), the two pole nodes and
+    the charge at IN, so its state is carried through the reset by the
+    matrix exponential. The pedestal is the same charge at either reset,
+    so it drops out of the residue.
+    """
+    w1, w2, g = 2 * math.pi * f1, 2 * math.pi * f2, 1 / r_reset
+    total = grounded + cf
+    matrix = np.array([
+        [-g / total, cf * w2 / total, (g - cf * w2) / total],
+        [-w1 * a0,   -w1,             0.0],
+        [0.0,        w2,              -w2],
+    ])
+    held = grounded + cf * (1 + a0)
+    start = -charge / held
+    state = expm(matrix * reset_s) @ np.array([start, -a0 * start, -a0 * start])
+    left = total * state[0] - cf * state[2]
+    return -a0 * left / held
+
+
+def reset_resistance(residues_mv, charge, cf, grounded, a0, f1, f2, start):
+    """Reset resistance whose model residues come closest, in log, to those of the runs."""
+    times = sorted(residues_mv)
+
+    def misfit(log_resistance):
+        error = 0.0
+        for reset_us in times:
+            model = model_residue(reset_us * 1e-6, charge, cf, grounded, a0, f1, f2, math.exp(log_resistance))
+            if model <= 0:
+                return math.inf
+            error += math.log(model * 1e3 / residues_mv[reset_us]) ** 2
+        return error
+
+    low, high = (math.log(start * factor) for factor in RESISTANCE)
+    fitted = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-9})
+    if not fitted.success or not math.isfinite(fitted.fun):
+        raise VerilogAError("the reset fit did not converge")
+    resistance = math.exp(fitted.x)
+    if min(abs(fitted.x - low), abs(fitted.x - high)) < 1e-3:
+        raise VerilogAError(f"the residues ask for a reset resistance outside {RESISTANCE[0]:g} to "
+                            f"{RESISTANCE[1]:g} times the {start / 1e6:.4g} Mohm of the reset zero")
+    return resistance
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -393,6 +537,7 @@ class Parameters:
     swing_fall:  float
     sharp_fall:  float
     out_offset:  float
+    cin:         float
     white:       float
     flicker:     float
     flicker_exp: float
@@ -405,19 +550,22 @@ class Parameters:
 
 @dataclass(frozen=True)
 class Sources:
-    values:         dict
-    crossover:      float
-    range_rise:     float
-    range_fall:     float
-    hole_deviation: float
-    fitted_enc:     float
-    spectrum_enc:   float
-    reset_zero:     float
-    pedestal_mv:    float
+    values:          dict
+    crossover:       float
+    range_rise:      float
+    range_fall:      float
+    hole_deviation:  float
+    fitted_enc:      float
+    spectrum_enc:    float
+    zero_r_reset:    float
+    pedestal_mv:     float
+    second_enc:      float
+    residues:        dict
+    fitted_residues: dict
 
 
-def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, spectrum, pedestal_mv,
-               in_reset, nodes):
+def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, spectrum, second_spectrum,
+               residues, pedestal_mv, in_reset, nodes):
     """The model's parameters and the figures they came from."""
     conditions = csa_conditions()
     detector, ibias = conditions.detector_f, conditions.ibias_a
@@ -436,30 +584,44 @@ def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, sp
         swing_fall, sharp_fall, range_fall, hole_deviation = knee(hole_peaks, slope, "hole", -start)
         capacitance = effective_capacitance(gain, swing_rise, sharp_rise, start)
 
-    # With a loop of DC gain a0, OUT steps by Q / (Cf + (Cf + Cdet) / a0).
-    cf = (capacitance - detector / a0) / (1 + 1 / a0)
+    # Cf + Cin from the ENC at two detectors. With a loop of DC gain a0, OUT
+    # steps by Q / (Cf + (Cf + Cin + Cdet) / a0), which then gives Cf.
+    measured = spectrum_enc(spectrum)
+    second_enc = spectrum_enc(second_spectrum)
+    around = input_capacitance(measured, detector, second_enc, SECOND_DETECTOR_F)
+    cf = capacitance - (detector + around) / a0
+    cin = around - cf
     if cf <= 0:
         raise VerilogAError(f"charge gain {gain:g} mV/fC and DC gain {values['dc_gain']:g} dB leave no Cf")
-    f1, f2 = poles(a0 * cf / (cf + detector), crossover_mhz * 1e6, values["phase_margin"])
+    if cin <= 0:
+        raise VerilogAError(f"the ENC at {detector * 1e12:g} and {SECOND_DETECTOR_F * 1e12:g} pF puts "
+                            f"{around * 1e15:.1f} fF at IN, no more than Cf of {cf * 1e15:.1f} fF")
+    f1, f2 = poles(a0 * cf / (detector + around), crossover_mhz * 1e6, values["phase_margin"])
 
     # Series noise. The fit is scaled to the ENC of the spectrum it was
     # fitted to, not to the enc row, because the bench's transient peak
     # reads about 1 % below the ideal one on the model and the netlist alike.
     frequencies, density = spectrum
-    total = detector + cf
+    total = detector + around
     white, flicker, exponent = noise_fit(frequencies, density, total)
-    series = density**2 / (2 * np.pi * frequencies * total) ** 2
     try:
         fitted = enc_closed_form(white, flicker, exponent, total, conditions.peaking_s, conditions.shaper_order).total
-        measured = enc_from_spectrum(frequencies, series, total, conditions.peaking_s, conditions.shaper_order)
     except EncError as error:
         raise VerilogAError(f"the noise fit gives no ENC ({error})") from None
     scale = (measured / fitted) ** 2
 
+    # Reset. The zero of the loop with RST high gives R as a small signal
+    # and the starting point, and the residues of the runs then set it.
     (loop_frequencies, low), (high_frequencies, high) = loop_low, loop_high
     if loop_frequencies.shape != high_frequencies.shape or np.any(loop_frequencies != high_frequencies):
         raise VerilogAError("the loop runs with RST low and high are not on the same frequencies")
     zero = reset_zero(loop_frequencies, low, high)
+    zero_r_reset = 1 / (2 * math.pi * zero * cf)
+    charge = conditions.range_fc * 1e-15
+    grounded = detector + cin
+    r_reset = reset_resistance(residues, charge, cf, grounded, a0, f1, f2, zero_r_reset)
+    fitted_residues = {reset_us: model_residue(reset_us * 1e-6, charge, cf, grounded, a0, f1, f2, r_reset) * 1e3
+                       for reset_us in sorted(residues)}
 
     idd = values["supply_current"] * 1e-6 - ibias
     if idd <= 0:
@@ -467,17 +629,23 @@ def parameters(values, crossover_mhz, peaks, hole_peaks, loop_low, loop_high, sp
                             f"{ibias * 1e6:g} uA of IBIAS")
     found = Parameters(
         cf=cf, a0=a0, f1=f1, f2=f2, swing_rise=swing_rise, sharp_rise=sharp_rise, swing_fall=swing_fall,
-        sharp_fall=sharp_fall,
-        out_offset=in_reset - nodes["vref"], white=white * scale, flicker=flicker * scale,
-        flicker_exp=exponent, r_reset=1 / (2 * math.pi * zero * cf), q_pedestal=pedestal_mv * 1e-3 * capacitance,
-        idd=idd, ibias=ibias, vbias=nodes["ibias"])
+        sharp_fall=sharp_fall, out_offset=in_reset - nodes["vref"], cin=cin, white=white * scale,
+        flicker=flicker * scale, flicker_exp=exponent, r_reset=r_reset,
+        q_pedestal=pedestal_mv * 1e-3 * capacitance, idd=idd, ibias=ibias, vbias=nodes["ibias"])
     sources = Sources(values=values, crossover=crossover_mhz, range_rise=range_rise, range_fall=range_fall,
-                      hole_deviation=hole_deviation, fitted_enc=fitted, spectrum_enc=measured, reset_zero=zero, pedestal_mv=pedestal_mv)
+                      hole_deviation=hole_deviation, fitted_enc=fitted, spectrum_enc=measured,
+                      zero_r_reset=zero_r_reset, pedestal_mv=pedestal_mv, second_enc=second_enc,
+                      residues=dict(residues), fitted_residues=fitted_residues)
     return found, sources
 
 
-def read_run(values_path, spectrum_path=None, netlist=None, folder=None):
-    """Parameters from a sign-off run folder, found beside its values.csv."""
+def read_run(values_path, spectrum_path=None, netlist=None, folder=None, second_spectrum_path=None,
+             residues_path=None):
+    """Parameters from a sign-off run folder, found beside its values.csv.
+
+    The spectra and the residues not given are run on the extracted
+    netlist, by default the run's own netlists/csa.spice.
+    """
     values_path = Path(values_path)
     values = read_values(values_path)
     spec = values_path.parent
@@ -487,12 +655,21 @@ def read_run(values_path, spectrum_path=None, netlist=None, folder=None):
     loop_high = read_loop(spec / "loop" / CORNER / "loop_rst_high.txt")
     charge = printed(spec / "charge" / CORNER / "run.log", ["pedestal_mv", "in_reset"], "charge bench log")
     nodes = node_voltages(spec / "noise" / CORNER / "run.log", ["vref", "ibias"])
+
+    netlist = Path(netlist) if netlist else spec.parent / "netlists" / "csa.spice"
+    folder = Path(folder or PROJECT_ROOT / "build" / "csa" / "veriloga")
     if spectrum_path is None:
-        netlist = Path(netlist) if netlist else spec.parent / "netlists" / "csa.spice"
-        spectrum_path = simulate_spectrum(netlist, folder or PROJECT_ROOT / "build" / "csa" / "veriloga")
+        spectrum_path = simulate_spectrum(netlist, folder)
+    if second_spectrum_path is None:
+        second_spectrum_path = simulate_spectrum(netlist, folder / f"detector_{SECOND_DETECTOR_F * 1e12:g}pF",
+                                                 SECOND_DETECTOR_F)
+    if residues_path is None:
+        residues_path = simulate_residues(netlist, folder)
     spectrum = read_spectrum(spectrum_path)
-    return parameters(values, crossover, peaks, hole_peaks, loop_low, loop_high, spectrum,
-                      charge["pedestal_mv"], charge["in_reset"], nodes)
+    second_spectrum = read_spectrum(second_spectrum_path)
+    residues = read_residues(residues_path)
+    return parameters(values, crossover, peaks, hole_peaks, loop_low, loop_high, spectrum, second_spectrum,
+                      residues, charge["pedestal_mv"], charge["in_reset"], nodes)
 
 
 def run_name(run, values_path):
@@ -512,10 +689,15 @@ TEMPLATE = """\
 `include "constants.vams"
 `include "disciplines.vams"
 
+// The model holds at tt only. Every parameter comes from the tt figures and
+// tt runs of one sign-off, and nothing in it follows the process corner,
+// the supply or the temperature.
+//
 // Charge into IN steps OUT by -Q/Cf, so electrons raise it. The loop is
 // referred to the benches' 1 pF on IN, at which its DC gain, crossover and
-// phase margin are those of the run. The noise is a series source at the
-// amplifier's input, referred to the same 1 pF, so the ENC follows Cdet + Cf.
+// phase margin are those of the run. cin stands for the pair's gate and the
+// wiring of IN, and the noise is a series source at the amplifier's input,
+// so the ENC follows Cdet + Cf + cin.
 module csa(IN, OUT, VREF, IBIAS, RST, VDD, VSS);
     inout IN, OUT, VREF, IBIAS, RST, VDD, VSS;
     electrical IN, OUT, VREF, IBIAS, RST, VDD, VSS;
@@ -549,6 +731,9 @@ module csa(IN, OUT, VREF, IBIAS, RST, VDD, VSS);
         I(second, VSS) <+ unit * (V(second, VSS) - V(first, VSS));
         I(second, VSS) <+ ddt(unit / (`M_TWO_PI * f2) * V(second, VSS));
         V(core, VSS)   <+ V(VREF, VSS) + V(second, VSS);
+
+        // Input capacitance
+        I(IN, VSS) <+ ddt(cin * V(IN, VSS));
 
         // Feedback, reset and pedestal
         closed = 0.5 * (1 + tanh((V(RST, VSS) - rst_threshold) / rst_width));
@@ -588,6 +773,12 @@ def number(value):
 
 def model_text(found, sources, run):
     values = sources.values
+    times = {time: time for time in sources.residues}
+
+    # Two figures by RST high time, in time order
+    def pair(figures):
+        return " and ".join(f"{figures[time]:.4g}" for time in sorted(figures))
+
     rows = [
         ("cf",          number(found.cf),          "from (0:inf)",
          f"F, charge_gain {values['charge_gain']:.4g} mV/fC less the loop-gain error"),
@@ -605,13 +796,17 @@ def model_text(found, sources, run):
         ("sharp_fall",  number(found.sharp_fall),  "from [1:inf)",
          f"holes deviate {sources.hole_deviation:.3g} % up to 30 fC"),
         ("out_offset",  number(found.out_offset),  "",              "V, OUT above VREF in reset"),
+        ("cin",         number(found.cin),         "from [0:inf)",
+         f"F, ENC {sources.second_enc:.4g} e- at {SECOND_DETECTOR_F * 1e12:g} pF against "
+         f"{sources.spectrum_enc:.4g} e- at {csa_conditions().detector_f * 1e12:g} pF"),
         ("white",       number(found.white),       "from [0:inf)",
          f"V2/Hz, tt spectrum {sources.spectrum_enc:.4g} e-, enc {values['enc']:.4g} e-"),
         ("flicker",     number(found.flicker),     "from [0:inf)",
          f"V2/Hz at 1 Hz, fit {sources.fitted_enc:.4g} e- before scaling"),
         ("flicker_exp", number(found.flicker_exp), "from (0:2)",    ""),
         ("r_reset",     number(found.r_reset),     "from (0:inf)",
-         f"ohm, reset zero at {sources.reset_zero / 1e3:.4g} kHz"),
+         f"ohm, residues {pair(sources.fitted_residues)} mV after {pair(times)} us "
+         f"against {pair(sources.residues)} mV, {sources.zero_r_reset / 1e6:.4g} Mohm at the reset zero"),
         ("q_pedestal",  number(found.q_pedestal),  "",              f"C, pedestal {sources.pedestal_mv:.4g} mV"),
         ("idd",         number(found.idd),         "from [0:inf)",
          f"A, supply_current {values['supply_current']:.4g} uA less IBIAS"),

@@ -51,7 +51,7 @@ and a non-zero exit.
 | `umbis area` | Holds the outline that the layout writer reports for the sizing to the bounding box of build/csa/csa.gds, to the kit's 0.005 um grid, and prints the drawn area by part (`make area`). `--report` also writes it as a file. |
 | `umbis guard-ring` | Holds the input pair of build/csa/csa.gds to a closed n-tap ring of its own, tied to the pair's body net, read from the layout with KLayout. |
 | `umbis wiring` | Sets the floorplan's wiring estimate of each net beside the parasitic capacitance of an extracted netlist. |
-| `umbis veriloga` | Writes the Verilog-A model blocks/csa/csa.va from the tt figures of a sign-off run (`make veriloga`, which also compiles it with OpenVAF). `make model-compare` runs the compiled model beside the run's extracted netlist at tt. |
+| `umbis veriloga` | Writes the Verilog-A model blocks/csa/csa.va from the tt figures of a sign-off run and four tt runs on its extracted netlist (`make veriloga`, which also compiles it with OpenVAF). `make model-compare` runs the compiled model beside the run's extracted netlist at tt, at the bench conditions and at points the model was not fitted at. |
 | `umbis datasheet` | Writes doc/csa_datasheet.rst and its figures from a sign-off run's values.csv. `--measure` reruns the peaking sweep, noise spectrum and reset sweep on its extracted netlist (`make datasheet`). |
 | `umbis shielding` | Runs the charge bench on the sign-off's extracted netlist and on a copy without the coupling that each MIM's top plate shields, and fails when a gain leaves the charge_gain row. |
 
@@ -534,28 +534,79 @@ A user places the block through the views below, each in blocks/csa/.
 |---|---|---|
 | csa.sym | `umbis symbol`, from the pin table | a [[rebuilt]] entry of signoff/csa.toml, and tests/test_symbol.py, which netlists a schematic that places it with xschem |
 | csa.lef | Magic's `lef write` in `umbis layout` | a [[rebuilt]] entry of signoff/csa.toml |
-| csa.va | `umbis veriloga`, from the tt figures of the sign-off run of c91ea63 | tests/test_veriloga.py, which compiles it with OpenVAF, and `make model-compare`, which `make check` runs after the sign-off |
+| csa.va | `umbis veriloga`, from the tt figures of the sign-off run of 5452653 | tests/test_veriloga.py, which compiles it with OpenVAF, and `make model-compare`, which `make check` runs after the sign-off |
 
 The symbol is a spice_primitive, so xschem writes only the instance line
 and the netlist of the block (build/csa/csa.spice or an extracted one) must
-be included beside it. The Verilog-A model covers charge integration into
-Cf, the output range with a soft limit on either side, two poles fitted to
-the loop's DC gain, crossover and phase margin, the reset, the input-referred
-white and flicker noise and the supply current. `make model-compare` on the
-extracted netlist of c91ea63 at tt gave the figures below.
+be included beside it.
 
-| Figure | Extracted | Model | Difference |
-|---|---|---|---|
-| charge gain | 9.957 mV/fC | 9.957 mV/fC | +0.00 % |
-| ENC, CR-RC2 of 1 us | 293.9 e- | 294.2 e- | +0.10 % |
-| input range | 50 fC | 50 fC | +0.00 % |
-| supply current | 17.59 uA | 17.59 uA | +0.00 % |
+### 7.1 Verilog-A model
 
-The model's parameters are fitted to the same run, so these figures show
-that the model reproduces the run rather than predict it. Its 10 to 90 %
-rise after 10 fC was 54.9 ns against 47.4 ns on the extracted netlist (16 %
-slow) in one run outside the bench, and it leaves out the amplifier's own
-input capacitance.
+The Verilog-A model covers charge integration into Cf, the output range with
+a soft limit on either side, two poles fitted to the loop's DC gain,
+crossover and phase margin, the amplifier's input capacitance, the reset
+with its pedestal, the input-referred white and flicker noise and the supply
+current. The model holds at tt only. Every parameter is taken from the tt
+figures and tt runs of one sign-off, and nothing in the model follows the
+process corner, the supply or the temperature.
+
+Besides the run's own files, `umbis veriloga` runs four benches on the
+extracted netlist at tt. The .noise run of the noise bench with 1 pF and
+with 0.5 pF on IN gives the input capacitance, and the ENC is taken to
+follow Cdet + Cf + Cin. On the run of 5452653 the two spectra give 291.3
+and 178.4 e-, which puts Cf + Cin at 290 fF and Cin at 191 fF (the pair's
+gate and the wiring of IN). The charge bench with its second reset cut to
+0.5 and 1.5 us gives the reset decay. The reset resistance is set so that
+the model's own state, carried through the reset with its loop, leaves the
+residues of those two runs (36.32 and 0.626 mV). It comes to 2.74 Mohm,
+6 % below the 2.90 Mohm of the zero of the loop with RST high. The model of
+c91ea63 took the resistance of the zero and left 6.27 mV after 1 us of RST
+high against 4.80 mV extracted (31 % high), because its two-pole loop
+followed the start of the reset 25 to 40 ns later than the extracted
+circuit.
+
+The extracted ENC is not exactly proportional to Cdet + Cf + Cin. In the
+generator's spectrum run on the extracted netlist at 0.25, 0.5, 1, 2 and
+3 pF, the squared noise density at each frequency follows the square of
+Cdet + 0.19 to 0.21 pF plus a term that does not depend on the detector,
+so a straight line through two detectors bends away from the ENC outside
+them. Fitted at 1 and 2 pF in place of 0.5 and 1 pF, the same spectra
+put the ENC at 0.25 pF 7.1 % low.
+
+`make model-compare` runs every bench point on the compiled model and on
+the extracted netlist, and fails when a judged figure differs by more than
+5 %. The first four rows are at the conditions that the model was fitted
+at, and the others move one condition each (the detector, the peaking
+time, the charge of the charge bench or the RST high time of its second
+reset). On the run of 5452653, with the committed model that `umbis
+veriloga --run 5452653` wrote from it, it gave the figures below.
+
+| Figure | Point | Extracted | Model | Difference |
+|---|---|---|---|---|
+| charge gain | fitted | 9.957 mV/fC | 9.957 mV/fC | +0.00 % |
+| ENC, CR-RC2 of 1 us | fitted | 293.9 e- | 294.2 e- | +0.11 % |
+| input range | fitted | 50 fC | 50 fC | +0.00 % |
+| supply current | fitted | 17.59 uA | 17.59 uA | +0.00 % |
+| ENC, 0.25 pF detector | not fitted | 127.0 e- | 123.3 e- | -2.92 % |
+| ENC, 3 pF detector | not fitted | 752.5 e- | 740.5 e- | -1.59 % |
+| charge gain, 0.25 pF detector | not fitted | 10.055 mV/fC | 10.037 mV/fC | -0.17 % |
+| charge gain, 3 pF detector | not fitted | 9.709 mV/fC | 9.751 mV/fC | +0.43 % |
+| ENC, 0.5 us peaking | not fitted | 412.7 e- | 414.6 e- | +0.46 % |
+| ENC, 2 us peaking | not fitted | 209.7 e- | 209.3 e- | -0.17 % |
+| charge gain, 3 fC | not fitted | 9.958 mV/fC | 9.957 mV/fC | -0.00 % |
+| charge gain, 30 fC | not fitted | 9.940 mV/fC | 9.942 mV/fC | +0.02 % |
+| residue after 1 us of RST high | not fitted | 4.801 mV | 4.826 mV | +0.51 % |
+
+No judged figure misses. The comparison also prints, without judging them,
+the hole range (10 fC on both), the nonlinearity (0.056 % extracted against
+0.086 % in the model, from a difference of 0.03 % in the shaper's gain at
+20 fC), the reset pedestal (3.748 mV on both) and the residue after the
+bench's 4 us of RST high (-0.019 mV against 0). The 0.5 and 1 pF ENC and
+the 0.5 and 1.5 us residues are the generator's own fit points and are not
+compared. The model's 10 to 90 % rise after 10 fC was 54.9 ns against
+47.4 ns on the extracted netlist (16 % slow) in one run outside the bench,
+on the model of c91ea63, before the input capacitance was added, and was
+not run again.
 
 ## 8. Layout of the repository
 
