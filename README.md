@@ -670,6 +670,17 @@ sweeps the sizing's 8 device kinds at the five corners and checks all five.
 | CI check, `pytest tests/test_model.py` | 2 | 57 s | 1.3 core-minutes |
 | `make predict` with the tables swept afresh | 8 | 28 s | 1.2 core-minutes |
 
+The model comparison was timed once on commit 70a7d96, pinned to two cores
+with `taskset` and run as `benches/csa/model_compare.py --workers 2` on the
+extracted netlist of the run of 5452653. The comparison of commit 5452653,
+with its four bench runs on each side, was timed the same way. The two
+linearity runs take most of the wall time in both.
+
+| Run | Cores | Wall time | CPU time |
+|---|---|---|---|
+| model comparison, 13 points | 2 | 46 s | 1.3 core-minutes |
+| model comparison of 5452653, 4 points | 2 | 49 s | 1.0 core-minutes |
+
 `make size` was timed three times on commit 73fb050, pinned to six cores
 with `taskset -c 2-7` (the search's five worker processes and the main
 one), each run from blocks/csa/spec.toml to the sizing and its report,
