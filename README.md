@@ -679,7 +679,7 @@ linearity runs take most of the wall time in both.
 | Run | Cores | Wall time | CPU time |
 |---|---|---|---|
 | model comparison, 13 points | 2 | 46 s | 1.3 core-minutes |
-| model comparison of 5452653, 4 points | 2 | 49 s | 1.0 core-minutes |
+| model comparison of 5452653, 4 points | 2 | 49 s | 0.9 core-minutes |
 
 `make size` was timed three times on commit 73fb050, pinned to six cores
 with `taskset -c 2-7` (the search's five worker processes and the main
