@@ -395,9 +395,9 @@ def test_enc_follows_cdet_cf_and_cin(typical, compiled, parameters, tmp_path, su
 
 
 def test_residue_matches_the_state_of_the_model(typical, compiled, parameters, tmp_path, summary):
-    from umbis.blocks.csa.datasheet import reset_deck
+    from umbis.blocks.csa.reset_temperature import reset_deck
 
-    text, conditions = reset_deck(1.0)
+    text, conditions = reset_deck(1.0), CONDITIONS.spice()
     deck = tmp_path / "charge_reset.sp"
     deck.write_text(text)
     figures = run_deck(deck, typical, WRAPPER, tmp_path, osdi=compiled, conditions=conditions)

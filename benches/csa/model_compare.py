@@ -96,7 +96,7 @@ def charge_deck(charge_fc):
 
 def deck_text(point):
     """Deck text and conditions include of one point."""
-    from umbis.blocks.csa.datasheet import DatasheetError, reset_deck
+    from umbis.blocks.csa.reset_temperature import ResetTemperatureError, reset_deck
 
     conditions = csa_conditions()
     if point.detector_pf is not None:
@@ -107,8 +107,8 @@ def deck_text(point):
         return charge_deck(point.charge_fc), conditions.spice()
     if point.reset_us is not None:
         try:
-            return reset_deck(point.reset_us)
-        except DatasheetError as error:
+            return reset_deck(point.reset_us), conditions.spice()
+        except ResetTemperatureError as error:
             raise UmbisError(str(error)) from None
     return (BENCHES / f"{point.bench}.sp").read_text(), conditions.spice()
 

@@ -257,7 +257,7 @@ def simulate_spectrum(netlist, folder, detector_f=None):
 def simulate_residues(netlist, folder):
     """Runs the charge bench on a netlist at tt with its second reset cut to each time of RESET_FIT_US,
     and returns the residues file it wrote."""
-    from umbis.blocks.csa.datasheet import DatasheetError, reset_deck
+    from umbis.blocks.csa.reset_temperature import ResetTemperatureError, reset_deck
 
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -268,11 +268,11 @@ def simulate_residues(netlist, folder):
         run = folder / f"reset_{reset_us:g}us"
         run.mkdir(parents=True, exist_ok=True)
         try:
-            text, conditions = reset_deck(reset_us)
+            text, conditions = reset_deck(reset_us), csa_conditions().spice()
             deck = run / "charge_reset.sp"
             deck.write_text(text)
             figures = run_deck(deck, typical(), netlist, run, conditions=conditions)
-        except (DatasheetError, SpiceError) as error:
+        except (ResetTemperatureError, SpiceError) as error:
             raise VerilogAError(str(error)) from None
         if "residue_mv" not in figures:
             raise VerilogAError(f"the {reset_us:g} us reset run printed no residue_mv; see {run / 'run.log'}")
