@@ -92,6 +92,20 @@ def test_schematic_failed_write_reports_through_a_failed_clean_up(tmp_path, monk
     assert list(tmp_path.iterdir()) == []
 
 
+def test_atomic_write_reports_through_a_failed_clean_up(tmp_path, monkeypatch):
+    from umbis import write_text_atomically
+
+    def read_only(*_, **__):
+        raise OSError(errno.EROFS, "Read-only file system")
+
+    monkeypatch.setattr(Path, "write_text", read_only)
+    monkeypatch.setattr(Path, "unlink", read_only)
+    with pytest.raises(UmbisError, match="Read-only file system"):
+        write_text_atomically(tmp_path / "report.md", "text\n")
+    monkeypatch.undo()
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_layout_out_dir_is_a_file(tmp_path, capsys):
     out = plain_file(tmp_path)
     refused(capsys, "layout", out, "--sizing", CASE, "--out-dir", out)

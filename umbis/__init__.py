@@ -22,5 +22,10 @@ def write_text_atomically(path, text):
         partial.write_text(text)
         partial.replace(path)
     except OSError as error:
-        partial.unlink(missing_ok=True)
+        # On a read-only file system the clean-up fails as well, and its
+        # error must not hide the first one.
+        try:
+            partial.unlink(missing_ok=True)
+        except OSError:
+            pass
         raise UmbisError(f"cannot write {path} ({error.strerror})") from None
