@@ -127,8 +127,9 @@ by its row in signoff/pending.
      - The switch is 0.42 by 0.15 um, and the reset resistance comes from the
        series resistor.
      - The charge bench prints pedestal_mv (1.9 to 5.5 mV after extraction
-       on commit 1b430e2, Section 3, case 15). The comparison with the sizing's predicted
-       pedestal is pending (umbis:sizing).
+       on commit 1b430e2, Section 3, case 15). The sizing search holds the
+       predicted pedestal to 10 mV (blocks/csa/spec.toml, pedestal_mv); the
+       committed sizing's figures stand in blocks/csa/sizing_report.md.
 
 2. Cases from the second review
 ===============================
@@ -156,8 +157,10 @@ is now part of the design.
        charge bench starts its measured reset from 30 fC on Cf.
      - The charge bench prints residue_mv, the shift of the baseline after a
        4 us reset of 30 fC (0.08 mV or less after extraction on commit
-       1b430e2, at every corner and crossing). Holding the
-       residue in the sizing at high R and C is pending (umbis:sizing).
+       1b430e2, at every corner and crossing). The sizing search holds the
+       residue after the RST high time to 1 mV at every corner (residue_mv),
+       with the reset resistor's temperature drift put back (Section 8,
+       case 25).
 
 3. Cases found during the first cut
 ===================================
@@ -306,7 +309,8 @@ the CI check on commit 1b430e2 and the runs named in each row.
      - The top plates of Cf and Cc take metal4 only on a 0.4 um strip along
        the edge where their wire lands (the generator's contact coverage),
        which leaves 1.94 fF on the isolated square (1.72 fF from the
-       terms). Cf is two 9.85 um squares, centred on both extractions.
+       terms). The first cut's Cf was two 9.85 um squares, centred on both
+       extractions. The committed sizing's Cf is two 9.7 um squares.
        `umbis shielding` removes from a copy of the sign-off extraction the
        coupling between each MIM's plates, up to what the technology file's
        terms give for the metal4 inside its outline, and runs the charge
@@ -444,3 +448,60 @@ and from the runs made to repair it.
        and a 10 ns step cap cleared it at two corners of three tried.
      - The runs named in README Section 6.4. It is not a test, because a
        stalled run takes several minutes.
+
+8. Cases from the third review
+==============================
+
+The review re-ran the sign-off of commit 095f5be on a clean clone and
+checked its figures by second methods. The cases below are the faults it
+found. Figures named "reset runs" come from `umbis reset-temperature
+--sweep` on the extracted netlist of the sign-off run of commit 5452653,
+with benches/csa/charge.sp of commit bc05d6b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - ngspice 45 drops the tc1 and tc2 of the xhigh_po body, whose value
+       holds v() and becomes a behavioural source. A 50 um segment reads
+       368.6 kohm at tt and 423.9 kohm at ss at every temperature. The
+       kit's combined library gives the body tc1 = -1.47e-3 - 5e-7 times
+       the sheet resistance (-2.47e-3 at tt, -2.62e-3 at ss, -2.32e-3 at
+       ff), tc2 = 2.7e-6 and tnom = 25 C, so the body is 12.3 % higher at
+       ss, -20 C and 14.8 % lower at ss, 85 C. With it the ss_cold residue
+       after 2 us of RST high rises from 0.68 to 1.34 mV.
+     - The datasheet's shortest reset was optimistic at ss_cold (2 us
+       against 3 us). The benches' 4 us holds (0.0075 mV at worst).
+     - `umbis reset-temperature` copies the extracted netlist with every
+       xhigh_po segment lengthened so that its body carries the factor at
+       the corner's temperature, reruns the charge bench and the RST-high
+       loop bench on both, prints both and fails where the copy misses
+       charge_gain, phase_margin_reset or the sizing's residue bound. The
+       model's reset resistor, and with it the search's residue and
+       RST-high margin, and the datasheet's shortest reset take the
+       lengthened segments. CI runs it after the sign-off.
+     - tests/test_temperature.py holds the coefficients read from the kit,
+       the factor by hand, and at ss_cold a lengthened segment against a
+       plain resistor with the same coefficients (476.12 against 476.16
+       kohm, the unlengthened one 423.86). It also fails if ngspice ever
+       applies the body's coefficients itself. tests/test_reset_temperature.py
+       holds the judgement. The reset runs give phase_margin_reset 50.7 to
+       60.4 deg with the drift, against 52.5 to 59.7 deg without.
+   * - 26
+     - At ff_hot the residue of the reset sweep stayed at 0.38 to 0.42 mV
+       from 1.5 to 4 us, which is no RC decay. Under trapezoidal
+       integration with a 20 ns step cap the baseline after the first reset
+       came out 0.5 mV off the later ones.
+     - The residue measured the solver, not the circuit.
+     - benches/csa/charge.sp integrates with gear. At ff_hot the residue
+       after 1.5 and 4 us is then 0.035 and 0.000 mV, and a 2 ns step cap
+       under trapezoidal integration gives 0.036 and 0.000 mV.
+     - The reset runs, and the datasheet's reset table. The reset pedestal
+       is 6.34 mV with gear and 5.96 mV with the 2 ns cap at ff_hot, so
+       the pedestal carries about 6 % of integration error.
