@@ -497,11 +497,11 @@ with benches/csa/charge.sp of commit bc05d6b.
      - At ff_hot the residue of the reset sweep stayed at 0.38 to 0.42 mV
        from 1.5 to 4 us, which is no RC decay. Under trapezoidal
        integration with a 20 ns step cap the baseline after the first reset
-       came out 0.5 mV off the later ones.
+       came out 0.38 mV below the one after the second, 4 us reset.
      - The residue measured the solver, not the circuit.
      - benches/csa/charge.sp integrates with gear. At ff_hot the residue
        after 1.5 and 4 us is then 0.035 and 0.000 mV, and a 2 ns step cap
        under trapezoidal integration gives 0.036 and 0.000 mV.
-     - The reset runs, and the datasheet's reset table. The reset pedestal
-       is 6.34 mV with gear and 5.96 mV with the 2 ns cap at ff_hot, so
-       the pedestal carries about 6 % of integration error.
+     - The reset runs, and the datasheet's reset table. At ff_hot the reset
+       pedestal is 6.33 to 6.36 mV with gear and 5.94 to 5.97 mV with the
+       2 ns cap, so the pedestal carries about 6 % of integration error.
