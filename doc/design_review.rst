@@ -505,3 +505,20 @@ with benches/csa/charge.sp of commit bc05d6b.
      - The reset runs, and the datasheet's reset table. At ff_hot the reset
        pedestal is 6.33 to 6.36 mV with gear and 5.94 to 5.97 mV with the
        2 ns cap, so the pedestal carries about 6 % of integration error.
+   * - 27
+     - blocks/csa/csa.va scaled its noise with Cdet + Cf and left out the
+       capacitance at IN. Beside the extracted netlist of the sign-off run
+       of commit 5452653 at tt its ENC was 26.4 % low with a 0.25 pF
+       detector and 8.5 % high with 3 pF, and its residue after 1 us of RST
+       high 30.5 % high. model_compare.py compared it only at the points it
+       was fitted on.
+     - The model reproduced its run and did not predict.
+     - The generator fits an input capacitance from noise runs at 1 and
+       0.5 pF (191 fF, an effective value above the 150 fF of the pair's
+       gate and IN's wiring) and a reset resistance from charge runs with
+       the second reset cut to 0.5 and 1.5 us. The model holds at tt only,
+       which its header and the datasheet state.
+     - `make model-compare` judges the unfitted points: detector 0.25 and
+       3 pF, charges of 3 and 30 fC, peaking 0.5 and 2 us and the residue
+       after 1 us. On that run every judged figure is within 5 % (ENC at
+       0.25 pF -2.9 % at worst).
