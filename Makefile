@@ -112,16 +112,18 @@ predict: venv schematic
 # Datasheet
 # ----------------------------------------------------------------------------
 
-# The datasheet of the last sign-off run (make csa), with the peaking sweep,
-# noise spectrum and reset sweep rerun on its extracted netlist. SIGNOFF_RUN
-# names the commit that run was made on. `umbis datasheet` without
-# --measure only re-plots the data committed under doc/figures/.
+# The committed datasheet of the last sign-off run (make csa), with the
+# datasheet's own benches rerun on its extracted netlist. The run is named
+# HEAD when HEAD holds every tracked input that its report.json records;
+# otherwise SIGNOFF_RUN must name the commit it was made on.
 SIGNOFF_VALUES ?= build/signoff/csa/spec/values.csv
-SIGNOFF_RUN    ?= $(shell git rev-parse --short=7 HEAD)
+SIGNOFF_RUN    ?=
+RUN_OPTION     := $(if $(SIGNOFF_RUN),--run $(SIGNOFF_RUN))
 
 .PHONY: datasheet
 datasheet: venv layout
-	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN) --measure --workers $(WORKERS)
+	$(UMBIS) datasheet --values $(SIGNOFF_VALUES) $(RUN_OPTION) --measure --workers $(WORKERS) \
+	    --out doc/csa_datasheet.rst --figures doc/figures
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
@@ -133,7 +135,7 @@ datasheet: venv layout
 .PHONY: veriloga model-compare
 
 veriloga: venv
-	$(UMBIS) veriloga --values $(SIGNOFF_VALUES) --run $(SIGNOFF_RUN) --out blocks/csa/csa.va
+	$(UMBIS) veriloga --values $(SIGNOFF_VALUES) $(RUN_OPTION) --out blocks/csa/csa.va
 	@mkdir -p $(CSA_DIR)
 	openvaf blocks/csa/csa.va -o $(CSA_DIR)/csa.osdi
 

@@ -2,17 +2,26 @@
 # test_datasheet.py : the CSA datasheet and its generator
 # ----------------------------------------------------------------------------
 
+import hashlib
+import json
 import math
+import shutil
 import struct
+import subprocess
 
+import numpy as np
 import pytest
 
 from umbis import PROJECT_ROOT, cli, kit
 from umbis.blocks.csa import datasheet as sheet
+from umbis.blocks.csa import prediction
+from umbis.blocks.csa.devices import load_sizing
 from umbis.blocks.csa.spec import csa_conditions
 
-RUN       = "c91ea63"
-CASE      = PROJECT_ROOT / "tests" / "cases" / "csa_values_c91ea63.csv"
+RUN       = "5452653"
+CASE      = PROJECT_ROOT / "tests" / "fixtures" / "csa_values_5452653.csv"
+REPORT    = PROJECT_ROOT / "tests" / "fixtures" / "signoff_report_5452653.json"
+LEAKY     = PROJECT_ROOT / "tests" / "cases" / "leaky_csa.spice"
 DATASHEET = PROJECT_ROOT / "doc" / "csa_datasheet.rst"
 FIGURES   = PROJECT_ROOT / "doc" / "figures"
 CORNERS   = [corner.name for corner in kit.corners()]
@@ -132,10 +141,130 @@ def test_run_must_be_a_commit_hash(tmp_path, run):
         sheet.run_name(run, tmp_path / "spec" / "values.csv")
 
 
-def test_run_is_read_from_the_report(tmp_path):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "report.json").write_text('{"commit": "c91ea631142f8052c023ab55cecea15c81983633"}')
-    assert sheet.run_name(None, tmp_path / "spec" / "values.csv") == RUN
+def test_run_given_is_taken_without_a_report(tmp_path):
+    assert sheet.run_name("5452653CBD4EB", tmp_path / "spec" / "values.csv") == RUN
+
+
+# ----------------------------------------------------------------------------
+# Run name from the report's inputs
+# ----------------------------------------------------------------------------
+
+def git(folder, *arguments):
+    return subprocess.run(["git", "-C", str(folder), "-c", "user.name=umbis", "-c", "user.email=umbis@localhost",
+                           *arguments], check=True, capture_output=True).stdout
+
+
+def checkout(tmp_path):
+    """A scratch repository holding the tracked inputs of the fixture's run as at its commit, with the
+    report under build/signoff/csa/, and the path of its values.csv."""
+    repository = tmp_path / "repository"
+    repository.mkdir()
+    git(repository, "init", "-q")
+    for path in json.loads(REPORT.read_text())["inputs"]:
+        if subprocess.run(["git", "-C", str(PROJECT_ROOT), "cat-file", "-e", f"{RUN}:{path}"]).returncode:
+            continue
+        target = repository / path
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes(git(PROJECT_ROOT, "cat-file", "blob", f"{RUN}:{path}"))
+    git(repository, "add", "-A")
+    git(repository, "commit", "-q", "-m", "inputs")
+    signoff = repository / "build" / "signoff" / "csa"
+    (signoff / "spec").mkdir(parents=True)
+    shutil.copy(REPORT, signoff / "report.json")
+    return repository, signoff / "spec" / "values.csv"
+
+
+def test_run_is_the_head_that_holds_the_recorded_inputs(tmp_path):
+    repository, values = checkout(tmp_path)
+    head = git(repository, "rev-parse", "HEAD").decode().strip()
+    assert prediction.run_name(None, values, root=repository) == head[:7]
+
+
+def test_fixture_records_every_input_and_no_commit():
+    report = json.loads(REPORT.read_text())
+    assert report["version"] == "1.6c" and "commit" not in report
+    assert "benches/csa/charge.sp" in report["inputs"] and "build/csa/csa.spice" in report["inputs"]
+
+
+@pytest.mark.parametrize("changed, named", [
+    (["benches/csa/supply.sp"], "benches/csa/supply.sp"),
+    (["benches/csa/supply.sp", "benches/csa/charge.sp"], "benches/csa/charge.sp"),
+], ids=["one", "first of two"])
+def test_an_input_that_differs_at_head_is_named(tmp_path, changed, named):
+    repository, values = checkout(tmp_path)
+    for path in changed:
+        with open(repository / path, "a") as stream:
+            stream.write("* edited\n")
+    git(repository, "commit", "-q", "-am", "edit")
+    with pytest.raises(prediction.PredictionError, match=f"^{named} at HEAD .* differs .* --run"):
+        prediction.run_name(None, values, root=repository)
+
+
+def test_an_edit_outside_a_commit_does_not_move_the_run(tmp_path):
+    repository, values = checkout(tmp_path)
+    head = git(repository, "rev-parse", "HEAD").decode().strip()
+    (repository / "benches" / "csa" / "supply.sp").write_text("* not committed\n")
+    assert prediction.run_name(None, values, root=repository) == head[:7]
+
+
+@pytest.mark.parametrize("report, message", [
+    (None, "does not exist, so the run must be given with --run"),
+    ("{", "cannot be read as JSON"),
+    ('{"version": "1.6c", "inputs": {}}', "records no inputs"),
+    ('["inputs"]', "records no inputs"),
+    ('{"inputs": {"benches/csa/charge.sp": "abc"}}', "has no sha256 but 'abc'"),
+    ('{"inputs": {"build/csa/csa.spice": "' + "0" * 64 + '"}}', "records no input that git tracks"),
+], ids=["missing", "garbled", "empty", "list", "digest", "untracked only"])
+def test_a_report_that_cannot_name_the_run_fails(tmp_path, report, message):
+    repository, values = checkout(tmp_path)
+    path = values.parent.parent / "report.json"
+    if report is None:
+        path.unlink()
+    else:
+        path.write_text(report)
+    with pytest.raises(prediction.PredictionError, match=message):
+        prediction.run_name(None, values, root=repository)
+
+
+def test_run_outside_a_repository_fails(tmp_path):
+    signoff = tmp_path / "signoff"
+    (signoff / "spec").mkdir(parents=True)
+    shutil.copy(REPORT, signoff / "report.json")
+    with pytest.raises(prediction.PredictionError, match="git rev-parse HEAD failed"):
+        prediction.run_name(None, signoff / "spec" / "values.csv", root=tmp_path)
+
+
+def test_command_without_run_refuses_a_report_of_other_inputs(tmp_path, capsys):
+    signoff = tmp_path / "signoff"
+    (signoff / "spec").mkdir(parents=True)
+    report = json.loads(REPORT.read_text())
+    report["inputs"]["benches/csa/charge.sp"] = hashlib.sha256(b"another deck").hexdigest()
+    (signoff / "report.json").write_text(json.dumps(report))
+    shutil.copy(CASE, signoff / "spec" / "values.csv")
+    out = tmp_path / "doc" / "csa_datasheet.rst"
+    status = cli.main(["datasheet", "--values", str(signoff / "spec" / "values.csv"), "--out", str(out),
+                       "--figures", str(tmp_path / "doc" / "figures")])
+    assert status == 1
+    assert "benches/csa/charge.sp at HEAD" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+# ----------------------------------------------------------------------------
+# Output defaults
+# ----------------------------------------------------------------------------
+
+def test_datasheet_writes_under_build_unless_told():
+    arguments = cli.parser().parse_args(["datasheet"])
+    assert str(arguments.out) == "build/datasheet/csa_datasheet.rst"
+    assert str(arguments.figures) == "build/datasheet/figures"
+    assert arguments.data is None and arguments.commit is None
+
+
+def test_make_datasheet_names_the_committed_paths():
+    makefile = (PROJECT_ROOT / "Makefile").read_text()
+    recipe = makefile.split("\ndatasheet:")[1].split("\n\n")[0]
+    assert "--out doc/csa_datasheet.rst --figures doc/figures" in recipe
+    assert "$(RUN_OPTION)" in recipe and "SIGNOFF_RUN    ?=\n" in makefile
 
 
 # ----------------------------------------------------------------------------
@@ -335,7 +464,7 @@ def test_a_reset_resistor_off_by_two_is_caught():
 def test_data_of_another_run_fails(tmp_path):
     for kind, name in sheet.FILES.items():
         (tmp_path / name).write_text((FIGURES / name).read_text().replace(f"run {RUN}:", "run 1234567:"))
-    with pytest.raises(sheet.DatasheetError, match="measured on run 1234567, not c91ea63"):
+    with pytest.raises(sheet.DatasheetError, match=f"measured on run 1234567, not {RUN}"):
         sheet.read_data("enc", RUN, tmp_path)
 
 
@@ -485,3 +614,303 @@ def test_spectrum_file_too_short_or_missing_fails(tmp_path):
         sheet._spectrum(path)
     with pytest.raises(sheet.DatasheetError, match="wrote no"):
         sheet._spectrum(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Input, baseline, recovery and power-up
+# ----------------------------------------------------------------------------
+
+def points(kind, **changes):
+    """The committed points of a kind, each column given in changes mapped through its function."""
+    found = [dict(point) for point in committed(kind)]
+    for point in found:
+        for column, change in changes.items():
+            point[column] = change(point)
+    return found
+
+
+def test_committed_datasheet_has_the_front_end_section():
+    text = DATASHEET.read_text().split("7. Input, baseline, recovery and power-up")[1]
+    for title in ("7.1 Feedback capacitance", "7.2 Input capacitance and leakage", "7.3 Baseline and reset pedestal",
+                  "7.4 Recovery after a large charge", "7.5 Power-up"):
+        assert title in text
+    assert f"commit {RUN}" in text
+
+
+def test_feedback_capacitance_against_the_mim_terms(summary):
+    corner, measured, hand, difference = sheet.feedback_check(committed("input"), CORNERS)
+    summary.append(f"datasheet: Cf measured {measured:.2f} fF against {hand:.2f} fF from the MIM terms and "
+                   f"wiring at {corner} ({difference:+.2%}), the furthest corner")
+    assert abs(difference) < 0.05
+
+
+@pytest.mark.parametrize("scale, fails", [(1.051, True), (1.049, False), (0.949, True), (0.951, False)])
+def test_feedback_capacitance_just_past_its_tolerance_fails(scale, fails):
+    found = points("input", c_feedback_ff=lambda point: (point["mim_ff"] + point["coupling_ff"]) * scale)
+    if fails:
+        with pytest.raises(sheet.DatasheetError, match="across Cf"):
+            sheet.feedback_check(found, CORNERS)
+    else:
+        sheet.feedback_check(found, CORNERS)
+
+
+def test_a_mim_capacitance_off_by_two_is_caught():
+    with pytest.raises(sheet.DatasheetError, match="across Cf"):
+        sheet.feedback_check(points("input", mim_ff=lambda point: point["mim_ff"] * 2), CORNERS)
+
+
+def test_input_capacitance_against_the_gate_and_wiring(summary):
+    corner, measured, hand, difference = sheet.input_check(committed("input"), CORNERS)
+    summary.append(f"datasheet: input capacitance {measured:.1f} fF at {corner} against {hand:.1f} fF of pair gate "
+                   f"and IN wiring ({difference:+.1%})")
+    assert corner == "tt" and abs(difference) < 0.25
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_an_input_capacitance_off_by_two_is_caught(scale):
+    with pytest.raises(sheet.DatasheetError, match="fF at IN"):
+        sheet.input_check(points("input", c_in_ff=lambda point: point["c_in_ff"] * scale), CORNERS)
+
+
+def test_leakage_against_the_drift_of_out(summary):
+    corner, leakage, drift, difference = sheet.leakage_check(committed("input"), committed("powerup"), CORNERS)
+    summary.append(f"datasheet: leakage at IN {leakage:.4g} pA at {corner} against {drift:.4g} pA from the drift "
+                   f"of OUT ({difference:+.1%})")
+    assert corner in ("ss_hot", "ff_hot") and abs(difference) < 0.25
+
+
+def test_a_drift_of_the_wrong_sign_is_caught():
+    with pytest.raises(sheet.DatasheetError, match="from the drift of OUT"):
+        sheet.leakage_check(committed("input"), points("powerup", drift_mv_ms=lambda point: -point["drift_mv_ms"]),
+                            CORNERS)
+
+
+@pytest.mark.parametrize("leaks, corner", [((0.3, 0.1), "tt"), ((0.1, 0.3), "ss_cold")])
+def test_leakage_is_checked_where_it_is_largest(leaks, corner):
+    inputs = points("input", leak_low_pa=lambda point: 0.001, c_feedback_ff=lambda point: 100.0)
+    powerups = points("powerup", drift_mv_ms=lambda point: 0.01)
+    for name, leak in zip(("tt", "ss_cold"), leaks):
+        next(point for point in inputs if point["corner"] == name)["leak_low_pa"] = leak
+        next(point for point in powerups if point["corner"] == name)["drift_mv_ms"] = leak * 10
+    assert sheet.leakage_check(inputs, powerups, CORNERS)[0] == corner
+
+
+def test_pedestal_against_the_charge_bench(summary):
+    corner, measured, hand, difference = sheet.pedestal_check(committed("powerup"), CORNERS)
+    summary.append(f"datasheet: pedestal {measured:.3f} mV against {hand:.3f} mV of the charge bench at {corner} "
+                   f"({difference:+.2%}), the furthest corner")
+    assert abs(difference) < 0.1
+
+
+@pytest.mark.parametrize("scale, fails", [(1.101, True), (1.099, False), (-1.0, True)],
+                         ids=["just past", "just inside", "swapped sign"])
+def test_a_pedestal_off_the_charge_bench_fails(scale, fails):
+    found = points("powerup", pedestal_mv=lambda point: point["charge_pedestal_mv"] * scale)
+    if fails:
+        with pytest.raises(sheet.DatasheetError, match="charge bench"):
+            sheet.pedestal_check(found, CORNERS)
+    else:
+        sheet.pedestal_check(found, CORNERS)
+
+
+def test_baseline_against_offset_and_pedestal(summary):
+    corner, measured, hand, difference = sheet.baseline_check(committed("powerup"), CORNERS)
+    summary.append(f"datasheet: baseline {measured:.3f} mV above VREF against {hand:.3f} mV from offset and "
+                   f"pedestal at {corner} ({difference:+.2%}), the furthest corner")
+    assert abs(difference) < 0.05
+
+
+def test_a_baseline_without_its_pedestal_is_caught():
+    with pytest.raises(sheet.DatasheetError, match="input offset and pedestal"):
+        sheet.baseline_check(points("powerup", baseline_mv=lambda point: point["supply_offset_mv"]), CORNERS)
+
+
+def test_charge_balance_of_the_large_charge(summary):
+    where, measured, hand, difference = sheet.balance_check(committed("recovery"), committed("input"), CORNERS, 1000.0)
+    summary.append(f"datasheet: IN step {measured:.1f} mV against {hand:.1f} mV from the charge shared at {where} "
+                   f"({difference:+.1%}), the furthest run")
+    assert abs(difference) < 0.15
+
+
+def test_a_detector_off_by_two_is_caught():
+    with pytest.raises(sheet.DatasheetError, match="charge shared"):
+        sheet.balance_check(committed("recovery"), committed("input"), CORNERS, 2000.0)
+
+
+def test_a_charge_of_the_wrong_sign_is_caught():
+    found = points("recovery", charge_fc=lambda point: -point["charge_fc"])
+    with pytest.raises(sheet.DatasheetError, match="has a charge of"):
+        sheet.balance_check(found, committed("input"), CORNERS, 1000.0)
+
+
+@pytest.mark.parametrize("pairs", [[("a", 1.0, 1.0), ("b", 1.1, 1.0)], [("b", 1.1, 1.0), ("a", 1.0, 1.0)]])
+def test_the_furthest_pair_is_taken(pairs):
+    assert sheet._worst(pairs, 0.2, "{0}")[0] == "b"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found[1:], "misses tt"),
+    (lambda found: found + found[:1], "gives tt twice"),
+    (lambda found: [dict(found[0], corner="ss_warm")] + found[1:], "names no corner"),
+], ids=["missing", "twice", "unknown"])
+def test_front_end_data_must_hold_each_corner_once(change, message):
+    found = committed("input")
+    with pytest.raises(sheet.DatasheetError, match=message):
+        sheet.by_corner(change(found), CORNERS, "input")
+
+
+def test_recovery_data_must_hold_both_polarities():
+    found = [point for point in committed("recovery") if point["polarity"] != "holes" or point["corner"] != "ff_hot"]
+    with pytest.raises(sheet.DatasheetError, match="misses \\('ff_hot', 'holes'\\)"):
+        sheet.by_corner(found, CORNERS, "recovery", "polarity")
+
+
+def test_recovery_data_keeps_an_unsettled_run():
+    found = sheet.by_corner(committed("recovery"), CORNERS, "recovery", "polarity")
+    assert all(point["settle_us"] is None or point["settle_us"] >= 0 for point in found.values())
+
+
+@pytest.mark.parametrize("kind, change, message", [
+    ("recovery", lambda line: line.replace(",none,none,", ",none,none,").rsplit(",", 1)[0] + ",none",
+     "residue_mv is not a number: 'none'"),
+    ("recovery", lambda line: line.replace("electrons,300,", "electrons,lots,"), "charge_fc is not a number"),
+    ("input", lambda line: line + ",1", "11 fields, not 10"),
+    ("powerup", lambda line: line.replace(",10,14,", ",10,nan,"), "release_us is nan"),
+], ids=["none outside the settle columns", "word", "long", "nan"])
+def test_garbled_front_end_data_fails(tmp_path, kind, change, message):
+    lines = (FIGURES / sheet.FILES[kind]).read_text().splitlines()
+    lines[2] = change(lines[2])
+    (tmp_path / sheet.FILES[kind]).write_text("\n".join(lines) + "\n")
+    with pytest.raises(sheet.DatasheetError, match=message):
+        sheet.read_data(kind, RUN, tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["input", "powerup", "recovery"])
+def test_missing_front_end_data_fails(tmp_path, kind):
+    with pytest.raises(sheet.DatasheetError, match="does not exist"):
+        sheet.read_data(kind, RUN, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Waveforms and settling
+# ----------------------------------------------------------------------------
+
+def test_settle_time_of_a_decay():
+    times = np.linspace(0, 10e-6, 10001)
+    values = 0.1 * np.exp(-times / 1e-6)
+    settled = sheet.settle_time(times, values, 0.0, 0.0, times[-1], 1e-3)
+    assert settled == pytest.approx(1e-6 * math.log(100), abs=2e-9)
+
+
+def test_settle_time_inside_from_the_start_and_never():
+    times = np.linspace(0, 1e-6, 101)
+    assert sheet.settle_time(times, np.zeros(101), 0.0, 0.0, 1e-6, 1e-3) == 0.0
+    assert sheet.settle_time(times, np.full(101, 0.01), 0.0, 0.0, 1e-6, 1e-3) is None
+    with pytest.raises(sheet.DatasheetError, match="has no points"):
+        sheet.settle_time(times, np.zeros(101), 0.0, 2e-6, 3e-6, 1e-3)
+
+
+def waveform_file(tmp_path, lines):
+    path = tmp_path / "recovery.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waveform_reads_time_out_and_in(tmp_path):
+    path = waveform_file(tmp_path, [f"{index * 1e-9:e} 0.27 0.27" for index in range(200)])
+    times, out, signal = sheet.waveform(path)
+    assert len(times) == 200 and out[0] == 0.27 and signal[-1] == 0.27
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([f"{index * 1e-9:e} 0.27 0.27" for index in range(150)] + ["1e-6 0.27"], "is not a time, OUT and IN"),
+    ([f"{index * 1e-9:e} 0.27 abc" for index in range(150)], "cannot read"),
+    ([f"{index * 1e-9:e} 0.27 0.27" for index in range(50)], "holds 50 points"),
+    ([f"{(index % 120) * 1e-9:e} 0.27 0.27" for index in range(150)], "the times do not rise"),
+], ids=["short line", "word", "short file", "times"])
+def test_garbled_waveform_fails(tmp_path, lines, message):
+    with pytest.raises(sheet.DatasheetError, match=message):
+        sheet.waveform(waveform_file(tmp_path, lines))
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(sheet.DatasheetError, match="the run wrote no"):
+        sheet.waveform(tmp_path / "recovery.txt")
+
+
+# ----------------------------------------------------------------------------
+# Front-end decks and runs
+# ----------------------------------------------------------------------------
+
+def test_netlist_readers_find_the_gate_and_the_wiring_on_in():
+    assert sheet.gate_devices(LEAKY) == [("x1", "sky130_fd_pr__pfet_01v8_lvt")]
+    wiring, coupling = sheet.in_wiring(LEAKY)
+    assert wiring == pytest.approx(150.0) and coupling == pytest.approx(100.0)
+
+
+def test_netlist_without_a_gate_on_in_fails(tmp_path):
+    netlist = tmp_path / "csa.spice"
+    netlist.write_text(LEAKY.read_text().replace("X1 VDD IN VDD", "X1 VDD VDD VDD"))
+    with pytest.raises(sheet.DatasheetError, match="no transistor whose gate is IN"):
+        sheet.gate_devices(netlist)
+
+
+def test_netlist_with_a_garbled_capacitor_fails(tmp_path):
+    netlist = tmp_path / "csa.spice"
+    netlist.write_text(LEAKY.read_text().replace("Cw1 IN VSS 1.5e-13", "Cw1 IN VSS 150f"))
+    with pytest.raises(sheet.DatasheetError, match="'150f' is not a number"):
+        sheet.in_wiring(netlist)
+
+
+def test_recovery_deck_of_each_polarity():
+    bench = (sheet.BENCHES / "recovery.sp").read_text().splitlines()
+    for polarity, sign in (("electrons", "1"), ("holes", "-1")):
+        deck, conditions = sheet.recovery_deck(polarity)
+        extra = [line for line in deck.splitlines() if line not in bench]
+        assert extra == ([] if sign == "1" else [".param q_sign    = -1"])
+        assert ".param q_large   = {10*q_range}" in deck and conditions == csa_conditions().spice()
+    with pytest.raises(sheet.DatasheetError, match="no recovery run"):
+        sheet.recovery_deck("positrons")
+
+
+def test_input_deck_prints_the_gate_capacitance():
+    deck, _ = sheet.input_deck(LEAKY)
+    assert "let gate_ff = gate_ff + @m.xdut.x1.msky130_fd_pr__pfet_01v8_lvt[cgg]*1e15" in deck
+    assert deck.index("print gate_ff") > deck.index("let leak_low_pa")
+
+
+def test_front_end_runs_on_an_ideal_integrator(tmp_path, summary):
+    typical_corner = [corner for corner in kit.corners() if corner.name == "tt"]
+    signoff = tmp_path / "signoff"
+    for bench, line in (("charge", "pedestal_mv = 1.0"), ("supply", "vin_offset_mv = 0.0")):
+        (signoff / "spec" / bench / "tt").mkdir(parents=True)
+        (signoff / "spec" / bench / "tt" / "run.log").write_text(line + "\n")
+    jobs = sheet.front_end_jobs(LEAKY, typical_corner, tmp_path / "runs")
+    results = [sheet._run(job) for job in jobs]
+    files = sheet.front_end_files(signoff, "1234567", tmp_path / "data", typical_corner, jobs, results,
+                                  load_sizing(sheet.SIZING), LEAKY)
+    sheet._commit(files)
+    inputs, = sheet.read_data("input", "1234567", tmp_path / "data")
+    powerup, = sheet.read_data("powerup", "1234567", tmp_path / "data")
+    electrons, holes = sheet.read_data("recovery", "1234567", tmp_path / "data")
+    summary.append(f"datasheet benches on an ideal integrator: Cin {inputs['c_in_ff']:.2f} fF, Cf "
+                   f"{inputs['c_feedback_ff']:.2f} fF, leakage {inputs['leak_low_pa']:.4f} pA, drift "
+                   f"{powerup['drift_mv_ms']:.3f} mV/ms, cleared after {electrons['clear_us']:.3f} us")
+
+    # 150 fF of wiring and the gate on IN, 100 fF across Cf, 0.27 V over 1 Tohm
+    assert inputs["c_in_ff"] == pytest.approx(150 + inputs["gate_ff"], rel=0.01)
+    assert inputs["c_feedback_ff"] == pytest.approx(100, rel=0.01)
+    assert inputs["leak_low_pa"] == pytest.approx(0.27, rel=0.01)
+    assert inputs["leak_high_pa"] == pytest.approx(0.27, rel=0.01)
+
+    # The leak raises OUT at 0.27 pA / 100 fF
+    assert powerup["drift_mv_ms"] == pytest.approx(2.7, rel=0.02)
+    assert (powerup["ramp_us"], powerup["release_us"]) == (10, 14)
+
+    # OUT steps by Q / Cf either way and clears with R Cf = 0.1 us from 3 V to 1 mV
+    assert (electrons["polarity"], holes["polarity"]) == ("electrons", "holes")
+    assert electrons["out_step_mv"] == pytest.approx(3000, rel=0.01)
+    assert holes["out_step_mv"] == pytest.approx(-3000, rel=0.01)
+    for run in (electrons, holes):
+        assert run["clear_us"] == pytest.approx(0.1 * math.log(3000), rel=0.05)
+        assert abs(run["residue_mv"]) < 0.01

@@ -306,3 +306,13 @@ def test_only_the_csas_own_spec_has_a_first_cut(tmp_path):
     copy.write_text(SPEC.read_text())
     assert not own_spec(load_spec(copy))
     assert shown(SPEC) == "blocks/csa/spec.toml" and shown(copy) == str(copy)
+
+
+def test_size_writes_under_build_unless_told():
+    from umbis.cli import parser
+
+    arguments = parser().parse_args(["size"])
+    assert str(arguments.out) == "build/size/sizing.json"
+    assert str(arguments.report) == "build/size/sizing_report.md"
+    recipe = (PROJECT_ROOT / "Makefile").read_text().split("\nsize: venv\n")[1].split("\n\n")[0]
+    assert "--out $(SIZING) --report blocks/csa/sizing_report.md" in recipe

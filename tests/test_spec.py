@@ -177,7 +177,7 @@ def test_benches_drive_vref_from_the_conditions():
     benches = PROJECT_ROOT / "benches" / "csa"
     sources = {path.name: path.read_text() for path in [*sorted(benches.glob("*.sp")), benches / "loop.py"]}
     found = {name: re.findall(r"^VREF\s+vref\s+0\s+(\S+)", text, flags=re.M) for name, text in sources.items()}
-    assert len(found) == 7
+    assert len(found) == 10
     assert all(values in (["{v_ref}"], ["{{v_ref}}"]) for values in found.values()), found
     include = (benches / "conditions.spice").read_text()
     assert re.findall(r"^\.param v_ref\s*=\s*(\S+)$", include, flags=re.M) == [f"{load_spec().vref_v:g}"]

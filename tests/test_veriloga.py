@@ -55,6 +55,26 @@ def generate(values, out, *extra):
 # Generator
 # ----------------------------------------------------------------------------
 
+def test_model_is_written_under_build_unless_told():
+    from umbis.cli import parser
+
+    arguments = parser().parse_args(["veriloga"])
+    assert str(arguments.out) == "build/csa/csa.va" and arguments.commit is None
+    recipe = (PROJECT_ROOT / "Makefile").read_text().split("\nveriloga: venv\n")[1].split("\n\n")[0]
+    assert "$(RUN_OPTION) --out blocks/csa/csa.va" in recipe
+
+
+def test_run_not_given_is_refused_before_the_model_is_built(tmp_path, capsys):
+    values = run_folder(tmp_path)
+    report = (PROJECT_ROOT / "tests" / "fixtures" / "signoff_report_5452653.json").read_text()
+    (values.parent.parent / "report.json").write_text(report.replace('"benches/csa/charge.sp": "3adc',
+                                                                     '"benches/csa/charge.sp": "0adc'))
+    out = tmp_path / "csa.va"
+    assert generate(values, out) == 1
+    assert "benches/csa/charge.sp at HEAD" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_generator_writes_the_committed_model(tmp_path):
     out = tmp_path / "csa.va"
     assert generate(run_folder(tmp_path), out, "--run", RUN) == 0

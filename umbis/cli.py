@@ -10,8 +10,10 @@ from pathlib import Path
 
 from umbis import UmbisError, write_text_atomically
 
-SIZING = Path("blocks/csa/sizing.json")
-BUILD  = Path("build/csa")
+SIZING    = Path("blocks/csa/sizing.json")
+BUILD     = Path("build/csa")
+DATASHEET = Path("build/datasheet")
+SIZE      = Path("build/size")
 
 
 # ----------------------------------------------------------------------------
@@ -493,6 +495,8 @@ def datasheet(arguments):
     from umbis.blocks.csa import datasheet as sheet
 
     run = sheet.run_name(arguments.commit, arguments.values)
+    if arguments.data is None:
+        arguments.data = arguments.figures
     check_output_file(arguments.out, "--out")
     check_output_folder(arguments.figures, "--figures")
     sheet.read_run(arguments.values)
@@ -511,8 +515,8 @@ def veriloga(arguments):
     from umbis.blocks.csa import veriloga as method
 
     check_output_file(arguments.out, "--out")
-    found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist)
     run = method.run_name(arguments.commit, arguments.values)
+    found, sources = method.read_run(arguments.values, arguments.spectrum, arguments.netlist)
     write_text_atomically(arguments.out, method.model_text(found, sources, run))
     print(f"umbis veriloga: Cf {found.cf * 1e15:.2f} fF, poles {found.f1 / 1e3:.1f} kHz and "
           f"{found.f2 / 1e6:.2f} MHz, knees {found.swing_rise:.3f} and {found.swing_fall:.3f} V, "
@@ -627,9 +631,10 @@ def parser():
     command = commands.add_parser("size", help="search the CSA sizing of least layout area that meets the spec")
     command.add_argument("--spec", type=Path, default=Path("blocks/csa/spec.toml"),
                          help="specification (default blocks/csa/spec.toml)")
-    command.add_argument("--out", type=Path, required=True, help="sizing file to write")
-    command.add_argument("--report", type=Path, default=Path("blocks/csa/sizing_report.md"),
-                         help="report to write (default blocks/csa/sizing_report.md)")
+    command.add_argument("--out", type=Path, default=SIZE / "sizing.json",
+                         help=f"sizing file to write (default {SIZE / 'sizing.json'}; make size writes {SIZING})")
+    command.add_argument("--report", type=Path, default=SIZE / "sizing_report.md",
+                         help=f"report to write (default {SIZE / 'sizing_report.md'})")
     command.add_argument("--workers", type=int, default=None, help="processes (default: cores, at most 5)")
     command.add_argument("--pool", type=int, default=None, help="random points drawn (default search.POOL)")
     command.add_argument("--starts", type=int, default=None, help="climbs (default search.STARTS)")
@@ -649,12 +654,16 @@ def parser():
     command.add_argument("--values", type=Path, default=Path("build/signoff/csa/spec/values.csv"),
                          help="the run's values.csv (default build/signoff/csa/spec/values.csv)")
     command.add_argument("--run", dest="commit", default=None,
-                         help="commit of the run (default: from its report.json)")
+                         help="commit of the run (default: HEAD, where it holds every tracked input that the "
+                              "run's report.json records)")
     command.add_argument("--gds", type=Path, default=BUILD / "csa.gds", help="the layout the run signed off")
-    command.add_argument("--out", type=Path, default=Path("doc/csa_datasheet.rst"), help="datasheet to write")
-    command.add_argument("--figures", type=Path, default=Path("doc/figures"), help="folder for the pictures")
-    command.add_argument("--data", type=Path, default=Path("doc/figures"),
-                         help="folder of the measured data files (default doc/figures)")
+    command.add_argument("--out", type=Path, default=DATASHEET / "csa_datasheet.rst",
+                         help=f"datasheet to write (default {DATASHEET / 'csa_datasheet.rst'}; "
+                              "make datasheet writes doc/csa_datasheet.rst)")
+    command.add_argument("--figures", type=Path, default=DATASHEET / "figures",
+                         help=f"folder for the pictures (default {DATASHEET / 'figures'})")
+    command.add_argument("--data", type=Path, default=None,
+                         help="folder of the measured data files (default: the --figures folder)")
     command.add_argument("--measure", action="store_true",
                          help="rerun the peaking sweep, noise spectrum and reset sweep on the run's extracted netlist")
     command.add_argument("--netlist", type=Path, default=None,
@@ -666,14 +675,16 @@ def parser():
     command.add_argument("--values", type=Path, default=Path("build/signoff/csa/spec/values.csv"),
                          help="the run's values.csv, with its bench folders beside it "
                               "(default build/signoff/csa/spec/values.csv)")
-    command.add_argument("--run", dest="commit", default=None, help="commit of the run (default: from its report.json)")
+    command.add_argument("--run", dest="commit", default=None,
+                         help="commit of the run (default: HEAD, where it holds every tracked input that the "
+                              "run's report.json records)")
     command.add_argument("--spectrum", type=Path, default=None,
                          help="tt noise spectrum of the extracted netlist (default: run the noise bench's "
                               ".noise on the run's netlists/csa.spice)")
     command.add_argument("--netlist", type=Path, default=None,
                          help="extracted netlist for the spectrum (default: the run's netlists/csa.spice)")
-    command.add_argument("--out", type=Path, default=Path("blocks/csa/csa.va"),
-                         help="model to write (default blocks/csa/csa.va)")
+    command.add_argument("--out", type=Path, default=BUILD / "csa.va",
+                         help=f"model to write (default {BUILD / 'csa.va'}; make veriloga writes blocks/csa/csa.va)")
     command.set_defaults(run=veriloga)
 
     return root

@@ -313,8 +313,11 @@ def read_data(kind, run, folder=DATA):
             raise DatasheetError(f"{path}, line {line_number}: {len(line)} fields, not {len(COLUMNS[kind])}")
         row = {}
         for column, cell in zip(COLUMNS[kind], line):
-            if column == "corner":
+            if column in WORDS:
                 row[column] = cell
+                continue
+            if column in UNSET and cell == "none":
+                row[column] = None
                 continue
             try:
                 row[column] = float(cell)
@@ -523,9 +526,10 @@ def measure(run_folder, run, netlist=None, folder=RUNS, data=DATA, workers=2):
     reset_jobs = [(reset_deck(reset), corner, netlist, folder / "reset" / f"{corner.name}_{reset:g}us")
                   for corner, reset in resets]
     spectrum_job = (spectrum_deck(), typical, netlist, folder / "spectrum")
+    front_jobs = front_end_jobs(netlist, corners.values(), folder)
     try:
         with ThreadPoolExecutor(max(1, workers)) as pool:
-            results = list(pool.map(_run, sweep_jobs + reset_jobs + [spectrum_job]))
+            results = list(pool.map(_run, sweep_jobs + reset_jobs + [spectrum_job] + front_jobs))
     except UmbisError as error:
         raise DatasheetError(f"a datasheet run failed: {error}") from None
 
@@ -572,6 +576,8 @@ def measure(run_folder, run, netlist=None, folder=RUNS, data=DATA, workers=2):
         write_data(Path(data) / FILES["passives"], run, "reset resistor from an operating point of its segments "
                    "and Cf from the kit's MIM terms, of blocks/csa/sizing.json", COLUMNS["passives"], passives),
     ]
+    files += front_end_files(run_folder, run, data, corners.values(), front_jobs, results[-len(front_jobs):],
+                             sizing, netlist)
     _commit(files)
     return [path for path, _ in files]
 
@@ -1062,7 +1068,7 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
         "the CR-RC2 shaper of 1 us peaking, rerun on the extracted netlist of the run. OUT carries",
         f"{number(flat['out_nv_rthz'])} nV/rtHz at {flat['frequency_hz'] / 1e3:g} kHz. At",
         f"{point['frequency_hz'] / 1e3:g} kHz the shaper output is {ratio:.4f} of OUT, and the shaper's gain",
-        f"|H| is {gain:.4f} there. The shaper output spectrum integrates to {total:.1f} uV rms from",
+        f"``|H|`` is {gain:.4f} there. The shaper output spectrum integrates to {total:.1f} uV rms from",
         f"100 Hz to 100 MHz, against the {number(unit['noise_uv'])} uV rms that the noise run printed.")
     lines += figure("spectrum", "80%", f"Figure 4. Noise densities at {TYPICAL}, extracted netlist of commit",
                     f"{run}.")
@@ -1097,6 +1103,8 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
         f"{_off(height['peak_uv_per_e'], expected_peak)} of it (the furthest at {height['peaking_us']:g} us).")
     lines += figure("enc", "80%", f"Figure 5. ENC against CR-RC2 peaking time at {TYPICAL}, extracted netlist",
                     f"of commit {run}.")
+
+    lines += front_end(data, corner_names, spec, run)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -1162,3 +1170,491 @@ def generate(values_path, run, out, figures, gds=None, data=DATA, crossings=CROS
     ]
     _commit(pictures + [(out, text)])
     return [path for path, _ in pictures] + [out]
+
+
+# ----------------------------------------------------------------------------
+# Input, baseline, recovery and power-up
+# ----------------------------------------------------------------------------
+
+FRONT_FILES = {
+    "input":    "csa_input.csv",
+    "powerup":  "csa_powerup.csv",
+    "recovery": "csa_recovery.csv",
+}
+FRONT_COLUMNS = {
+    "input":    ["corner", "offset_mv", "leak_low_pa", "leak_high_pa", "c_in_ff", "gate_ff", "wiring_ff",
+                 "c_feedback_ff", "mim_ff", "coupling_ff"],
+    "powerup":  ["corner", "ramp_us", "release_us", "ready_us", "settle_us", "baseline_mv", "pedestal_mv",
+                 "drift_mv_ms", "charge_pedestal_mv", "supply_offset_mv"],
+    "recovery": ["corner", "polarity", "charge_fc", "baseline_mv", "out_step_mv", "in_step_mv", "clear_us",
+                 "settle_us", "residue_mv"],
+}
+FILES.update(FRONT_FILES)
+COLUMNS.update(FRONT_COLUMNS)
+
+# Columns read as words, and columns that read "none" where OUT never settled
+WORDS   = ("corner", "polarity")
+UNSET   = ("clear_us", "settle_us")
+
+POLARITIES   = ("electrons", "holes")
+LARGE_CHARGE = 10
+SETTLE_MV    = 1.0
+RESIDUE_US   = 10.0
+
+# Hand checks of the front-end data
+FEEDBACK_TOLERANCE = 0.05
+INPUT_TOLERANCE    = 0.25
+LEAKAGE_TOLERANCE  = 0.25
+PEDESTAL_TOLERANCE = 0.10
+BASELINE_TOLERANCE = 0.05
+BALANCE_TOLERANCE  = 0.15
+
+# Nets on the IN side of Cf whose coupling to IN moves with OUT
+FEEDBACK_NETS = ("OUT", "cf_mid")
+
+
+def gate_devices(netlist):
+    """(instance, model) of every transistor of the extracted netlist whose gate is IN."""
+    found = []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][:1] in "Xx" and words[2] == "IN" and "fet" in words[5]:
+            found.append((words[0].lower(), words[5]))
+    if not found:
+        raise DatasheetError(f"{netlist} has no transistor whose gate is IN")
+    return found
+
+
+def in_wiring(netlist):
+    """The extracted capacitance in fF from IN to nets other than those of the feedback side, and
+    the coupling from IN to OUT."""
+    wiring = coupling = 0.0
+    for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][:1] not in "Cc" or "IN" not in words[1:3]:
+            continue
+        if len(words) != 4:
+            raise DatasheetError(f"{netlist}, line {number}: not a two-terminal capacitor: {line!r}")
+        try:
+            value = float(words[3]) * 1e15
+        except ValueError:
+            raise DatasheetError(f"{netlist}, line {number}: capacitance {words[3]!r} is not a number") from None
+        other = words[2] if words[1] == "IN" else words[1]
+        if other == "OUT":
+            coupling += value
+        if other not in FEEDBACK_NETS:
+            wiring += value
+    return wiring, coupling
+
+
+def input_deck(netlist):
+    """The input bench with the gate capacitance of the transistors on IN printed at the RST-low
+    operating point, and the CSA's bench conditions."""
+    lines = ["let gate_ff = 0"]
+    for instance, model in gate_devices(netlist):
+        lines.append(f"let gate_ff = gate_ff + @m.xdut.{instance}.m{model}[cgg]*1e15")
+    lines.append("print gate_ff")
+    marker = "let leak_low_pa = i(vpin)*1e12\n"
+    text = _replace_once((BENCHES / "input.sp").read_text(), marker, marker + "\n".join(lines) + "\n", "input.sp")
+    return text, csa_conditions().spice()
+
+
+def powerup_deck():
+    return (BENCHES / "powerup.sp").read_text(), csa_conditions().spice()
+
+
+def recovery_deck(polarity):
+    """The recovery bench with electrons or holes, and the CSA's bench conditions."""
+    text = (BENCHES / "recovery.sp").read_text()
+    if polarity not in POLARITIES:
+        raise DatasheetError(f"no recovery run for {polarity!r}")
+    text = _replace_once(text, ".param q_sign    = 1\n",
+                         f".param q_sign    = {1 if polarity == 'electrons' else -1}\n", "recovery.sp")
+    text = _replace_once(text, ".param q_large   = {10*q_range}\n",
+                         f".param q_large   = {{{LARGE_CHARGE}*q_range}}\n", "recovery.sp")
+    return text, csa_conditions().spice()
+
+
+def waveform(path):
+    """Times, OUT and IN from a wrdata file of the recovery or power-up bench."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"the run wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            cells = [float(word) for word in line.split()]
+        except ValueError:
+            raise DatasheetError(f"{path}, line {number}: cannot read {line.strip()!r}") from None
+        if len(cells) != 3 or not all(math.isfinite(cell) for cell in cells):
+            raise DatasheetError(f"{path}, line {number}: {line.strip()!r} is not a time, OUT and IN")
+        rows.append(cells)
+    if len(rows) < 100:
+        raise DatasheetError(f"{path} holds {len(rows)} points of a waveform")
+    found = np.array(rows)
+    if np.any(np.diff(found[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: the times do not rise")
+    return found[:, 0], found[:, 1], found[:, 2]
+
+
+def settle_time(times, values, reference, start, end, band):
+    """Time after start from which values stay within band of reference up to end, None when the
+    last point is outside."""
+    import numpy as np
+
+    inside = (times >= start) & (times <= end)
+    chosen, levels = times[inside], values[inside]
+    if len(chosen) < 2:
+        raise DatasheetError(f"the waveform has no points from {start * 1e6:g} to {end * 1e6:g} us")
+    outside = np.nonzero(np.abs(levels - reference) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(levels) - 1:
+        return None
+    return float(chosen[outside[-1] + 1] - start)
+
+
+def value_at(times, values, time):
+    import numpy as np
+
+    if not times[0] <= time <= times[-1]:
+        raise DatasheetError(f"the waveform ends before {time * 1e6:g} us")
+    return float(np.interp(time, times, values))
+
+
+def signoff_figure(run_folder, bench, corner, name):
+    """A figure that a bench of the sign-off printed at a corner, from its run.log."""
+    from umbis.spice import SpiceError, parse_figures
+
+    log = Path(run_folder) / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise DatasheetError(f"the sign-off run has no {bench} log {log}")
+    try:
+        figures = parse_figures(log.read_text(errors="replace"), str(log))
+    except SpiceError as error:
+        raise DatasheetError(str(error)) from None
+    if name not in figures:
+        raise DatasheetError(f"{log} prints no {name}")
+    return figures[name]
+
+
+def front_end_jobs(netlist, corners, folder):
+    jobs = []
+    for corner in corners:
+        jobs.append((input_deck(netlist), corner, netlist, folder / "input" / corner.name))
+        jobs.append((powerup_deck(), corner, netlist, folder / "powerup" / corner.name))
+        jobs += [(recovery_deck(polarity), corner, netlist, folder / "recovery" / f"{corner.name}_{polarity}")
+                 for polarity in POLARITIES]
+    return jobs
+
+
+def _figures(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"the {where} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def front_end_files(run_folder, run, data, corners, jobs, results, sizing, netlist):
+    """The data files of the input, power-up and recovery runs, checked as they are read back."""
+    from umbis.blocks.csa import model
+
+    band = SETTLE_MV * 1e-3
+    wiring, coupling = in_wiring(netlist)
+    found = {(job[3].parent.name, job[3].name): figures for job, figures in zip(jobs, results)}
+    inputs, powerups, recoveries = [], [], []
+    for corner in corners:
+        name = corner.name
+        where = f"input run at {name}"
+        offset, low, high, c_in, gate, feedback = _figures(
+            found[("input", name)], ("in_offset_mv", "leak_low_pa", "leak_high_pa", "c_in_ff", "gate_ff",
+                                     "c_feedback_ff"), where)
+        mim = model.mim_capacitance(corner, sizing.cf.w, sizing.cf.l) / 2 * 1e15
+        inputs.append((name, f"{offset:.5g}", f"{low:.5g}", f"{high:.5g}", f"{c_in:.5g}", f"{gate:.5g}",
+                       f"{wiring:.5g}", f"{feedback:.5g}", f"{mim:.5g}", f"{coupling:.5g}"))
+
+        figures = found[("powerup", name)]
+        ramp, release, baseline, pedestal, drift = _figures(
+            figures, ("ramp_us", "release_us", "baseline_mv", "pedestal_mv", "drift_mv_ms"), f"power-up run at {name}")
+        times, out, _ = waveform(run_folder_of(jobs, "powerup", name) / "powerup.txt")
+        release_s = release * 1e-6
+        ready = settle_time(times, out, value_at(times, out, release_s - 1e-7), 0.0, release_s, band)
+        settled = settle_time(times, out, value_at(times, out, release_s + RESIDUE_US * 1e-6), 0.0, times[-1], band)
+        if ready is None or settled is None:
+            raise DatasheetError(f"at {name} OUT does not settle after power-up")
+        powerups.append((name, f"{ramp:g}", f"{release:g}", f"{ready * 1e6:.4g}", f"{settled * 1e6:.4g}",
+                         f"{baseline:.5g}", f"{pedestal:.5g}", f"{drift:.5g}",
+                         f"{signoff_figure(run_folder, 'charge', name, 'pedestal_mv'):.5g}",
+                         f"{signoff_figure(run_folder, 'supply', name, 'vin_offset_mv'):.5g}"))
+
+        for polarity in POLARITIES:
+            figures = found[("recovery", f"{name}_{polarity}")]
+            where = f"recovery run of {polarity} at {name}"
+            charge, second, release, base, cleared, baseline, out_step, in_step = _figures(
+                figures, ("charge_fc", "second_us", "release_us", "base", "out_cleared", "baseline_mv",
+                          "out_step_mv", "in_step_mv"), where)
+            times, out, _ = waveform(run_folder_of(jobs, "recovery", f"{name}_{polarity}") / "recovery.txt")
+            clear = settle_time(times, out, cleared, second * 1e-6, release * 1e-6, band)
+            settle = settle_time(times, out, base, release * 1e-6, times[-1], band)
+            residue = (value_at(times, out, (release + RESIDUE_US) * 1e-6) - base) * 1e3
+            text = lambda value: "none" if value is None else f"{value * 1e6:.4g}"
+            recoveries.append((name, polarity, f"{charge:.5g}", f"{baseline:.5g}", f"{out_step:.5g}",
+                               f"{in_step:.5g}", text(clear), text(settle), f"{residue:.4g}"))
+
+    return [
+        write_data(Path(data) / FILES["input"], run, "benches/csa/input.sp with IN and OUT held at IN's level, "
+                   "the gate capacitance of the transistors on IN and the extracted IN wiring, on the extracted "
+                   "netlist, with Cf from the kit's MIM terms", COLUMNS["input"], inputs),
+        write_data(Path(data) / FILES["powerup"], run, "benches/csa/powerup.sp on the extracted netlist, with the "
+                   "sign-off's pedestal_mv of benches/csa/charge.sp and vin_offset_mv of benches/csa/supply.sp",
+                   COLUMNS["powerup"], powerups),
+        write_data(Path(data) / FILES["recovery"], run, f"benches/csa/recovery.sp with {LARGE_CHARGE} times "
+                   "q_range of either sign, on the extracted netlist", COLUMNS["recovery"], recoveries),
+    ]
+
+
+def run_folder_of(jobs, kind, name):
+    return next(job[3] for job in jobs if job[3].parent.name == kind and job[3].name == name) / "run"
+
+
+# ----------------------------------------------------------------------------
+# Front-end data checks
+# ----------------------------------------------------------------------------
+
+def by_corner(points, corner_names, what, key=None):
+    """{corner: point} or {(corner, key): point}, refused where a corner is missing or given twice."""
+    found = {}
+    for point in points:
+        if point["corner"] not in corner_names:
+            raise DatasheetError(f"the {what} data names no corner of signoff/csa.limits.toml: {point['corner']!r}")
+        index = (point["corner"], point[key]) if key else point["corner"]
+        if index in found:
+            raise DatasheetError(f"the {what} data gives {index} twice")
+        found[index] = point
+    wanted = [(corner, value) for corner in corner_names for value in POLARITIES] if key else corner_names
+    missing = [str(index) for index in wanted if index not in found]
+    if missing:
+        raise DatasheetError(f"the {what} data misses {', '.join(missing)}")
+    return found
+
+
+def _worst(pairs, tolerance, message):
+    """The (corner, measured, hand, difference) furthest apart, refused past the tolerance."""
+    worst = max(((corner, measured, hand, measured / hand - 1) for corner, measured, hand in pairs),
+                key=lambda item: abs(item[3]))
+    if abs(worst[3]) > tolerance:
+        raise DatasheetError(message.format(*worst[:3], worst[3]))
+    return worst
+
+
+def feedback_check(inputs, corner_names):
+    """The AC feedback capacitance against Cf from the kit's MIM terms plus the extracted IN to OUT
+    coupling, at every corner."""
+    found = by_corner(inputs, corner_names, "input")
+    return _worst([(corner, found[corner]["c_feedback_ff"], found[corner]["mim_ff"] + found[corner]["coupling_ff"])
+                   for corner in corner_names], FEEDBACK_TOLERANCE,
+                  "at {0} the input run gives {1:.2f} fF across Cf, against {2:.2f} fF from the MIM terms and the "
+                  "IN to OUT wiring, {3:+.1%} apart")
+
+
+def input_check(inputs, corner_names, corner=TYPICAL):
+    """The AC input capacitance against the gate capacitance on IN plus the extracted IN wiring."""
+    point = by_corner(inputs, corner_names, "input")[corner]
+    return _worst([(corner, point["c_in_ff"], point["gate_ff"] + point["wiring_ff"])], INPUT_TOLERANCE,
+                  "at {0} the input run gives {1:.1f} fF at IN, against {2:.1f} fF of gate and wiring, {3:+.1%} apart")
+
+
+def leakage_check(inputs, powerups, corner_names):
+    """The DC leakage at IN with RST low against the drift of OUT after the power-up's release times
+    the feedback capacitance, at the corner of most leakage."""
+    leaks = by_corner(inputs, corner_names, "input")
+    drifts = by_corner(powerups, corner_names, "power-up")
+    corner = max(corner_names, key=lambda name: leaks[name]["leak_low_pa"])
+    drift_pa = drifts[corner]["drift_mv_ms"] * leaks[corner]["c_feedback_ff"] * 1e-3
+    return _worst([(corner, leaks[corner]["leak_low_pa"], drift_pa)], LEAKAGE_TOLERANCE,
+                  "at {0} the leakage at IN is {1:.4g} pA, against {2:.4g} pA from the drift of OUT, {3:+.1%} apart")
+
+
+def pedestal_check(powerups, corner_names):
+    """The power-up run's pedestal against the sign-off's charge bench, at every corner."""
+    found = by_corner(powerups, corner_names, "power-up")
+    return _worst([(corner, found[corner]["pedestal_mv"], found[corner]["charge_pedestal_mv"])
+                   for corner in corner_names], PEDESTAL_TOLERANCE,
+                  "at {0} the power-up run gives a pedestal of {1:.3f} mV, against {2:.3f} mV in the sign-off's "
+                  "charge bench, {3:+.1%} apart")
+
+
+def baseline_check(powerups, corner_names):
+    """The baseline against VREF plus the sign-off's input offset and pedestal, at every corner."""
+    found = by_corner(powerups, corner_names, "power-up")
+    return _worst([(corner, found[corner]["baseline_mv"],
+                    found[corner]["supply_offset_mv"] + found[corner]["charge_pedestal_mv"])
+                   for corner in corner_names], BASELINE_TOLERANCE,
+                  "at {0} OUT rests {1:.3f} mV above VREF, against {2:.3f} mV from the sign-off's input offset "
+                  "and pedestal, {3:+.1%} apart")
+
+
+def balance_check(recoveries, inputs, corner_names, detector_ff):
+    """The step of IN under a large charge against the charge shared between Cf, the detector and
+    the input capacitance, for every run."""
+    runs = by_corner(recoveries, corner_names, "recovery", "polarity")
+    capacitances = by_corner(inputs, corner_names, "input")
+    pairs = []
+    for (corner, polarity), point in runs.items():
+        if (point["charge_fc"] > 0) != (polarity == "electrons") or (point["out_step_mv"] > 0) != (polarity == "electrons"):
+            raise DatasheetError(f"at {corner} the {polarity} run has a charge of {point['charge_fc']:g} fC and "
+                                 f"moves OUT by {point['out_step_mv']:g} mV")
+        feedback, c_in = capacitances[corner]["c_feedback_ff"], capacitances[corner]["c_in_ff"]
+        hand = (feedback * point["out_step_mv"] - point["charge_fc"] * 1e3) / (detector_ff + c_in + feedback)
+        pairs.append((f"{corner}, {polarity}", point["in_step_mv"], hand))
+    return _worst(pairs, BALANCE_TOLERANCE,
+                  "at {0} IN moves {1:.1f} mV under the charge, against {2:.1f} mV from the charge shared over "
+                  "Cf and the capacitance at IN, {3:+.1%} apart")
+
+
+# ----------------------------------------------------------------------------
+# Front-end sections
+# ----------------------------------------------------------------------------
+
+def _time(value):
+    return "not settled" if value is None else number(value)
+
+
+def front_end(data, corner_names, spec, run):
+    """Section 7 of the datasheet: Cf, the input, the baseline, recovery and power-up."""
+    inputs = by_corner(data["input"], corner_names, "input")
+    powerups = by_corner(data["powerup"], corner_names, "power-up")
+    recoveries = by_corner(data["recovery"], corner_names, "recovery", "polarity")
+    feedback = feedback_check(data["input"], corner_names)
+    typical_input = input_check(data["input"], corner_names)
+    leakage = leakage_check(data["input"], data["powerup"], corner_names)
+    pedestal = pedestal_check(data["powerup"], corner_names)
+    baseline = baseline_check(data["powerup"], corner_names)
+    balance = balance_check(data["recovery"], data["input"], corner_names, spec.detector_f * 1e15)
+    charge_fc = abs(data["recovery"][0]["charge_fc"])
+    reset_us = spec.reset_high_s * 1e6
+    first = powerups[corner_names[0]]
+    lines = heading("7. Input, baseline, recovery and power-up", "=")
+    lines += paragraph(
+        f"The figures of this section come from benches that the sign-off does not run (input.sp, powerup.sp",
+        f"and recovery.sp of benches/csa/), run by ``umbis datasheet --measure`` on the extracted netlist of",
+        f"commit {run} at every corner. They hold the benches' conditions of Section 2, with ngspice's gmin",
+        "lowered to 1e-15 S so that the leakage at IN is that of the kit's junction models.")
+
+    lines += heading("7.1 Feedback capacitance", "-")
+    lines += paragraph(
+        "Cf is two MIM squares in series, so its value follows the capacitor corner. The table gives half",
+        "the capacitance of one square from the kit's MIM terms, the extracted coupling from IN to OUT, and",
+        "the capacitance across Cf that the input bench measures (the current into IN at 100 kHz with IN",
+        "moved alone, less the current with IN and OUT moved together).")
+    lines += table(("Corner", "Capacitors", "Cf, MIM terms (fF)", "IN to OUT wiring (fF)", "Measured (fF)"),
+                   [(corner, next(item.cap for item in kit.corners() if item.name == corner),
+                     number(inputs[corner]["mim_ff"]), number(inputs[corner]["coupling_ff"]),
+                     number(inputs[corner]["c_feedback_ff"])) for corner in corner_names])
+    lines += paragraph(
+        f"The measured capacitance comes within {abs(feedback[3]):.1%} of the MIM terms plus the wiring at",
+        f"every corner (the furthest at {feedback[0]}).")
+
+    lines += heading("7.2 Input capacitance and leakage", "-")
+    lines += paragraph(
+        "The input capacitance is the current into IN at 100 kHz with IN and OUT moved together, RST low,",
+        "so that Cf carries none. The leakage is the DC current drawn from IN, with RST low and with RST",
+        "high, while IN and OUT are both held at the level that IN takes in reset (VREF plus the input",
+        "offset), so that the reset path carries none. Both are listed below with the gate capacitance of the input pair at the operating",
+        "point and the extracted wiring from IN to every net but OUT and Cf's middle node.")
+    lines += table(("Corner", "Input capacitance (fF)", "Pair gate (fF)", "IN wiring (fF)", "Leakage, RST low (pA)",
+                    "Leakage, RST high (pA)"),
+                   [(corner, number(inputs[corner]["c_in_ff"]), number(inputs[corner]["gate_ff"]),
+                     number(inputs[corner]["wiring_ff"]), number(inputs[corner]["leak_low_pa"]),
+                     number(inputs[corner]["leak_high_pa"])) for corner in corner_names])
+    lines += paragraph(
+        f"At {typical_input[0]} the pair's gate and the wiring add up to {number(typical_input[2])} fF, and the",
+        f"bench measures {number(typical_input[1])} fF ({typical_input[3]:+.1%}). The pair's tail node,",
+        "which follows IN in part, is the likely cause, and no run separated it. The detector sees the",
+        "input capacitance in parallel with its own.",
+        f"The leakage is largest at {leakage[0]}. There OUT drifts by",
+        f"{number(powerups[leakage[0]]['drift_mv_ms'])} mV/ms after the power-up's release, which across the",
+        f"measured Cf is {number(leakage[2])} pA, against the {number(leakage[1])} pA drawn at DC",
+        f"({leakage[3]:+.1%}). A current drawn from IN raises OUT like electrons, so the time between resets",
+        "must leave room for the drift.")
+
+    lines += heading("7.3 Baseline and reset pedestal", "-")
+    lines += paragraph(
+        "With RST low, OUT rests at its baseline above VREF. The baseline is OUT 10 us after RST falls in",
+        "the power-up run, and the pedestal is the step of OUT from late in the reset to that time, which",
+        "the switch's channel charge and its gate coupling make when RST falls. Both are listed below in mV,",
+        "beside the pedestal that the sign-off's charge bench printed and the input offset of its supply",
+        "bench.")
+    lines += table(("Corner", "Baseline above VREF", "Pedestal", "Pedestal, charge bench", "Input offset"),
+                   [(corner, number(powerups[corner]["baseline_mv"]), number(powerups[corner]["pedestal_mv"]),
+                     number(powerups[corner]["charge_pedestal_mv"]), number(powerups[corner]["supply_offset_mv"]))
+                    for corner in corner_names])
+    lines += paragraph(
+        f"The pedestal comes within {abs(pedestal[3]):.1%} of the charge bench's at every corner, and the",
+        "baseline within",
+        f"{abs(baseline[3]):.1%} of the input offset plus that pedestal (the furthest at {baseline[0]}), as",
+        "it must with IN back at VREF plus the offset. The pedestal has the sign of the signal, so it",
+        "takes up output range.")
+
+    lines += heading("7.4 Recovery after a large charge", "-")
+    lines += paragraph(
+        f"The recovery bench sends {number(charge_fc)} fC ({LARGE_CHARGE} times the charge of the input_range",
+        "row) of electrons or of holes 10 us after a reset, holds it for 6 us, and resets for",
+        f"{reset_us:g} us, as the charge bench does. The table gives the steps of OUT and IN late in the",
+        f"hold, the time from the start of the reset until OUT stays within {SETTLE_MV:g} mV of its level at",
+        f"the end of the reset, the time after RST falls until OUT stays within {SETTLE_MV:g} mV of the",
+        f"baseline before the charge, and the shift of OUT from that baseline {RESIDUE_US:g} us after RST falls.")
+    lines += table(("Corner", "Charge", "OUT step (mV)", "IN step (mV)", "Cleared in reset (us)",
+                    "Settled after RST (us)", "Residue (mV)"),
+                   [(corner, polarity, number(recoveries[(corner, polarity)]["out_step_mv"]),
+                     number(recoveries[(corner, polarity)]["in_step_mv"]),
+                     _time(recoveries[(corner, polarity)]["clear_us"]),
+                     _time(recoveries[(corner, polarity)]["settle_us"]),
+                     number(recoveries[(corner, polarity)]["residue_mv"]))
+                    for corner in corner_names for polarity in POLARITIES])
+    short = {polarity: [corner for corner in corner_names if recoveries[(corner, polarity)]["settle_us"] is None]
+             for polarity in POLARITIES}
+    short = [f"{polarity} at {' and '.join(corners)}" for polarity, corners in short.items() if corners]
+    if short:
+        lines += paragraph(
+            "OUT cannot follow the whole charge, so IN leaves VREF and the loop saturates. The reset must",
+            "first bring IN back through the reset resistor before Cf discharges. For",
+            f"{' and for '.join(short)}, the {reset_us:g} us reset does not clear Cf, and OUT holds the residue",
+            "listed until the next reset.")
+    else:
+        lines += paragraph(
+            "OUT cannot follow the whole charge, so IN leaves VREF and the loop saturates. The reset first",
+            f"brings IN back through the reset resistor, and the {reset_us:g} us reset clears Cf at every corner.")
+    moved = max(corner_names, key=lambda corner: abs(recoveries[(corner, POLARITIES[0])]["baseline_mv"]
+                                                     - powerups[corner]["baseline_mv"]))
+    shift = recoveries[(moved, POLARITIES[0])]["baseline_mv"] - powerups[moved]["baseline_mv"]
+    lines += paragraph(
+        "The bench starts from an operating point, and its baseline after the first reset differs from",
+        f"that of the power-up run by at most {abs(shift):.2f} mV (at {moved}). The residues are read against",
+        "the bench's own baseline.")
+    lines += paragraph(
+        "The step of IN follows from the charge shared between Cf, the detector and the input capacitance,",
+        "(Cf x OUT step - Q) / (Cdet + Cin + Cf), with the measured capacitances of Sections 7.1 and 7.2.",
+        f"Every run comes within {abs(balance[3]):.1%} of it (the furthest at {balance[0]}).")
+
+    lines += heading("7.5 Power-up", "-")
+    lines += paragraph(
+        f"The power-up bench starts with every node at 0 V and ramps VDD linearly from 0 to the corner's",
+        f"VDD in {number(first['ramp_us'])} us, with RST following VDD, so that the block is reset while it",
+        f"comes up. VREF and IBIAS are applied from the start. RST falls {number(first['release_us'])} us",
+        "after the start of the ramp. The table gives the time from the start of the ramp until OUT stays",
+        f"within {SETTLE_MV:g} mV of its level late in the reset, and until it stays within {SETTLE_MV:g} mV",
+        "of its baseline after RST falls.")
+    lines += table(("Corner", "Within 1 mV in reset (us)", "Within 1 mV of the baseline (us)"),
+                   [(corner, number(powerups[corner]["ready_us"]), number(powerups[corner]["settle_us"]))
+                    for corner in corner_names])
+    slowest = max(corner_names, key=lambda corner: powerups[corner]["ready_us"])
+    lines += paragraph(
+        f"The block is settled in reset {number(powerups[slowest]['ready_us'] - first['ramp_us'])} us after the",
+        f"ramp ends at the slowest corner ({slowest}), so the {reset_us:g} us RST high time of Section 2",
+        "also serves after power-up, and the baselines of Section 7.3 are those reached from power-up.")
+    return lines

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import hashlib
 import json
 import math
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -109,7 +111,8 @@ def check(sizing, corner, tables, netlist, folder, conditions):
 SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
-RUN = re.compile(r"^[0-9a-f]{7,40}$")
+RUN    = re.compile(r"^[0-9a-f]{7,40}$")
+DIGEST = re.compile(r"^[0-9a-f]{64}$")
 
 
 def signoff_lines(path, error=PredictionError):
@@ -140,21 +143,61 @@ def signoff_lines(path, error=PredictionError):
     return lines
 
 
-def run_name(run, values_path, error=PredictionError):
-    """The run's commit, from --run or from the report.json beside the values, cut to 7 digits."""
-    if run is None:
-        report = Path(values_path).parent.parent / "report.json"
-        if report.is_file():
-            try:
-                run = json.loads(report.read_text()).get("commit")
-            except (OSError, UnicodeDecodeError, ValueError, AttributeError):
-                run = None
-        if run is None:
-            raise error(f"{report} names no commit, so the run must be given with --run")
-    run = str(run).strip().lower()
-    if not RUN.match(run):
-        raise error(f"--run must be a commit of 7 to 40 hex digits, not {run!r}")
-    return run[:7]
+def run_name(run, values_path, error=PredictionError, root=PROJECT_ROOT):
+    """The run's commit cut to 7 digits: --run where given, else the HEAD of root when every tracked
+    input that the run's report.json records has the same sha256 at HEAD."""
+    if run is not None:
+        run = str(run).strip().lower()
+        if not RUN.match(run):
+            raise error(f"--run must be a commit of 7 to 40 hex digits, not {run!r}")
+        return run[:7]
+
+    report = Path(values_path).parent.parent / "report.json"
+    inputs = report_inputs(report, error)
+    head = _git(root, error, "rev-parse", "HEAD").decode().strip()
+    tracked = [path for path in inputs if _tracked(root, head, path)]
+    if not tracked:
+        raise error(f"{report} records no input that git tracks in {root}, so the run must be given with --run")
+    for path in tracked:
+        found = hashlib.sha256(_git(root, error, "cat-file", "blob", f"{head}:{path}")).hexdigest()
+        if found != inputs[path]:
+            raise error(f"{path} at HEAD ({head[:7]}) differs from the one that {report} records, "
+                        "so the run must be given with --run")
+    return head[:7]
+
+
+def report_inputs(report, error=PredictionError):
+    """{path: sha256} of the inputs that a sign-off's report.json records."""
+    report = Path(report)
+    if not report.is_file():
+        raise error(f"{report} does not exist, so the run must be given with --run")
+    try:
+        found = json.loads(report.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as reason:
+        raise error(f"{report} cannot be read as JSON ({reason})") from None
+    inputs = found.get("inputs") if isinstance(found, dict) else None
+    if not isinstance(inputs, dict) or not inputs:
+        raise error(f"{report} records no inputs, so the run must be given with --run")
+    for path, digest in inputs.items():
+        if not isinstance(digest, str) or not DIGEST.match(digest):
+            raise error(f"{report}: the input {path} has no sha256 but {digest!r}")
+    return inputs
+
+
+def _git(root, error, *arguments):
+    try:
+        done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as reason:
+        raise error(f"git {arguments[0]} cannot run in {root} ({reason})") from None
+    if done.returncode != 0:
+        message = done.stderr.decode(errors="replace").strip().splitlines()
+        raise error(f"git {' '.join(arguments)} failed in {root}: {message[-1] if message else done.returncode}")
+    return done.stdout
+
+
+def _tracked(root, head, path):
+    done = subprocess.run(["git", "-C", str(root), "cat-file", "-e", f"{head}:{path}"], capture_output=True)
+    return done.returncode == 0
 
 
 def signoff_values(path, corners, limits_path=None):
