@@ -9,6 +9,10 @@ csa power-up
 * the drift after the release shows.
 .option rshunt=1e15 gmin=1e-15
 
+* Gear integration, as in charge.sp, because trapezoidal integration left
+* a baseline after a reset that depended on the step history.
+.option method=gear
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

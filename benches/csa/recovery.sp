@@ -8,6 +8,10 @@ csa recovery after a large charge
 * the two baselines can be set side by side.
 .option rshunt=1e15 gmin=1e-15
 
+* Gear integration, as in charge.sp, because trapezoidal integration left
+* a baseline after a reset that depended on the step history.
+.option method=gear
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -920,6 +920,13 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
     lines += figure("layout", "70%", f"Figure 1. Layout of csa (build/csa/csa.gds of commit {run}), drawn by",
                     "KLayout in the kit's colours.")
 
+    lines += heading("1.3 Behavioural model", "-")
+    lines += paragraph(
+        "The Verilog-A model blocks/csa/csa.va holds at tt only. Every parameter is taken from the tt figures",
+        "and tt runs of the sign-off run named in its header, and nothing in it follows the process corner,",
+        "the supply or the temperature. ``make model-compare`` runs it beside the extracted netlist at tt, at",
+        "the bench conditions and at detector, charge and peaking points it was not fitted at.")
+
     # Operating conditions
     lines += heading("2. Operating conditions", "=")
     lines += paragraph(
