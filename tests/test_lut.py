@@ -22,6 +22,11 @@ MODELS = (kit.NFET_LVT, kit.PFET_LVT, kit.NFET_NATIVE)
 SEED = 3
 POINTS = 50
 
+# A second draw held below VDS = 0.1 V, where a uniform draw seldom goes and
+# the drain current bends fastest in VDS
+LOW_VDS_POINTS = 10
+LOW_VDS = (0.05, 0.1)
+
 # (model, corner) -> {(point, quantity): reason} of lookups known to miss
 KNOWN_MISSES = {}
 
@@ -46,12 +51,14 @@ def slice_table(folder, model, corner="tt"):
 @pytest.mark.parametrize("model", MODELS)
 def test_lookups_match_operating_points(slice_tables, model, corner, summary, tmp_path):
     table = slice_table(slice_tables, model, corner)
-    points = lut.draw_points(table, POINTS, SEED)
+    points = lut.draw_points(table, POINTS, SEED) + lut.draw_points(table, LOW_VDS_POINTS, SEED, LOW_VDS)
+    assert max(point.vsb for point in points) > 0.6
     predicted = lut.predict_points(table, points)
     simulated = lut.simulate_points(model, table.finger_width, points, predicted, CORNERS[corner], tmp_path)
     accuracy = lut.compare(predicted, simulated)
 
-    summary.append(f"table accuracy, {model} at {corner}, {POINTS} points, seed {SEED}")
+    summary.append(f"table accuracy, {model} at {corner}, {POINTS} points and {LOW_VDS_POINTS} below "
+                   f"VDS = {LOW_VDS[1]:g} V, seed {SEED}")
     summary.extend("    " + line for line in accuracy.lines())
     known = KNOWN_MISSES.get((model, corner), {})
     for index, quantity, error in accuracy.misses():
@@ -220,10 +227,12 @@ def test_kit_threshold_needs_the_method_bias():
     (kit.NFET_NATIVE, 0.908,  0.6,   0.0,    1,  "at or above the kit's longest"),
     (kit.NFET_NATIVE, 0.901,  0.6,   0.0,    1,  "above the table's longest"),
     (kit.NFET_NATIVE, 0.5995, 0.6,   0.0,    1,  "bin edge"),
+    (kit.NFET_LVT,    0.1775, 0.6,   0.0,    1,  "bin edge at 0.18"),
+    (kit.NFET_LVT,    0.2451, 0.6,   0.0,    1,  "bin edge at 0.25"),
     (kit.PFET_LVT,    0.5,    0.049, 0.0,    1,  "below the table's lowest"),
     (kit.PFET_LVT,    0.5,    1.301, 0.0,    1,  "above the table's highest"),
     (kit.PFET_LVT,    0.5,    0.6,   -0.001, 1,  "VSB = -0.001 V is below"),
-    (kit.PFET_LVT,    0.5,    0.6,   0.301,  1,  "VSB = 0.301 V is above"),
+    (kit.PFET_LVT,    0.5,    0.6,   0.901,  1,  "VSB = 0.901 V is above"),
     (kit.PFET_LVT,    0.5,    0.6,   0.0,    0,  "at least 1"),
     (kit.PFET_LVT,    0.5,    0.6,   0.0,    65, "above the table's most"),
     (kit.PFET_LVT,    0.5,    0.6,   0.0,    1.5, "whole numbers"),
@@ -240,8 +249,12 @@ def test_lookup_past_a_bound_fails(slice_tables, model, length, vds, vsb, finger
     (kit.NFET_NATIVE, 0.9,   0.6,  0.0, 1),
     (kit.NFET_NATIVE, 0.599, 0.6,  0.0, 1),
     (kit.NFET_NATIVE, 0.6,   0.6,  0.0, 1),
+    (kit.NFET_LVT,    0.175, 0.6,  0.0, 1),
+    (kit.NFET_LVT,    0.18,  0.6,  0.0, 1),
+    (kit.NFET_LVT,    0.245, 0.6,  0.0, 1),
+    (kit.NFET_LVT,    0.25,  0.6,  0.0, 1),
     (kit.PFET_LVT,    0.5,   0.05, 0.0, 1),
-    (kit.PFET_LVT,    0.5,   1.3,  0.3, 64),
+    (kit.PFET_LVT,    0.5,   1.3,  0.9, 64),
 ])
 def test_lookup_at_a_bound_works(slice_tables, model, length, vds, vsb, fingers):
     figures = slice_table(slice_tables, model).lookup(length, 10.0, vds, vsb, fingers)
@@ -418,11 +431,46 @@ def test_unknown_device_fails():
     (["lut", "--workers", "0"],                 "--workers must be at least 1"),
     (["lut", "--corner", "nocorner"],           "unknown corner nocorner"),
     (["lut", "--device", "sky130_fd_pr__nfet_01v8"], "no table is defined"),
+    (["lut", "--check", "--points", "0"],       "--points must be at least 1, not 0"),
+    (["lut", "--check", "--points", "-3"],      "--points must be at least 1, not -3"),
+    (["lut", "--check", "--seed", "-1"],        "--seed must not be negative, not -1"),
 ])
-def test_command_refuses_bad_arguments(capsys, arguments, message):
+def test_command_refuses_bad_arguments(capsys, monkeypatch, tmp_path, arguments, message):
     from umbis.cli import main
-    assert main(arguments) == 1
+
+    # Every refusal must come before the sweep and write nothing.
+    def sweep(*arguments, **keywords):
+        raise AssertionError("the sweep ran")
+    monkeypatch.setattr(lut, "build", sweep)
+    out_dir = tmp_path / "lut"
+    assert main(arguments + ["--out-dir", str(out_dir)]) == 1
     assert message in capsys.readouterr().err
+    assert not out_dir.exists()
+
+
+@pytest.mark.parametrize("count, seed, message", [
+    (0, SEED, "at least 1, not 0"),
+    (-1, SEED, "at least 1, not -1"),
+    (2.5, SEED, "not 2.5"),
+    (5, -1, "seed must be a whole number of at least 0, not -1"),
+])
+def test_random_points_refuse_a_bad_count_or_seed(slice_tables, count, seed, message):
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    with pytest.raises(lut.LutError, match=message):
+        lut.draw_points(table, count, seed)
+
+
+@pytest.mark.parametrize("span", [(0.04, 0.1), (0.1, 1.31), (0.1, 0.1), (0.2, 0.1)])
+def test_random_points_refuse_a_vds_span_off_the_table(slice_tables, span):
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    with pytest.raises(lut.LutError, match="VDS span"):
+        lut.draw_points(table, 5, SEED, span)
+
+
+def test_random_points_stay_in_their_vds_span(slice_tables):
+    table = slice_table(slice_tables, kit.NFET_LVT)
+    points = lut.draw_points(table, 20, SEED, LOW_VDS)
+    assert all(LOW_VDS[0] <= point.vds <= LOW_VDS[1] for point in points)
 
 
 # ----------------------------------------------------------------------------
@@ -522,6 +570,13 @@ def test_compare_just_inside_and_past_each_limit(quantity):
         assert bool(accuracy.misses()) == missed, (quantity, error)
 
 
+def test_gds_has_the_bound_of_id_and_gm():
+    assert lut.TOLERANCES["id"] == lut.TOLERANCES["gm"] == lut.TOLERANCES["gds"] == 0.05
+    for error, missed in ((0.049, False), (0.051, True), (-0.051, True)):
+        predicted, simulated = pair(error, "gds")
+        assert bool(lut.compare([predicted], [simulated]).misses()) == missed, error
+
+
 def test_compare_picks_the_worst_in_either_order():
     small, large = pair(0.01), pair(0.03)
     for order, index in (((small, large), 1), ((large, small), 0)):
@@ -558,6 +613,14 @@ def test_random_points_repeat_with_the_seed(slice_tables):
     assert first == again and first != other
     for point in first:
         assert table.covers(np.array([point.length]), np.array([point.vds]), np.array([point.vsb]))[0]
+
+
+def test_vds_segments_follow_the_steps():
+    assert lut.vds_segments((0.05, 0.06, 0.07, 0.1, 0.13, 0.2)) == [(0.05, 0.06, 0.07), (0.1, 0.13), (0.2,)]
+    assert lut.vds_segments((0.6,)) == [(0.6,)]
+    segments = lut.vds_segments(lut.VDS)
+    assert [segment[1] - segment[0] for segment in segments] == pytest.approx([0.01, 0.025, 0.05])
+    assert sum(segments, ()) == lut.VDS
 
 
 def test_grid_checks():

@@ -147,6 +147,10 @@ def lut(arguments):
         tables.device(model)
     if arguments.workers is not None and arguments.workers < 1:
         raise UmbisError(f"--workers must be at least 1, not {arguments.workers}")
+    if arguments.points < 1:
+        raise UmbisError(f"--points must be at least 1, not {arguments.points}")
+    if arguments.seed < 0:
+        raise UmbisError(f"--seed must not be negative, not {arguments.seed}")
     workers = arguments.workers or cores()
     out_dir = arguments.out_dir or (tables.BUILD / "slice" if arguments.slice else tables.BUILD)
     check_output_folder(out_dir, "--out-dir")

@@ -10,7 +10,7 @@ import re
 import shutil
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +74,11 @@ class Grid:
         return self
 
 
-VDS   = _steps(0.05, 1.30, 0.05)
+# Below about 0.2 V the drain current of a triode or weakly inverted device
+# bends too fast in VDS for a 50 mV step, which read id and gm up to 7.7 %
+# low there, and gds bends fastest around the saturation knee. The step
+# therefore widens from 10 mV to 25 mV and then 50 mV.
+VDS   = _steps(0.05, 0.20, 0.01) + _steps(0.225, 0.40, 0.025) + _steps(0.45, 1.30, 0.05)
 VSB   = _steps(0.0, 0.90, 0.15)
 NOISE_VDS = (0.1, 0.3, 0.6, 0.9, 1.2)
 NOISE_VSB = (0.0, 0.3, 0.6, 0.9)
@@ -103,13 +107,14 @@ class LutDevice:
 # Each finger width sits inside one of the kit's width bins, so that the
 # tables do not straddle a bin edge. The lengths put a point on every length
 # bin edge that the range crosses, and run closer where the threshold rolls
-# off fast (the nfet below 0.2 um, the native device below 0.6 um).
+# off fast (the nfet below 0.2 um, the native device below 0.6 um) and where
+# a bin of the nfet bends hard just above its lower edge (0.25 um and 2 um).
 DEVICES = {
     device.model: device
     for device in (
         LutDevice(kit.NFET_LVT, 1.5, _grid(
-            (0.15, 0.16, 0.17, 0.18, 0.2, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7,
-             0.85, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0), LVT_VGS)),
+            (0.15, 0.16, 0.17, 0.175, 0.18, 0.2, 0.22, 0.245, 0.25, 0.26, 0.275, 0.3, 0.35, 0.4,
+             0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0, 2.2, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0), LVT_VGS)),
         LutDevice(kit.PFET_LVT, 2.0, _grid(
             (0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0, 2.5,
              3.0, 4.0, 5.0, 6.0, 8.0), LVT_VGS)),
@@ -119,27 +124,33 @@ DEVICES = {
     )
 }
 
-# The native device's two length bins do not meet: at L = 0.6 um its
-# threshold jumps by about 0.11 V. A lookup must not interpolate across the
-# edge, so the open span between the last length of the lower bin and the
-# edge is refused. The lvt bins meet within 0.7 % of current.
+# Some length bins do not meet. At L = 0.6 um the native device's threshold
+# jumps by about 0.11 V, and at 0.18 um and 0.25 um the nfet's current at a
+# fixed VGS jumps by up to 30 % in weak inversion (about 8 mV of threshold).
+# A lookup must not interpolate across such an edge, so the open span between
+# the last length of the lower bin and the edge is refused. The nfet's spans
+# hold no length on the kit's 5 nm grid. The other lvt edges move the current
+# by 6 % or less.
 LENGTH_GAPS = {
+    kit.NFET_LVT:    ((0.175, 0.18), (0.245, 0.25)),
     kit.NFET_NATIVE: ((0.599, 0.6),),
 }
 
-# The CI slice keeps the full VGS and VDS axes and cuts the rest, so that its
-# lookups interpolate exactly as the full tables do.
+# The CI slice keeps the full VGS, VDS and VSB axes and cuts the lengths and
+# the noise grid, so that its lookups interpolate exactly as the full tables
+# do. The noise runs take most of a sweep's time, so the slice runs them at
+# two VDS and two VSB values only.
 SLICE_LENGTHS = {
-    kit.NFET_LVT:    (0.15, 0.16, 0.17, 0.18, 0.2, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0),
+    kit.NFET_LVT:    (0.15, 0.16, 0.17, 0.175, 0.18, 0.2, 0.22, 0.245, 0.25, 0.26, 0.275, 0.3, 0.35, 0.4,
+                      0.5, 0.6, 0.7, 0.85, 1.0),
     kit.PFET_LVT:    (0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.5, 2.0),
     kit.NFET_NATIVE: DEVICES[kit.NFET_NATIVE].grid.length,
 }
-SLICE_VSB = (0.0, 0.15, 0.3)
 
 
 def slice_grid(model):
     full = device(model).grid
-    return Grid(length=SLICE_LENGTHS[model], vgs=full.vgs, vds=full.vds, vsb=SLICE_VSB,
+    return Grid(length=SLICE_LENGTHS[model], vgs=full.vgs, vds=full.vds, vsb=full.vsb,
                 noise_vgs=full.noise_vgs, noise_vds=(0.3, 0.6), noise_vsb=(0.0, 0.3), fingers=full.fingers)
 
 
@@ -196,6 +207,18 @@ def _instance(model, index):
     return f"@m.x{index}.m{model}"
 
 
+def vds_segments(values):
+    """Splits a VDS axis into runs of equal steps, one ngspice dc sweep each."""
+    segments = [[values[0]]]
+    for value in values[1:]:
+        segment = segments[-1]
+        if len(segment) == 1 or math.isclose(value - segment[-1], segment[1] - segment[0], abs_tol=1e-9):
+            segment.append(value)
+        else:
+            segments.append([value])
+    return [tuple(segment) for segment in segments]
+
+
 def deck_text(model, finger_width, grid, vsb, process, temp, kit_name=kit.DEFAULT_KIT):
     sign = 1 if kit.transistor(model).polarity == "n" else -1
     lines = [f"* umbis table sweep of {model}, finger {finger_width:g} um, VSB {vsb:g} V",
@@ -212,17 +235,18 @@ def deck_text(model, finger_width, grid, vsb, process, temp, kit_name=kit.DEFAUL
                         for index in range(1, len(grid.length) + 1) for quantity in DC_QUANTITIES]
                        + [f"vd{index}#branch" for index in range(1, len(grid.length) + 1)])
     step_vgs = grid.vgs[1] - grid.vgs[0]
-    step_vds = grid.vds[1] - grid.vds[0] if len(grid.vds) > 1 else 1.0
     lines += [".control",
               "set num_threads=1",
               "set wr_vecnames",
               "set wr_singlescale",
-              f"save {vectors}",
-              f"dc vg {sign * grid.vgs[0]:.6g} {sign * grid.vgs[-1]:.6g} {sign * step_vgs:.6g} "
-              f"vd {sign * grid.vds[0]:.6g} {sign * grid.vds[-1]:.6g} {sign * step_vds:.6g}",
-              f"wrdata dc.txt {vectors}",
-              "destroy all",
-              "delete all"]
+              f"save {vectors}"]
+    for number, segment in enumerate(vds_segments(grid.vds)):
+        step_vds = segment[1] - segment[0] if len(segment) > 1 else 1.0
+        lines += [f"dc vg {sign * grid.vgs[0]:.6g} {sign * grid.vgs[-1]:.6g} {sign * step_vgs:.6g} "
+                  f"vd {sign * segment[0]:.6g} {sign * segment[-1]:.6g} {sign * step_vds:.6g}",
+                  f"wrdata dc{number}.txt {vectors}",
+                  "destroy all"]
+    lines.append("delete all")
 
     # The drain current noise of instance k flows only through vd{k}, so the
     # CCVS h{k} reads it alone while every terminal is held by a source.
@@ -380,11 +404,13 @@ def table_path(out_dir, model, corner_name, tag=""):
 def _sweep_one(model, finger_width, grid, corner, vsb, folder, kit_name):
     where = f"{model} at {corner.name}, VSB {vsb:g} V"
     text = deck_text(model, finger_width, grid, vsb, corner.process, corner.temp, kit_name)
-    # A folder left by a failed run holds an old dc.txt, which must never be
+    # A folder left by a failed run holds old dc files, which must never be
     # read as this run's.
     shutil.rmtree(folder, ignore_errors=True)
     output = run_text(text, where, folder)
-    dc = parse_dc(folder / "dc.txt", model, grid)
+    parts = [parse_dc(folder / f"dc{number}.txt", model, replace(grid, vds=segment))
+             for number, segment in enumerate(vds_segments(grid.vds))]
+    dc = {quantity: np.concatenate([part[quantity] for part in parts], axis=1) for quantity in parts[0]}
     noise = None
     if any(math.isclose(vsb, value) for value in grid.noise_vsb):
         noise = parse_noise(output, grid, where)
@@ -974,9 +1000,17 @@ class Table:
 # ----------------------------------------------------------------------------
 
 # Relative limits of a lookup against an operating point of the same device
-TOLERANCES = {"id": 0.05, "gm": 0.05, "gds": 0.10, "cgg": 0.10}
+TOLERANCES = {"id": 0.05, "gm": 0.05, "gds": 0.05, "cgg": 0.10}
 LEAST_GM_ID = 3.0
 MOST_FINGERS = 8
+
+
+def check_draw(count, seed):
+    """Refuses a point count or seed that no draw can use."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise LutError(f"the number of random points must be a whole number of at least 1, not {count!r}")
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise LutError(f"the seed must be a whole number of at least 0, not {seed!r}")
 
 
 @dataclass(frozen=True)
@@ -988,15 +1022,21 @@ class Point:
     vsb:     float
 
 
-def draw_points(table, count, seed):
+def draw_points(table, count, seed, vds=None):
     """Random points inside a table's grid and its gm/ID reach, from a fixed seed.
 
-    L is drawn on a log scale, VDS and VSB uniformly, and gm/ID uniformly
-    between LEAST_GM_ID (or the strong-inversion end) and the weak-inversion
-    peak that every neighbouring curve reaches.
+    L is drawn on a log scale, VDS (over the table's span, or the span given
+    as vds) and VSB uniformly, and gm/ID uniformly between LEAST_GM_ID (or
+    the strong-inversion end) and the weak-inversion peak that every
+    neighbouring curve reaches.
     """
-    generator = np.random.default_rng(seed)
+    check_draw(count, seed)
     grid = table.grid
+    low_vds, high_vds = vds or (min(grid.vds), max(grid.vds))
+    if not min(grid.vds) <= low_vds < high_vds <= max(grid.vds):
+        raise LutError(f"{table.where}: the VDS span {low_vds:g} to {high_vds:g} V is not inside "
+                       f"the table's {min(grid.vds):g} to {max(grid.vds):g} V")
+    generator = np.random.default_rng(seed)
     points = []
     # A draw whose reach is empty (a triode corner of the grid) is drawn
     # again; the count of draws is bounded so that a broken table fails.
@@ -1004,18 +1044,18 @@ def draw_points(table, count, seed):
         if len(points) == count:
             break
         length = float(np.exp(generator.uniform(math.log(min(grid.length)), math.log(max(grid.length)))))
-        vds = float(generator.uniform(min(grid.vds), max(grid.vds)))
+        drain_voltage = float(generator.uniform(low_vds, high_vds))
         vsb = float(generator.uniform(min(grid.vsb), max(grid.vsb)))
         fingers = int(generator.integers(1, MOST_FINGERS + 1))
-        if not table.covers(np.array([length]), np.array([vds]), np.array([vsb]))[0]:
+        if not table.covers(np.array([length]), np.array([drain_voltage]), np.array([vsb]))[0]:
             continue
-        least, greatest = (float(value[0]) for value in table.reach(length, vds, vsb))
+        least, greatest = (float(value[0]) for value in table.reach(length, drain_voltage, vsb))
         low = max(least, LEAST_GM_ID)
         high = greatest
         if not high > low:
             continue
         gm_id = float(generator.uniform(low, high))
-        points.append(Point(round(length, 4), fingers, gm_id, vds, vsb))
+        points.append(Point(round(length, 4), fingers, gm_id, drain_voltage, vsb))
     if len(points) < count:
         raise LutError(f"{table.where}: only {len(points)} of {count} random points fell inside the table's reach")
     return points
