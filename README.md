@@ -134,37 +134,80 @@ below.
 
 | Device | Finger width | Lengths | VGS |
 |---|---|---|---|
-| sky130_fd_pr__nfet_01v8_lvt | 1.5 um | 24 from 0.15 to 8 um | -0.2 to 1.3 V |
+| sky130_fd_pr__nfet_01v8_lvt | 1.5 um | 29 from 0.15 to 8 um | -0.2 to 1.3 V |
 | sky130_fd_pr__pfet_01v8_lvt | 2.0 um | 17 from 0.35 to 8 um | -0.2 to 1.3 V |
 | sky130_fd_pr__nfet_03v3_nvt | 2.0 um | 16 from 0.5 to 0.9 um | -0.5 to 1.3 V |
 
-VGS is swept in 25 mV steps, VDS from 0.05 to 1.3 V in 50 mV steps and VSB
-from 0 to 0.9 V in 0.15 V steps. The DC quantities are id, the drain terminal
-current, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth and vdsat. The drain current
+VGS is swept in 25 mV steps and VSB from 0 to 0.9 V in 0.15 V steps. VDS runs
+from 0.05 to 1.3 V in 10 mV steps up to 0.2 V, 25 mV steps up to 0.4 V and
+50 mV steps above, one ngspice DC sweep for each step size. The DC quantities
+are id, the drain terminal current, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth
+and vdsat. The drain current
 noise is read from .noise runs at every second VGS, at five VDS and four VSB
 values, as a white level and a flicker coefficient with its exponent. The kit
 computes its threshold shift (delvto) from the total width of a device, so the
 tables also hold that shift for 1 to 64 fingers, and a lookup for a device of
 several fingers moves VGS and vth by it.
 
+The fine VDS steps are needed because the drain current of a device in
+triode or weak inversion bends too fast in VDS below about 0.2 V for
+interpolation in log id. With 50 mV steps throughout (commit 5452653), id and
+gm read up to 7.7 % low between VDS = 0.05 and 0.1 V, and gds was up to 21 %
+off below 0.2 V. Interpolation in log VDS instead brought id and gm within
+4.2 % but left gds up to 16 % off, so the grid was refined instead.
+
 A lookup takes L, gm/ID, VDS, VSB and the finger count and returns current
 density, gm/gds, transit frequency, capacitances per width, VGS, vth, vdsat
 and the noise terms. It interpolates whole curves at fixed VGS between the
 neighbouring grid points and then finds gm/ID on the interpolated curve. A
 point outside the grid, the kit's length range or the gm/ID reach raises an
-error that names the bound. The native device's two length bins do not meet
-(its threshold jumps by about 0.11 V at L = 0.6 um), so lengths between
-0.599 um and 0.6 um are refused.
+error that names the bound. Three length bin edges are not interpolated
+across, because the kit's bins do not meet there, and the lengths just below
+each edge are refused. The native device's threshold jumps by about 0.11 V at
+L = 0.6 um, and the nfet's current at a fixed VGS jumps by up to 30 % in weak
+inversion at 0.18 um and 0.25 um. The table below gives the refused spans.
+The nfet's spans hold no length on the kit's 5 nm grid. These jumps were
+measured 1 nm either side of each edge in a one-off scan with the sweep code
+of commit 1578485 (all five corners, VSB 0 to 0.9 V, VDS 0.1 to 1.3 V, gm/ID
+of at least 3), whose script is not committed. The other lvt edges moved the
+current at a fixed VGS by 6 % or less in that scan.
 
-The accuracy check draws 50 random points (seed 3) of each device at each of
-the five corners on a slice of the tables that CI sweeps (fewer lengths, VSB
-up to 0.3 V), and compares each lookup with an ngspice operating point of the
-same device, fingers and bias, taken through the whole corner section of the
-kit's library. The limits are 5 % for id and gm and 10 % for gds and cgg. On
-commit 3bc016a (`pytest tests/test_lut.py`) no point missed. The medians
-were 0.2 to 0.9 % for id and gm, and the worst id error was 4.7 % (pfet,
-ff_cold, at VDS below 0.1 V). A planted patch that doubles the stored gm
-(tests/faults/lut_double_gm.patch) makes the check fail.
+| Device | Refused lengths |
+|---|---|
+| sky130_fd_pr__nfet_01v8_lvt | above 0.175 and below 0.18 um, above 0.245 and below 0.25 um |
+| sky130_fd_pr__nfet_03v3_nvt | above 0.599 and below 0.6 um |
+
+The nfet's bin from 0.25 um bends hard in L just above its lower edge (gds
+at L = 0.262 um, VDS = 0.99 V and VSB = 0.66 V was 13 % off between the grid
+points 0.25 and 0.3 um), and so does its bin from 2 um, so the grid adds
+0.26, 0.275 and 2.2 um.
+
+The accuracy check compares each lookup at random points with an ngspice
+operating point of the same device, fingers and bias, taken through the whole
+corner section of the kit's library. The limits are 5 % for id, gm and gds
+and 10 % for cgg. In CI it draws, for each device at each of the five
+corners, 50 points (seed 3) and 10 more below VDS = 0.1 V on a slice of the
+tables that CI sweeps. The slice has fewer lengths and a coarser noise grid,
+and keeps the full VGS, VDS and VSB axes up to VSB = 0.9 V. On commit 1578485
+(`pytest tests/test_lut.py`) no point missed, the medians were 0.2 to 0.8 %
+for id, gm and gds, and the worst figure was gds at 3.6 %. A planted patch that
+doubles the stored gm (tests/faults/lut_double_gm.patch) makes the check
+fail.
+
+`umbis lut --check --points 200` checks the full tables in the same way,
+with VDS and VSB drawn over the whole grid. The table below gives the
+worst error of each figure over the 3,000 points of the 15 tables, on commit
+5452653 (50 mV VDS steps) and on commit 1578485. On 5452653, 98 id and gm
+figures and 87 gds figures were past 5 %, every id and gm miss lay between
+VDS = 0.064 and 0.088 V, and the table read low. On 1578485 no figure was
+past its limit at either seed, and below VDS = 0.1 V the worst id, gm and
+gds errors were 2.2 % or less.
+
+| Commit | Seed | id | gm | gds | cgg |
+|---|---|---|---|---|---|
+| 5452653 | 20261224 | 7.1 % | 7.7 % | 21.2 % | 1.8 % |
+| 1578485 | 20261224 | 3.6 % | 3.0 % | 4.2 % | 1.8 % |
+| 1578485 | 20261225 | 3.6 % | 3.1 % | 4.2 % | 1.0 % |
 
 The threshold that the tables give by the kit's own method (the drain driven
 from 3.3 V through 100 ohm, the drain current extrapolated to zero between
@@ -603,13 +646,24 @@ doc/csa_crossings.md took 59 s on 8 workers on commit 1b430e2.
 The table sweeps were timed on commit 3bc016a. The full build is the median
 of three runs on 8 workers, and the CI slice is the median of three runs of
 `pytest tests/test_lut.py` (slice sweep, 750 accuracy points, noise and
-threshold checks) pinned to two cores.
+threshold checks) pinned to two cores. The finer VDS grid, the nfet's five
+added lengths and the slice's full VSB axis of commit 1578485 were timed
+once each with `taskset -c 4,5` (second table).
 
 | Run | Cores | Wall time | CPU time | Peak memory |
 |---|---|---|---|---|
 | `umbis lut --workers 8`, 15 tables | 8 | 51 s | 5.2 core-minutes | 0.42 GB |
 | `umbis lut --workers 2`, 15 tables | 2 | 152 s | 4.8 core-minutes | 0.39 GB |
 | CI slice, `pytest tests/test_lut.py` | 2 | 46 s | 1.2 core-minutes | 0.17 GB |
+
+The runs of the second table were made with `make lut WORKERS=2` and
+`pytest tests/test_lut.py`. The same pytest run on commit 5452653 took 58 s
+and 1.5 core-minutes on the same cores.
+
+| Run | Commit | Cores | Wall time | CPU time | Peak memory |
+|---|---|---|---|---|---|
+| `make lut WORKERS=2`, 15 tables | 1578485 | 2 | 210 s | 6.6 core-minutes | 0.65 GB |
+| CI slice, `pytest tests/test_lut.py` | 1578485 | 2 | 106 s | 2.7 core-minutes | 0.50 GB |
 
 The prediction check was timed once each on commit 5e96408. The CI run
 sweeps the sizing's 8 device kinds at the five corners and checks all five.
