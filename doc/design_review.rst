@@ -522,3 +522,53 @@ with benches/csa/charge.sp of commit bc05d6b.
        3 pF, charges of 3 and 30 fC, peaking 0.5 and 2 us and the residue
        after 1 us. On that run every judged figure is within 5 % (ENC at
        0.25 pF -2.9 % at worst).
+   * - 28
+     - `umbis lut --check --points 200 --seed 20261224` on the full tables
+       of commit 5452653 found 98 id and gm figures past 5 % (gm -7.71 % at
+       worst, nfet at ss_cold, L 1.989 um, VDS 0.071 V), every one at VDS
+       0.064 to 0.088 V, and gds up to +21.2 % with 87 figures past 5 %
+       under a gds bound of 10 %. The CI slice stopped at VSB 0.3 V.
+     - The model read triode and knee points wrongly, and gds was held to
+       twice the bound of id and gm.
+     - The VDS step is 10 mV up to 0.2 V and 25 mV up to 0.4 V, each step
+       size one ngspice sweep. The nfet gains lengths of 0.175, 0.245,
+       0.26, 0.275 and 2.2 um around the bin edges where its gds bends, and
+       lookups between 0.175 and 0.18 um and between 0.245 and 0.25 um,
+       where the kit's bins do not meet, are refused. gds is held to 5 %.
+     - On commit 1578485 the check gives no miss at seed 20261224 (worst
+       gds 4.16 %) nor at 20261225 (worst gds 4.20 %). tests/test_lut.py
+       sweeps a slice with the whole VSB axis and draws 10 points below
+       VDS 0.1 V on each table.
+   * - 29
+     - `umbis datasheet` and `umbis veriloga` stopped on "report.json
+       names no commit", because signoff 1.6c writes none, and the tests
+       planted a report that had one. hand, veriloga, datasheet and size
+       wrote committed files by default.
+     - The datasheet could not be rebuilt as documented.
+     - A run is named by --run, or by HEAD where every tracked input of
+       the report has its recorded sha256 at HEAD. The four commands write
+       under build/ unless told otherwise, and the Makefile names the
+       committed files.
+     - tests/test_datasheet.py reads a real report.json and values.csv of
+       a sign-off run (tests/fixtures/, with their origin in its README).
+   * - 30
+     - The README had electrons going into IN where the datasheet had them
+       drawn out of IN. Cases 1, 3, 5 and 14 described the first cut. The
+       hand analysis and README Section 5 came from earlier sizings, and the
+       datasheet gave the ss value of Cf with no corner.
+     - Readers were told figures of a design that is not drawn.
+     - Electrons arrive at IN, which the benches draw out of IN as a
+       current. The cases give the first cut beside the committed sizing.
+       doc/hand_analysis.rst is held by a [[rebuilt]] entry, and
+       doc/csa_predictions.md, which replaces Section 5's tables, is
+       compared with a fresh build after every sign-off. The datasheet
+       gives Cf at every corner.
+     - signoff/csa.toml and the csa and check targets of the Makefile.
+   * - 31
+     - `umbis schematic --out` into a read-only folder ended in a traceback,
+       the Makefile ran for 27 minutes without PDK_ROOT before it failed,
+       and `umbis lut --check --points 0` was refused only after the sweep.
+     - Bad input was not refused at once.
+     - Each is refused at the start with one line and a non-zero exit.
+       write_text_atomically keeps its first error when its clean-up fails.
+     - tests/test_errors.py, tests/test_make_kit.py and tests/test_lut.py.
