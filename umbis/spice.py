@@ -32,6 +32,21 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted d
 
 
 # ----------------------------------------------------------------------------
+# Netlist lines
+# ----------------------------------------------------------------------------
+
+def logical_lines(text):
+    """The lines of a SPICE text with every + continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Corner header
 # ----------------------------------------------------------------------------
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from umbis import UmbisError
 from umbis.kit import DEFAULT_KIT, XHIGH_RESISTORS
+from umbis.spice import corner_header, logical_lines
 
 # ngspice 45 turns the kit's xhigh_po body, a resistor whose value holds
 # v(), into a behavioural source and drops the tc1 and tc2 of its resbody
@@ -85,16 +86,6 @@ def evaluate(text, names, where):
     return value(tree.body)
 
 
-def _logical(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def _parameters(lines, names, where):
     """Adds every .param of the lines to names, in order; the kit's Monte Carlo terms after a
     braced value are left out, because their switches are 0 in the corner sections."""
@@ -118,10 +109,8 @@ def _included(header, name):
 
 def body_coefficients(corner, kit_name=DEFAULT_KIT, header=None):
     """The xhigh_po body's tc1, tc2 and tnom at the corner's resistor setting, from the kit's files."""
-    from umbis.spice import corner_header
-
     header = header if header is not None else corner_header(corner, kit_name=kit_name)
-    names = _parameters(_logical(header), {}, f"corner {corner.name}")
+    names = _parameters(logical_lines(header), {}, f"corner {corner.name}")
 
     # Sheet resistance of the corner
     parameters = [path for path in re.findall(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", header, re.M)]
@@ -131,11 +120,11 @@ def body_coefficients(corner, kit_name=DEFAULT_KIT, header=None):
     parameters = Path(parameters[0])
     if not parameters.is_file():
         raise TemperatureError(f"the kit file {parameters} does not exist")
-    _parameters(_logical(parameters.read_text()), names, parameters.name)
+    _parameters(logical_lines(parameters.read_text()), names, parameters.name)
 
     # Body model of the xhigh_po subcircuit
     models = _included(header, "models_resistors.spice")
-    lines = _logical(models.read_text())
+    lines = logical_lines(models.read_text())
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"^\.subckt\s+{SUBCIRCUIT}\s", line, re.I)), None)
     if start is None:
@@ -175,7 +164,7 @@ def scaled_netlist(text, coefficients, temp):
     segments scaled. A segment whose length is not a plain number is refused."""
     models = {name.lower() for name in XHIGH_RESISTORS}
     lines, count = [], 0
-    for line in _logical(text):
+    for line in logical_lines(text):
         words = line.split()
         positional = [word for word in words if "=" not in word]
         if words and words[0][0].lower() == "x" and positional and positional[-1].lower() in models:
