@@ -18,9 +18,9 @@ from umbis.blocks.csa import prediction
 from umbis.blocks.csa.devices import load_sizing
 from umbis.blocks.csa.spec import csa_conditions
 
-RUN       = "5452653"
-CASE      = PROJECT_ROOT / "tests" / "fixtures" / "csa_values_5452653.csv"
-REPORT    = PROJECT_ROOT / "tests" / "fixtures" / "signoff_report_5452653.json"
+RUN       = "f8fa462"
+CASE      = PROJECT_ROOT / "tests" / "fixtures" / "csa_values_f8fa462.csv"
+REPORT    = PROJECT_ROOT / "tests" / "fixtures" / "signoff_report_f8fa462.json"
 LEAKY     = PROJECT_ROOT / "tests" / "cases" / "leaky_csa.spice"
 DATASHEET = PROJECT_ROOT / "doc" / "csa_datasheet.rst"
 FIGURES   = PROJECT_ROOT / "doc" / "figures"
@@ -142,7 +142,7 @@ def test_run_must_be_a_commit_hash(tmp_path, run):
 
 
 def test_run_given_is_taken_without_a_report(tmp_path):
-    assert sheet.run_name("5452653CBD4EB", tmp_path / "spec" / "values.csv") == RUN
+    assert sheet.run_name("F8FA462CBD4EB", tmp_path / "spec" / "values.csv") == RUN
 
 
 # ----------------------------------------------------------------------------

@@ -10,10 +10,10 @@ The table gives the median and the worst difference of each kind over the corner
 
 | Kind | Figures | Median | Worst |
 |---|---|---|---|
-| DC gain | 5 | 4.23 % | -6.83 % (openloop.dc_gain_db at ff_hot) |
-| ENC | 5 | 1.17 % | +2.05 % (noise.enc_e at ss_hot) |
-| gm of each device | 100 | 0.29 % | -2.07 % (ncasc_ref at ff_cold) |
-| supply current | 5 | 0.20 % | -0.30 % (supply.idd_ua at ss_cold) |
+| DC gain | 5 | 0.67 % | -4.04 % (openloop.dc_gain_db at ff_hot) |
+| ENC | 5 | 1.33 % | +2.12 % (noise.enc_e at ss_hot) |
+| gm of each device | 100 | 0.20 % | -0.62 % (follower at ss_cold) |
+| supply current | 5 | 0.03 % | -0.05 % (supply.idd_ua at ss_cold) |
 
 ## 2. Extracted sign-off figures
 
@@ -21,32 +21,32 @@ The table sets the model beside the sign-off at each corner.
 
 | Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| charge gain (mV/fC) | model | 9.879 | 8.704 | 8.733 | 11.24 | 11.16 |
-| | sign-off | 9.957 | 8.759 | 8.798 | 11.34 | 11.35 |
-| open-loop gain (dB) | model | 59.2 | 57.34 | 59.24 | 58.54 | 56.25 |
+| charge gain (mV/fC) | model | 9.883 | 8.709 | 8.737 | 11.24 | 11.17 |
+| | sign-off | 9.958 | 8.759 | 8.797 | 11.34 | 11.35 |
+| open-loop gain (dB) | model | 59.41 | 57.6 | 59.52 | 58.87 | 56.51 |
 | | sign-off | 59.47 | 57.47 | 59.59 | 58.99 | 57.21 |
-| ENC (e-) | model | 298.6 | 279.5 | 356.7 | 252.2 | 330.8 |
+| ENC (e-) | model | 299.1 | 280 | 356.9 | 252.7 | 331 |
 | | sign-off | 293.9 | 272.8 | 348.1 | 249.8 | 327.5 |
-| supply current (uA) | model | 17.55 | 17.14 | 17.76 | 17.35 | 17.93 |
+| supply current (uA) | model | 17.58 | 17.18 | 17.77 | 17.39 | 17.94 |
 | | sign-off | 17.59 | 17.19 | 17.78 | 17.4 | 17.94 |
-| phase margin, RST low (deg) | model | 60.45 | 63.18 | 61.16 | 59.88 | 62.14 |
+| phase margin, RST low (deg) | model | 60.54 | 63.24 | 61.18 | 60.01 | 62.14 |
 | | sign-off | 61.29 | 63.78 | 61.6 | 61.17 | 63.38 |
-| phase margin, RST high (deg) | model | 53.36 | 58.03 | 55.32 | 50.72 | 50.66 |
+| phase margin, RST high (deg) | model | 53.45 | 58.7 | 54.37 | 51.84 | 49.06 |
 | | sign-off | 55.14 | 59.68 | 56.84 | 52.82 | 52.5 |
 | input range (fC) | model | 45 | 40 | 45 | 45 | 50 |
 | | sign-off | 50 | 45 | 50 | 50 | 55 |
-| nonlinearity (%) | model | 0.05205 | 0.1279 | 0.08521 | 0.0348 | 0.02361 |
+| nonlinearity (%) | model | 0.05173 | 0.1279 | 0.08385 | 0.03517 | 0.01991 |
 | | sign-off | 0.05571 | 0.1333 | 0.08856 | 0.03262 | 0.01996 |
 
 The median and the worst difference of each figure over the corners are given below.
 
 | Figure | Corners | Median | Worst |
 |---|---|---|---|
-| charge gain | 5 | 0.79 % | -1.65 % (ff_hot) |
-| open-loop gain | 5 | 3.90 % | -10.42 % (ff_hot, -0.96 dB) |
-| ENC | 5 | 1.59 % | +2.47 % (ss_hot) |
-| supply current | 5 | 0.20 % | -0.31 % (ss_cold) |
-| phase margin, RST low | 5 | 1.37 % | -2.12 % (ff_cold) |
-| phase margin, RST high | 5 | 3.23 % | -3.97 % (ff_cold) |
+| charge gain | 5 | 0.75 % | -1.58 % (ff_hot) |
+| open-loop gain | 5 | 1.37 % | -7.75 % (ff_hot, -0.70 dB) |
+| ENC | 5 | 1.76 % | +2.63 % (ss_cold) |
+| supply current | 5 | 0.03 % | -0.07 % (ss_cold) |
+| phase margin, RST low | 5 | 1.23 % | -1.95 % (ff_hot) |
+| phase margin, RST high | 5 | 3.06 % | -6.55 % (ff_hot) |
 | input range | 5 | 10.00 % | -11.11 % (ss_cold) |
-| nonlinearity | 5 | 6.57 % | +18.28 % (ff_hot) |
+| nonlinearity | 5 | 5.32 % | +7.80 % (ff_cold) |
