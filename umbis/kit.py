@@ -77,6 +77,7 @@ XHIGH_0P69  = "sky130_fd_pr__res_xhigh_po_0p69"
 XHIGH_1P41  = "sky130_fd_pr__res_xhigh_po_1p41"
 XHIGH_2P85  = "sky130_fd_pr__res_xhigh_po_2p85"
 XHIGH_5P73  = "sky130_fd_pr__res_xhigh_po_5p73"
+XHIGH_BODY  = "sky130_fd_pr__res_xhigh_po"
 
 
 @dataclass(frozen=True)

@@ -8,14 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from umbis import UmbisError
-from umbis.kit import DEFAULT_KIT, XHIGH_RESISTORS
+from umbis.kit import DEFAULT_KIT, XHIGH_BODY, XHIGH_RESISTORS
 from umbis.spice import corner_header, logical_lines
 
 # ngspice 45 turns the kit's xhigh_po body, a resistor whose value holds
 # v(), into a behavioural source and drops the tc1 and tc2 of its resbody
 # model. The heads keep theirs. Lengthening the body by the coefficients'
 # factor at the corner's temperature puts the drift back.
-SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
+SUBCIRCUIT = XHIGH_BODY
 BODY_MODEL = "resbody"
 
 
