@@ -698,6 +698,7 @@ The restricted run was pinned with `taskset -c 0,1`.
 | a35e0a9, with the five faults | 8 | 1,015 s | 601 s | 323 s, and 29 s for the faults |
 | c91ea63, with the five faults | 8 | 997 s | 569 s | 345 s, and 29 s for the faults |
 | 017a3a9, with the five faults, views and model comparison | 8 | 996 s | 580 s | 296 s, and 24 s for the faults |
+| 8fa6277, with the five faults, the prediction document, the reset runs with the resistor's drift and the model comparison | 8 | 1,179 s (58 core-minutes of CPU) | 694 s | 283 s, and 23 s for the faults |
 | 98b8f6b, with the bench conditions include, the variant and the condition tests | 8 | 1,056 s | 630 s | 304 s, and 23 s for the faults |
 
 DRC, LVS, extraction and the LEF check take under 10 s together. The
