@@ -572,3 +572,25 @@ with benches/csa/charge.sp of commit bc05d6b.
      - Each is refused at the start with one line and a non-zero exit.
        write_text_atomically keeps its first error when its clean-up fails.
      - tests/test_errors.py, tests/test_make_kit.py and tests/test_lut.py.
+
+9. Cases found after the sign-off
+=================================
+
+The case below was run on the extracted netlist of the sign-off run of
+commit f8fa462, under conditions that the datasheet did not state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - IBIAS after VDD (ff_hot) or 2 pC (ss_cold) before one 4 us reset
+       leaves the next charge low, and with no detector the loop oscillates.
+     - Unstated conditions.
+     - Datasheet Sections 2 and 7.4 state them.
+     - No test or bench.

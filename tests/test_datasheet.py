@@ -766,6 +766,14 @@ def test_recovery_data_must_hold_both_polarities():
         sheet.by_corner(found, CORNERS, "recovery", "polarity")
 
 
+def test_electrons_left_after_the_reset_are_refused():
+    data = {kind: committed(kind) for kind in ("input", "powerup", "recovery")}
+    data["recovery"] = [dict(point, settle_us=None) if point["corner"] == "ss_cold" and point["polarity"] == "electrons"
+                        else point for point in data["recovery"]]
+    with pytest.raises(sheet.DatasheetError, match="of electrons uncleared"):
+        sheet.front_end(data, CORNERS, sheet.bench_conditions(), RUN)
+
+
 def test_recovery_data_keeps_an_unsettled_run():
     found = sheet.by_corner(committed("recovery"), CORNERS, "recovery", "polarity")
     assert all(point["settle_us"] is None or point["settle_us"] >= 0 for point in found.values())

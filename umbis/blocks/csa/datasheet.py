@@ -925,7 +925,9 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
         "The Verilog-A model blocks/csa/csa.va holds at tt only. Every parameter is taken from the tt figures",
         "and tt runs of the sign-off run named in its header, and nothing in it follows the process corner,",
         "the supply or the temperature. ``make model-compare`` runs it beside the extracted netlist at tt, at",
-        "the bench conditions and at detector, charge and peaking points it was not fitted at.")
+        "the bench conditions and at detector, charge and peaking points it was not fitted at. Its poles are",
+        f"fitted with {spec.detector_f * 1e12:g} pF on IN, and it does not show the oscillation without a",
+        "detector (Section 2).")
 
     # Operating conditions
     lines += heading("2. Operating conditions", "=")
@@ -945,9 +947,15 @@ def compose(run, rows, values, corners, spec, crossings, sizing_area, data):
     ])
     holes_range = _linearity_range(data["linearity"], "hole_peak_mv")
     lines += paragraph(
-        "RST must be asserted after power-up, because with RST low the input has no DC path. The charge",
-        f"and linearity benches hold RST high for exactly {reset_us:g} us before every measured charge, and",
-        "the other benches keep it low.")
+        "The loop relies on the detector's capacitance for its stability. With no detector on IN it",
+        "oscillates, with RST high or low, so an unused input must carry a capacitor to VSS like the",
+        f"benches' {spec.detector_f * 1e12:g} pF.")
+    lines += paragraph(
+        "RST must be asserted after power-up, because with RST low the input has no DC path. IBIAS must be",
+        f"at {spec.ibias_a * 1e6:g} uA when VDD comes up. Where IBIAS arrives later, one {reset_us:g} us reset",
+        "after it does not restore the block at ff_hot, so RST must be held high longer or asserted a second",
+        f"time. The charge and linearity benches hold RST high for exactly {reset_us:g} us before every",
+        "measured charge, and the other benches keep it low.")
     lines += paragraph(
         "Electrons, drawn out of IN, make OUT rise, and every row of the specification is measured with",
         f"them. The linearity bench also sends holes, which at {TYPICAL} stay within 2 % of their line only up",
@@ -1625,6 +1633,12 @@ def front_end(data, corner_names, spec, run):
                      _time(recoveries[(corner, polarity)]["settle_us"]),
                      number(recoveries[(corner, polarity)]["residue_mv"]))
                     for corner in corner_names for polarity in POLARITIES])
+    if any(recoveries[(corner, POLARITIES[0])]["settle_us"] is None for corner in corner_names):
+        raise DatasheetError(f"a {reset_us:g} us reset leaves {number(charge_fc)} fC of {POLARITIES[0]} "
+                             "uncleared, which the text of Section 7.4 does not allow for")
+    lines += paragraph(
+        f"One {reset_us:g} us reset is shown to clear {number(charge_fc)} fC of {POLARITIES[0]}. It does not",
+        "clear 2 pC at ss_cold, where the next charge reads low, so a larger event needs a second reset.")
     short = {polarity: [corner for corner in corner_names if recoveries[(corner, polarity)]["settle_us"] is None]
              for polarity in POLARITIES}
     short = [f"{polarity} at {' and '.join(corners)}" for polarity, corners in short.items() if corners]
@@ -1664,6 +1678,7 @@ def front_end(data, corner_names, spec, run):
     slowest = max(corner_names, key=lambda corner: powerups[corner]["ready_us"])
     lines += paragraph(
         f"The block is settled in reset {number(powerups[slowest]['ready_us'] - first['ramp_us'])} us after the",
-        f"ramp ends at the slowest corner ({slowest}), so the {reset_us:g} us RST high time of Section 2",
-        "also serves after power-up, and the baselines of Section 7.3 are those reached from power-up.")
+        f"ramp ends at the slowest corner ({slowest}), so with IBIAS applied from the start, the {reset_us:g} us",
+        "RST high time of Section 2 also serves after power-up, and the baselines of Section 7.3 are those",
+        "reached from power-up.")
     return lines

@@ -600,7 +600,9 @@ crossover and phase margin, the amplifier's input capacitance, the reset
 with its pedestal, the input-referred white and flicker noise and the supply
 current. The model holds at tt only. Every parameter is taken from the tt
 figures and tt runs of one sign-off, and nothing in the model follows the
-process corner, the supply or the temperature.
+process corner, the supply or the temperature. Its poles are fitted with
+1 pF on IN, and it does not show the oscillation without a detector (CSA
+datasheet, Section 2).
 
 Besides the run's own files, `umbis veriloga` runs four benches on the
 extracted netlist at tt. The .noise run of the noise bench with 1 pF and
