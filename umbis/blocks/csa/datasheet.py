@@ -1633,14 +1633,14 @@ def front_end(data, corner_names, spec, run):
                      _time(recoveries[(corner, polarity)]["settle_us"]),
                      number(recoveries[(corner, polarity)]["residue_mv"]))
                     for corner in corner_names for polarity in POLARITIES])
-    if any(recoveries[(corner, POLARITIES[0])]["settle_us"] is None for corner in corner_names):
+    short = {polarity: [corner for corner in corner_names if recoveries[(corner, polarity)]["settle_us"] is None]
+             for polarity in POLARITIES}
+    if short[POLARITIES[0]]:
         raise DatasheetError(f"a {reset_us:g} us reset leaves {number(charge_fc)} fC of {POLARITIES[0]} "
                              "uncleared, which the text of Section 7.4 does not allow for")
     lines += paragraph(
         f"One {reset_us:g} us reset is shown to clear {number(charge_fc)} fC of {POLARITIES[0]}. It does not",
         "clear 2 pC at ss_cold, where the next charge reads low, so a larger event needs a second reset.")
-    short = {polarity: [corner for corner in corner_names if recoveries[(corner, polarity)]["settle_us"] is None]
-             for polarity in POLARITIES}
     short = [f"{polarity} at {' and '.join(corners)}" for polarity, corners in short.items() if corners]
     if short:
         lines += paragraph(
